@@ -26,7 +26,7 @@ Xbias ibias vbp vbn vbcm vcmi vdd vss bias
 
 * ---- INT1 integrating: Cs1 left plates on the DAC reference (Vx1 drives the p side), Ci1 3 pF,
 * load Cs2 0.4 pF + ffsum 0.2 pF ----
-XO1 s1p s1n o1p o1n c1 vbp vbn vdd vss ota
+XO1 s1p s1n o1p o1n c1 vss vbp vbn vdd vss ota
 XF1 o1p o1n c1 vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 XCI1A s1p o1n cap_cmim w=44.72u l=44.72u
 XCI1B s1n o1p cap_cmim w=44.72u l=44.72u
@@ -48,7 +48,7 @@ Es1n es1n 0 vol='v(vcmi) + 0.5*(v(o1p)-v(o1n))'
 
 * ---- INT2 integrating: Cs2 0.4 pF from v1 (Vx2 drives the p side), Ci2 0.8 pF, load ffsum
 * v2 0.1 pF and resh's tracking input (off) ----
-XO2 s2p s2n o2p o2n c2 vbp vbn vdd vss ota
+XO2 s2p s2n o2p o2n c2 vss vbp vbn vdd vss ota
 XF2 o2p o2n c2 vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 XCI2A s2p o2n cap_cmim w=23.09u l=23.09u
 XCI2B s2n o2p cap_cmim w=23.09u l=23.09u

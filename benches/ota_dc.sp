@@ -15,7 +15,7 @@ Vss vss 0 0
 Vcm vcm 0 {vcm}
 Iref vddb ibias 10u
 Xbias ibias vbp vbn vbcm vcmi vddb vss bias
-XO inp inn outp outn cmc vbp vbn vdd vss ota
+XO inp inn outp outn cmc vss vbp vbn vdd vss ota
 Vac vac 0 dc 0 ac 1
 Vtgt vtgt 0 dc 0
 * differential DC servo: error = target - (outp - outn), through the inductor

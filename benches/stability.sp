@@ -28,7 +28,7 @@ Iref vdd ibias 10u
 Xbias ibias vbp vbn vbcm vcmi vdd vss bias
 
 * ---------------- INT1 integrating ----------------
-XO1 s1p s1n y1p y1n c1 vbp vbn vdd vss ota
+XO1 s1p s1n y1p y1n c1 vss vbp vbn vdd vss ota
 Vz1p x1p y1p dc 0 ac 0
 Vz1n x1n y1n dc 0 ac 0
 Iz1p 0 x1p dc 0 ac 0
@@ -55,7 +55,7 @@ Ls1n s1n es1n 1e9
 Es1n es1n 0 vol='v(vcmi) + 0.5*(v(x1p)-v(x1n))'
 
 * ---------------- INT2 holding in cycle 31 ----------------
-XO2 s2p s2n y2p y2n c2 vbp vbn vdd vss ota
+XO2 s2p s2n y2p y2n c2 vss vbp vbn vdd vss ota
 Vz2p x2p y2p dc 0 ac 0
 Vz2n x2n y2n dc 0 ac 0
 Iz2p 0 x2p dc 0 ac 0
@@ -90,7 +90,7 @@ Es2n es2n 0 vol='v(vcmi) + 0.5*(v(x2p)-v(x2n))'
 
 * ---------------- resh holding ----------------
 * Ch_p hangs from ota inn (g3n) and flips to outp (as in resh.spice)
-XO3 g3p g3n y3p y3n c3 vbp vbn vdd vss ota
+XO3 g3p g3n y3p y3n c3 vss vbp vbn vdd vss ota
 Vz3p x3p y3p dc 0 ac 0
 Vz3n x3n y3n dc 0 ac 0
 Iz3p 0 x3p dc 0 ac 0

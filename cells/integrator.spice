@@ -9,7 +9,7 @@
 *   not shorted, each keeps vcm - vcmi in common mode and 0 V differentially (DR-1).
 *   q1 q1b q2 q2b: CMFB phases (free-running).
 .subckt integrator sump sumn outp outn rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss ci=3p
-XOTA sump sumn outp outn cmc vbp vbn vdd vss ota
+XOTA sump sumn outp outn cmc rsti vbp vbn vdd vss ota
 XCMFB outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 * Ci pair: top plate on the summing node (its bottom-plate parasitic sits on the low-impedance output)
 XCI1 sump outn cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}

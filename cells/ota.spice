@@ -1,9 +1,11 @@
 * ota: fully differential two-stage Miller OTA.
-* Ports: inp inn outp outn cmc vbp vbn vdd vss
+* Ports: inp inn outp outn cmc rst vbp vbn vdd vss
 *   v(outp) - v(outn) = +A (v(inp) - v(inn)); inputs at vcmi (0.3-0.4 V), outputs at vcm (0.55 V)
 *   cmc  common-mode control from the CMFB: one gate of a PMOS CM pair on its own tail whose other
 *        gate is vbn; cmc up gives more current into the folding nodes, outputs down. Balance at
 *        cmc = vbn (bias makes vbcm a copy of vbn).
+*   rst  high: the first-stage outputs are shorted, so the OTA has no differential drive while
+*        its integrator's outputs are shorted (reset); low in normal use
 *   vbp  PMOS mirror gate from bias (10 uA in a 12u/0.5u diode: 0.83 uA/um at L = 0.5u)
 *   vbn  NMOS mirror gate from bias (10 uA in a 16u/2u diode: 0.625 uA/um at L = 2u)
 * Stage 1: PMOS pair folded into NMOS cascodes with PMOS cascode loads (about 45-50 dB; the second
@@ -14,7 +16,7 @@
 * the bias diode's). Measured at tt: 0.48 mW at 1.2 V (benches/ota_dc.sp).
 * The CM pair has its own tail: sharing the input tail, it would let the input common mode, which
 * follows the output through Ci in the SC loops, cancel the CMFB (a positive CM loop in INT2).
-.subckt ota inp inn outp outn cmc vbp vbn vdd vss
+.subckt ota inp inn outp outn cmc rst vbp vbn vdd vss
 * ---- stage 1 ----
 * W/L 48u/0.5u: input tail 40 uA (4 x), Vdsat about 0.12 V for the 1.08 V headroom
 XMP0 tail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
@@ -53,6 +55,11 @@ XMN12 outn x1p vss vss sg13_lv_nmos w=8u l=0.5u ng=2
 * W/L 108u/0.5u: loads, 90 uA (9 x); positive slew about 40 V/us into 2.7 pF
 XMP13 outp vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
 XMP14 outn vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
+* ---- reset ----
+* W/L 4u/0.13u: shorts the first-stage outputs (both near 0.35-0.45 V, Vgs >= 0.6 V at 1.08 V),
+* a few hundred ohm against the cascodes' megohms: the second stage then pushes no differential
+* current into the integrator's output short (a live OTA drove about 60 uA into it)
+XMR x1n rst x1p vss sg13_lv_nmos w=4u l=0.13u
 * ---- compensation ----
 * cap_cmim 23u x 23u: Cc 0.8 pF, GBW = gm1/Cc about 55 MHz (unity gain 35-50 MHz in the three loops)
 XCC1 outp zn cap_cmim w=23u l=23u

@@ -14,7 +14,7 @@
 * flips to outp.
 * Cap sides from C = 1.5 fF/um^2 x area + 0.04 fF/um x perimeter.
 .subckt resh inp inn outp outn trim0 trim1 trim2 trim3 vcmi vcm trk trkb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd vss
-XOTA gp gn outp outn cmc vbp vbn vdd vss ota
+XOTA gp gn outp outn cmc holdb vbp vbn vdd vss ota
 XCMFB outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 * ---- OTA inputs to vcmi unless holding: NMOS W/L 2u/0.13u; in hold Vds is about 0 (virtual
 * ground at vcmi), so the off switch leaks little onto the held charge
