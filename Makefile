@@ -3,6 +3,7 @@
 #   make test                  what CI runs: build, signoff run on each configuration, pytest, pending
 #   make sim BENCH=x CORNER=tt one bench at one corner while designing
 #   make residue-sweep         the residue path over 10 seeds at every corner (too long for CI)
+#   make crossings             each block's shortest bench at the crossing corners (doc/records/)
 SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON  ?= python3
@@ -15,7 +16,7 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl demo test signoff pytest pending sim residue-sweep clean
+.PHONY: all rtl demo test signoff pytest pending sim residue-sweep crossings clean
 
 all: rtl
 
@@ -53,7 +54,10 @@ sim: rtl
 	signoff sim signoff/klastep.toml $(BENCH) --corner $(CORNER)
 
 residue-sweep: rtl
-	$(PYTHON) benches/residue_sweep.py
+	$(PYTHON) benches/sweep.py residue
+
+crossings: rtl
+	$(PYTHON) benches/sweep.py crossings
 
 clean:
 	rm -rf build

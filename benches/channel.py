@@ -1,28 +1,18 @@
-"""channel bench: the whole Klastep channel on transistors, with the conversion logic acting
-through d_cosim, converting at -70%, 0 and +70% of full scale (x = -0.56, 0, +0.56 Vref;
--0.42, 0, +0.42 V differential) at the corner's supply and temperature, after trim.
+"""Channel bench: the whole channel on transistors, logic in d_cosim, after trim, back to back.
 
-Three transients run side by side, one conversion each, each from power-up with 0.6 us of idle
-(the start-up bench holds the idle for 5 us, DR-6).
+Inputs -70%, 0 and +70% of full scale (x = -0.56, 0, +0.56 Vref) at the corner's supply and
+temperature, with start held high as the macro runs: -70% then 0 back to back in one transient,
++70% in another (both from power-up with 0.6 us of idle; the start-up bench holds 5 us, DR-6).
+The trim code comes from the residue procedure at 1.2 V, 27 C with the corner's process
+(benches/residue.py) and is held here; the demo uses code 8.
 
-Prints (architecture, "Bench contract"):
-  offset_lsb     code at 0 V less 8192
-  gain_err_pct   (code(+70%) - code(-70%)) x 73.24 uV against the ideal 0.84 V, in %
-  power_mw       power from every bench supply, reference and common-mode source (the bias
-                 current's source hangs from vdd, so its power is in vdd's), averaged over each
-                 conversion and over the three; the logic runs as RTL and draws nothing here
-                 (signoff/pending lists the logic's share)
-  peak_v2_step2  largest |v2| in Vref during step 2 (DR-2: <= 0.6 expected)
-  sum_cm_dev_mv  INT1 and INT2 summing-node common mode against vcmi at the end of the first
-                 integration of each step, largest (DR-1: <= 30 mV)
-  code_m70 code_0 code_p70, trim_code; p_vdd_mw p_vddd_mw p_ref_cm_mw (the power's parts)
+Prints offset_lsb (code at 0 less 8192), gain_err_pct (codes at +-70% against the ideal 0.84 V
+span), power_mw (every bench source, averaged over the three conversions; the logic runs as RTL
+and draws nothing here), memory_lsb (R3-9: 1.82 LSB a mV of v1 plus 0.126 LSB a mV of v2 left at
+the end of the reset before the 0 conversion's step 1), peak_v2_step2 (DR-2), sum_cm_dev_mv
+(DR-1), the codes, the trim code and the power's parts.
 
-Trim: the residue bench's procedure (benches/residue.py) runs first at 1.2 V, 27 C with the
-corner's process and picks the code, which is then held at the corner's supply and temperature.
-The demo uses code 8.
-
-`python3 benches/channel.py --demo X` runs one conversion of x = X Vref at the typical corner
-outside signoff and prints its code (the README's main job).
+`python3 benches/channel.py --demo X` converts x = X Vref once at tt outside signoff.
 """
 from __future__ import annotations
 
@@ -37,62 +27,66 @@ from klastep_tb import (CONV_CYCLES, ROOT, T_CYCLE, T_FIRST, VREF, BenchError,  
                         Segment, conversion_deck, corner_from_env, demo_corner, main_guard,
                         meas_bits, need, run_parallel, word_from)
 from klastep.ideal import LSB_V, convert  # noqa: E402
-from klastep.trim import NOMINAL_CODE, TrimError, choose  # noqa: E402
-from residue import path_error, path_jobs, sh_gains, sh_job  # noqa: E402
+from klastep.trim import NOMINAL_CODE  # noqa: E402
+from residue import search_jobs, search_result  # noqa: E402
 
 XS = (-0.56, 0.0, 0.56)
 DATA = [f"data_{b}" for b in range(13, -1, -1)]
 SOURCES = ("vdd", "vddd", "vrefp", "vrefn", "vcm")
+MEM_V1_LSB_PER_MV = 1.82    # code moved by v1 left at the start of step 1 (architecture, "Frame")
+MEM_V2_LSB_PER_MV = 0.126   # and by v2
 
 
-def trim_search(c) -> int:
-    """The residue procedure at 1.2 V, 27 C for the corner's process: the chosen code."""
-    figs = run_parallel(c, path_jobs(c, NOMINAL_CODE, "search_c8", vdd=1.2, temp=27)
-                        + [sh_job(c, 1.2, 27, "search_sh")])
-    e8 = path_error(c, figs[0:3], "search_c8", vdd=1.2)
-    try:
-        return choose(e8, sh_gains(figs[3])).code
-    except TrimError as e:
-        raise BenchError(f"trim chooser refused the data: {e}") from e
-
-
-def conversion(x: float, trim: int, t_first: float, name: str, c):
-    """Deck of one conversion; the control lines read its word, power and DR-1/DR-2 figures."""
-    base = t_first
-    ctl = [meas_bits("c", DATA + ["valid", "ovr"], base + 63.5 * T_CYCLE)]
-    t1, t2 = base, base + CONV_CYCLES * T_CYCLE
-    for src in SOURCES:
-        ctl.append(f"let w_{src} = -v({src})*i({src})")
-        ctl.append(f"meas tran p_{src} AVG w_{src} FROM={t1:.6e} TO={t2:.6e}")
-        ctl.append(f"print p_{src}")
-    a, b = base + 33 * T_CYCLE, base + 63 * T_CYCLE
-    ctl.append("let vtwo = v(xdut.xmod.v2p) - v(xdut.xmod.v2n)")
-    ctl.append(f"meas tran v2hi MAX vtwo FROM={a:.6e} TO={b:.6e}")
-    ctl.append(f"meas tran v2lo MIN vtwo FROM={a:.6e} TO={b:.6e}")
-    ctl.append("print v2hi v2lo")
-    # DR-1: summing-node common mode against vcmi at the end of the first integration (p2) of
-    # each step, where the reset's start condition would show (the edges' kicks are not counted)
-    for step, cyc in (("a", 1), ("b", 33)):
-        t_end = base + (cyc + 1) * T_CYCLE - 6e-9      # p2 falls about 2.3 ns before the edge
-        for i, (p_, n_) in enumerate((("s1p", "s1n"), ("s2p", "s2n"))):
-            ctl.append(f"let e{i} = (v(xdut.xmod.{p_})+v(xdut.xmod.{n_}))/2-v(xdut.vcmi)")
-            ctl.append(f"meas tran cm{i}{step} FIND e{i} AT={t_end:.6e}")
-            ctl.append(f"print cm{i}{step}")
+def conversion(xs, trim: int, name: str, c):
+    """Deck of back-to-back conversions of xs; its control lines read each word, power and the
+    DR-1/DR-2 figures (prefix k for the k-th conversion), and the integrators' state at the end
+    of each reset before step 1."""
+    ctl = []
+    for k, x in enumerate(xs):
+        base = T_FIRST + k * CONV_CYCLES * T_CYCLE
+        ctl.append(meas_bits(f"c{k}", DATA + ["valid", "ovr"], base + 63.5 * T_CYCLE))
+        t1, t2 = base, base + CONV_CYCLES * T_CYCLE
+        for src in SOURCES:
+            ctl.append(f"let w_{src} = -v({src})*i({src})")
+            ctl.append(f"meas tran p{k}_{src} AVG w_{src} FROM={t1:.6e} TO={t2:.6e}")
+            ctl.append(f"print p{k}_{src}")
+        a, b = base + 33 * T_CYCLE, base + 63 * T_CYCLE
+        ctl.append("let vtwo = v(xdut.xmod.v2p) - v(xdut.xmod.v2n)")
+        ctl.append("let vone = v(xdut.xmod.v1p) - v(xdut.xmod.v1n)")
+        ctl.append(f"meas tran v2hi{k} MAX vtwo FROM={a:.6e} TO={b:.6e}")
+        ctl.append(f"meas tran v2lo{k} MIN vtwo FROM={a:.6e} TO={b:.6e}")
+        ctl.append(f"print v2hi{k} v2lo{k}")
+        # the reset of W(63) and W(0) ends when rsti falls, just after the fall of clk in cycle 1
+        t_rst = base + 1.5 * T_CYCLE - 0.5e-9
+        ctl.append(f"meas tran v1left{k} FIND vone AT={t_rst:.6e}")
+        ctl.append(f"meas tran v2left{k} FIND vtwo AT={t_rst:.6e}")
+        ctl.append(f"print v1left{k} v2left{k}")
+        # DR-1: summing-node common mode against vcmi at the end of the first integration (p2)
+        # of each step, where the reset's start condition would show
+        for step, cyc in (("a", 1), ("b", 33)):
+            t_end = base + (cyc + 1) * T_CYCLE - 6e-9      # p2 falls about 2.3 ns before the edge
+            for i, (p_, n_) in enumerate((("s1p", "s1n"), ("s2p", "s2n"))):
+                ctl.append(f"let e{i} = (v(xdut.xmod.{p_})+v(xdut.xmod.{n_}))/2-v(xdut.vcmi)")
+                ctl.append(f"meas tran cm{k}{i}{step} FIND e{i} AT={t_end:.6e}")
+                ctl.append(f"print cm{k}{i}{step}")
     save = (".save v(xdut.vcmi) v(xdut.xmod.s1p) v(xdut.xmod.s1n) v(xdut.xmod.s2p) "
             "v(xdut.xmod.s2n)")
-    return name, conversion_deck(c, [Segment(x, trim)], counts=False, cycles=CONV_CYCLES,
-                                 title=f"Klastep {name}", t_first=t_first,
+    return name, conversion_deck(c, [Segment(x, trim) for x in xs], counts=False,
+                                 cycles=CONV_CYCLES, title=f"Klastep {name}",
                                  extra_control="\n".join(ctl), extra_save=save)
 
 
-def read(figs, c):
-    if need(figs, "c_valid") < c.vddd / 2:
-        raise BenchError("valid is not high in cycle 63")
-    code = word_from(figs, "c", c.vddd, 14, "data")
-    power = {s: need(figs, f"p_{s}") for s in SOURCES}
-    peak = max(abs(need(figs, "v2hi")), abs(need(figs, "v2lo"))) / VREF
-    cm = max(abs(need(figs, f"cm{i}{step}")) for i in (0, 1) for step in "ab")
-    return code, power, peak, cm
+def read(figs, c, k):
+    """Code, power by source, peak |v2| of step 2, DR-1 deviation and memory of conversion k."""
+    if need(figs, f"c{k}_valid") < c.vddd / 2:
+        raise BenchError(f"valid is not high in cycle 63 of conversion {k}")
+    code = word_from(figs, f"c{k}", c.vddd, 14, "data")
+    power = {s: need(figs, f"p{k}_{s}") for s in SOURCES}
+    peak = max(abs(need(figs, f"v2hi{k}")), abs(need(figs, f"v2lo{k}"))) / VREF
+    cm = max(abs(need(figs, f"cm{k}{i}{step}")) for i in (0, 1) for step in "ab")
+    memory = (MEM_V1_LSB_PER_MV * abs(need(figs, f"v1left{k}"))
+              + MEM_V2_LSB_PER_MV * abs(need(figs, f"v2left{k}"))) * 1e3
+    return code, power, peak, cm, memory
 
 
 def main():
@@ -105,19 +99,18 @@ def main():
             raise BenchError(f"demo input {args.demo} Vref is outside +-1 Vref")
         c = demo_corner(ROOT / "build" / "demo")
         trim = NOMINAL_CODE
-        [figs] = run_parallel(c, [conversion(args.demo, trim, T_FIRST, "demo", c)])
-        code, power, _, _ = read(figs, c)
+        [figs] = run_parallel(c, [conversion([args.demo], trim, "demo", c)])
+        code, power, _, _, _ = read(figs, c, 0)
         print(f"input x = {args.demo:+.4f} Vref ({args.demo * VREF * 1e3:+.2f} mV differential), "
               f"trim code {trim}")
         print(f"code = {code}   (ideal arithmetic: {convert(args.demo)['code']}; "
               f"power {sum(power.values()) * 1e3:.3f} mW)")
         return
     c = corner_from_env()
-    trim = trim_search(c)
-    jobs = [conversion(XS[0], trim, T_FIRST, "conv_m70", c),
-            conversion(XS[1], trim, T_FIRST, "conv_0", c),
-            conversion(XS[2], trim, T_FIRST, "conv_p70", c)]
-    res = [read(f, c) for f in run_parallel(c, jobs)]
+    trim = search_result(c, run_parallel(c, search_jobs(c)))[2].code
+    fa, fb = run_parallel(c, [conversion(XS[0:2], trim, "conv_m70_0", c),
+                              conversion(XS[2:3], trim, "conv_p70", c)])
+    res = [read(fa, c, 0), read(fa, c, 1), read(fb, c, 0)]
     codes = [r[0] for r in res]
     power = {s: sum(r[1][s] for r in res) / 3 for s in SOURCES}
     span = (codes[2] - codes[0]) * LSB_V
@@ -133,6 +126,7 @@ def main():
     print(f"p_ref_cm_mw = {(power['vrefp'] + power['vrefn'] + power['vcm']) * 1e3:.4f}")
     print(f"peak_v2_step2 = {max(r[2] for r in res):.4f}")
     print(f"sum_cm_dev_mv = {max(r[3] for r in res) * 1e3:.3f}")
+    print(f"memory_lsb = {res[1][4]:.4f}")
 
 
 if __name__ == "__main__":

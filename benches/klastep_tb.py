@@ -14,9 +14,9 @@ T_FIRST = 1.0 us (idle before it; 5.1 us for the DR-6 case); each conversion tak
 (6.4 us) with start held high, and the word is valid during cycle 63.
 
 Simulation settings: trap integration (gear if trap stops on a too small time step), reltol 1e-3,
-time step at most 1 ns; trap gave the same codes as gear at tt and a quarter less time. A
-conversion costs about 10 CPU-minutes: the device evaluation of some 640 PSP transistors is 90% of the time (ngspice's
-rusage), which neither KLU, bypass nor trtol changes (design notes).
+time step at most 2.5 ns; trap gave the same codes as gear at tt and a quarter less time. Device
+evaluation of the PSP transistors is about 90% of the time (ngspice's rusage), which neither KLU,
+bypass nor trtol changes (design notes); the CI tally in doc/ counts the transients.
 """
 from __future__ import annotations
 
@@ -35,6 +35,8 @@ RAMP = 200e-9                    # supplies ramp from 0 (no operating point: the
                                  # starts from all nodes at 0, as the chip does)
 CONV_CYCLES = 64
 VREF = 0.75
+TMAX = 2.5e-9                    # largest time step of a conversion transient ("Kit and tool notes",
+                                 # "Found on the first channel": 21% less time, 54 uV on a 130 mV residue)
 
 
 class BenchError(RuntimeError):
@@ -236,7 +238,7 @@ AOUT [{outs}] [{' '.join(names)}] bout
 .save v(xdut.xmod.v1p) v(xdut.xmod.v1n) v(xdut.xmod.v2p) v(xdut.xmod.v2n)
 .save v(xdut.xmod.shp) v(xdut.xmod.shn)
 {extra_save}
-.tran 1n {t_end:.6e} uic
+.tran 1n {t_end:.6e} 0 {TMAX:.3e} uic
 .control
 run
 {extra_control}
@@ -330,9 +332,17 @@ def word_from(figs: dict, prefix: str, vddd: float, width: int, stem: str,
     return val
 
 
+def cpu_minutes() -> float:
+    """CPU time of every ngspice run this process has waited for, in minutes."""
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (r.ru_utime + r.ru_stime) / 60
+
+
 def main_guard(fn):
-    """Run a bench's main and print its wall time (bench_minutes, DR-9: CI shows each bench's
-    time); any BenchError ends the process non-zero with its message."""
+    """Run a bench's main and print its wall time (bench_minutes) and the CPU time of its ngspice
+    runs (cpu_minutes, the CI tally's unit); any BenchError ends the process non-zero with its
+    message."""
     import time
     start = time.monotonic()
     try:
@@ -341,3 +351,4 @@ def main_guard(fn):
         print(f"bench error: {e}", file=sys.stderr)
         sys.exit(1)
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")

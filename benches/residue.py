@@ -1,29 +1,21 @@
-"""residue bench: the residue path's gain error, before and after trim, on transistors in closed
-loop with the real comparator and the conversion logic in d_cosim (DR-8).
+"""Residue bench: the residue path's gain error before and after trim, on transistors.
 
-Path gain. Three DC inputs, each in its own transient from power-up (they run side by side),
-through step 1 and the residue sample-and-hold's flip. For each: N1 (the logic's read-out) and
-the held output V_sh at the end of step 2's first p1. (One transient with the conversions cut
-short by rst_n did not serve: the integrators' reset leaves a residue of the previous state,
-design notes.) The fit
-    V_sh = c0 + c1 x + c2 N1
-separates the offset (c0) and the input path's gain (c1, which a channel gain error moves) from
-the residue gain G = -c2 / (0.25 Vref), the gain step 2 sees against step 1's count (second
-review, case 1: a two-point slope reads input-path gain as residue gain). Two inputs share an N1
-and the third has the next one, so the fit is well posed; a fit whose N1 do not differ fails.
-gain error e = G / 1.1770 - 1.
+Closed loop with the real comparator and the conversion logic in d_cosim (DR-8). Three DC inputs,
+each in its own transient from power-up (run side by side), through step 1, the S/H's track and
+flip, and step 2's first p1. The residue is read where step 2 samples it (R3-4): the voltage
+across Cs1, (xp - rpp) - (xn - rpn), just before p1 falls in cycle 33. The fit
+    V_cs1 = c0 + c1 x + c2 N1
+separates the offset and the input path's gain (c1) from the residue gain G = -c2 / (0.25 Vref)
+(R2-1); gain error e = G / 1.1770 - 1.
 
-Trim search: at 1.2 V, 27 C with the corner's process (and seed): e at code 8, the
-sample-and-hold's own gain at every code from one held input (a resh-only transient), and
-klastep.trim.choose picks the code (its JSON record is left in $SIGNOFF_DIR/trim_record.json).
-At 1.2 V, 27 C (tt, and the mismatch seeds) the path is measured again with the chosen code
-when it is not 8. At a corner of other supply and temperature the path is measured at code 8
-there (untrimmed) beside the search, and the trimmed error is that measurement moved by the
-S/H's own gain ratio between the chosen code and code 8, also measured there: the code changes
-only the S/H's trim capacitors. (All transients of a round run side by side.)
+Trim: at 1.2 V, 27 C with the corner's process and seed, e at code 8 and the S/H's own gain at
+every code (a resh-only transient); klastep.trim.choose picks the code (record in
+$SIGNOFF_DIR/trim_record.json). The trimmed error is the error measured at the corner at code 8
+moved by the S/H's gain ratio between the chosen code and code 8, measured at the corner (the
+code moves only the S/H's trim capacitors; R3-1: no second path measurement).
 
-Prints: gain_err_pct gain_err_untrimmed_pct trim_code, gain_err_search_c8_pct (at 1.2 V, 27 C)
-and sh_gain_c8 (the S/H alone, code 8).
+Prints: gain_err_pct gain_err_untrimmed_pct trim_code, gain_err_search_c8_pct (at 1.2 V, 27 C),
+sh_gain_c8 (the S/H alone, code 8), and the bench's time.
 """
 from __future__ import annotations
 
@@ -50,22 +42,27 @@ N1_BITS = [f"n1_{b}" for b in range(9, -1, -1)]
 SH_VIN = 0.15            # held input of the S/H gain sweep, a side: 0.3 V differential
 
 
+CS1_SAVE = ("v(xdut.xmod.xp) v(xdut.xmod.xn) v(xdut.xmod.xsam.rpp) v(xdut.xmod.xsam.rpn)")
+
+
 def path_jobs(c, trim, name, vdd=None, temp=None):
     """Decks measuring the residue path at a trim code: one a DC input, each from power-up
-    through step 1 and the flip (three transients that run side by side)."""
+    through step 1, the flip and step 2's first sample (three transients that run side by
+    side)."""
     jobs = []
     for k, x in enumerate(XS):
-        t_sh = T_FIRST + 33.5 * T_CYCLE - 1e-9      # end of step 2's first p1
+        t_cs = T_FIRST + 33.5 * T_CYCLE - 0.5e-9    # p1 of cycle 33 falls just after clk
         t_v2 = T_FIRST + 32 * T_CYCLE - 1e-9        # end of cycle 31: INT2 holds the residue
-        ctl = ["let dsh = v(xdut.xmod.shp) - v(xdut.xmod.shn)",
+        ctl = ["let dcs = (v(xdut.xmod.xp) - v(xdut.xmod.xsam.rpp))"
+               " - (v(xdut.xmod.xn) - v(xdut.xmod.xsam.rpn))",
                "let dtwo = v(xdut.xmod.v2p) - v(xdut.xmod.v2n)",
-               f"meas tran vsh FIND dsh AT={t_sh:.6e}",
+               f"meas tran vcs FIND dcs AT={t_cs:.6e}",
                f"meas tran vtwo FIND dtwo AT={t_v2:.6e}",
-               "print vsh vtwo",
+               "print vcs vtwo",
                meas_bits("s", N1_BITS, T_FIRST + 33.8 * T_CYCLE)]
         deck = conversion_deck(c, [Segment(x, trim)], counts=True, cycles=SEG_CYCLES,
                                title=f"Klastep {name} x={x}", vdd=vdd, vddd=vdd, temp=temp,
-                               extra_control="\n".join(ctl))
+                               extra_control="\n".join(ctl), extra_save=".save " + CS1_SAVE)
         jobs.append((f"{name}_{k}", deck))
     return jobs
 
@@ -74,19 +71,19 @@ def path_error(c, figs, name, vdd=None):
     """Residue path gain error (relative) from the three-input fit of path_jobs' figures."""
     vddd = c.vddd if vdd is None else vdd
     n1 = [word_from(f, "s", vddd, 10, "n1", signed=True) for f in figs]
-    vsh = [need(f, "vsh") for f in figs]
+    vcs = [need(f, "vcs") for f in figs]
     v2 = [need(f, "vtwo") for f in figs]
     if len(set(n1)) < 2:
         raise BenchError(f"{name}: all three inputs gave N1 = {n1[0]}: the fit is not posed")
     a = np.column_stack([np.ones(3), XS, n1])
     if abs(np.linalg.det(a)) < 1e-6:
         raise BenchError(f"{name}: inputs (x, N1) = {list(zip(XS, n1))} are collinear")
-    c0, c1, c2 = np.linalg.solve(a, np.array(vsh))
+    c0, c1, c2 = np.linalg.solve(a, np.array(vcs))
     g = -c2 / (0.25 * VREF)
     for k in range(3):
         ideal = 0.25 * (WEIGHT_SUM * XS[k] - n1[k])
         print(f"# {name}: x {XS[k]:.4f} N1 {n1[k]} residue ideal {ideal:+.4f} Vref, "
-              f"v2 {v2[k] / VREF:+.4f} Vref, V_sh {vsh[k]:+.5f} V", file=sys.stderr)
+              f"v2 {v2[k] / VREF:+.4f} Vref, V_cs1 {vcs[k]:+.5f} V", file=sys.stderr)
     return g / G_IDEAL - 1.0
 
 
@@ -153,38 +150,43 @@ def sh_gains(figs):
     return [need(figs, f"out{k}") / (2 * SH_VIN) for k in range(CODES)]
 
 
+def search_jobs(c):
+    """The trim search's decks at 1.2 V, 27 C for the corner's process and seed: the path at
+    code 8 (three transients) and the S/H alone at every code."""
+    return (path_jobs(c, NOMINAL_CODE, "search_c8", vdd=1.2, temp=27)
+            + [sh_job(c, 1.2, 27, "search_sh")])
+
+
+def search_result(c, figs):
+    """e at code 8, the S/H's gains and the chooser's pick from search_jobs' figures."""
+    e8 = path_error(c, figs[0:3], "search_c8", vdd=1.2)
+    gains = sh_gains(figs[3])
+    try:
+        return e8, gains, choose(e8, gains)
+    except TrimError as e:
+        raise BenchError(f"trim chooser refused the data: {e}") from e
+
+
 def main():
     """Trim search at 1.2 V, 27 C for the corner's process (and seed); then the corner."""
     c = corner_from_env()
     nominal = abs(c.vdd - 1.2) < 1e-9 and abs(c.temp - 27) < 1e-9
-    jobs = path_jobs(c, NOMINAL_CODE, "search_c8", vdd=1.2, temp=27)
-    jobs.append(sh_job(c, 1.2, 27, "search_sh"))
+    jobs = search_jobs(c)
     if not nominal:
         jobs += path_jobs(c, NOMINAL_CODE, "corner_c8")
         jobs.append(sh_job(c, c.vdd, c.temp, "corner_sh"))
     figs = run_parallel(c, jobs)
-    e8 = path_error(c, figs[0:3], "search_c8", vdd=1.2)
-    gains = sh_gains(figs[3])
-    try:
-        ch = choose(e8, gains)
-    except TrimError as e:
-        raise BenchError(f"trim chooser refused the data: {e}") from e
+    e8, gains, ch = search_result(c, figs[0:4])
     (c.workdir / "trim_record.json").write_text(
         ch.record(corner=c.name, process=c.process, seed=c.seed, vdd=1.2, temp=27,
                   inputs_vref=list(XS), sh_gains=gains) + "\n")
     print(f"# trim search: e(code 8) {e8 * 100:+.3f}%, chosen code {ch.code}, predicted "
           f"{ch.predicted_err * 100:+.3f}%", file=sys.stderr)
     if nominal:
-        e_untrim = e8
-        if ch.code == NOMINAL_CODE:
-            e_trim = e8
-        else:
-            e_trim = path_error(c, run_parallel(c, path_jobs(c, ch.code, "corner_trimmed")),
-                                "corner_trimmed")
+        e_untrim, g = e8, gains
     else:
-        e_untrim = path_error(c, figs[4:7], "corner_c8")
-        g = sh_gains(figs[7])
-        e_trim = (1 + e_untrim) * g[ch.code] / g[NOMINAL_CODE] - 1
+        e_untrim, g = path_error(c, figs[4:7], "corner_c8"), sh_gains(figs[7])
+    e_trim = (1 + e_untrim) * g[ch.code] / g[NOMINAL_CODE] - 1
     print(f"trim_code = {ch.code}")
     print(f"sh_gain_c8 = {gains[NOMINAL_CODE]:.5f}")
     print(f"gain_err_search_c8_pct = {e8 * 100:.4f}")

@@ -1,0 +1,176 @@
+Klastep design review table
+===========================
+
+Every finding of the reviews of Klastep's plan and of its first transistor channel: the plan's
+review (DR-1 to DR-10, "Klastep design review of the plan"), the second review of the plan
+(R2-1, R2-2) and the review of the first channel and of its revision (R3-1 to R3-10, same
+document, "Second round: the first transistor channel"). Each row gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and that run's result.
+A result names the run that made it. Where the part that shows a fix is not built yet, the row
+says so and signoff/pending lists it.
+
+Severity: **high**, a conversion is wrong or a locked row fails; **medium**, a budget or a
+margin of the plan is lost, or a bench could not see a fault; **low**, a figure is reported
+wrongly.
+
+Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.md's results;
+**dev** is ``signoff sim signoff/klastep.toml BENCH --corner C`` on the commit named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 20 24
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result
+   * - DR-1
+     - The reset shorted Ci across different common modes: summing nodes start near 0.55 V and
+       relax over the first integrations (12 LSB for 1% of the first step).
+     - high
+     - Differential reset: outputs shorted, summing nodes at vcmi, each Ci keeps vcm - vcmi.
+     - channel bench ``sum_cm_dev_mv`` (own row sum_node_cm, at most 30 mV) at every corner
+     - RESULT_DR1
+   * - DR-2
+     - ffsum had no step-2 input: v2 reached 1.5 Vref, DNL -1.0/+1.25.
+     - high
+     - The sampler exports its muxed node (xp, xn) to ffsum.
+     - channel bench ``peak_v2_step2`` (own row step2_v2_range, at most 0.6 Vref)
+     - RESULT_DR2
+   * - DR-3
+     - Comparator offset ate the residue range (3 sigma overloads step 2).
+     - high
+     - Offset sigma at most 2.5 mV at the sum node (larger pair, longer latch); the model's DNL
+       at 3 sigma.
+     - comp bench ``offset_mv`` over 10 seeds at tt (own row comp_offset_sigma); the model's DNL
+     - RESULT_DR3
+   * - DR-4
+     - The trim procedure could not resolve one step from rounded codes.
+     - high
+     - D from the n1/n2 read-out, levels with large abs(n2), repeats, bias removed.
+     - the tester trim procedure and its row trim_choice on the model
+     - pending: the tester procedure and the model are not built yet (signoff/pending,
+       trim_choice); the residue bench's chooser is covered by tests/test_trim.py
+   * - DR-5
+     - The shared OTA was budgeted at INT1's load only; INT2 and the S/H loops fell to 33-58 deg.
+     - high
+     - The S/H tracks through cycle 31 and flips in 32; margins specified in the three heaviest
+       loops.
+     - stability bench ``pm_int2_deg``, ``pm_sh_deg`` in exactly those loops (locked rows)
+     - RESULT_DR5
+   * - DR-6
+     - CMFBs were clocked by gated phases: the common mode drifted through idle.
+     - high
+     - CMFB phases free-running; idle holds both integrators in reset.
+     - startup bench (locked row startup, 5 us of idle)
+     - RESULT_DR6
+   * - DR-7
+     - Settling was budgeted for 0.3 V while INT1 takes 0.675 V steps.
+     - medium
+     - Slew sized for 0.675 V; the settling bench prints ``int1_fs_ns``.
+     - settling bench ``int1_fs_ns`` (own row settle_int1_fs, at most 45 ns)
+     - RESULT_DR7
+   * - DR-8
+     - An open-loop residue bench read OTA offset as gain.
+     - high
+     - Closed loop with the real comparator and logic; a three-input fit; the S/H's gain at
+       every code from one held input.
+     - residue bench and its seeds (locked rows residue_gain_trimmed and _mismatch)
+     - RESULT_DR8
+   * - DR-9
+     - The CI run time did not add up.
+     - medium
+     - A tally in the plan; residue mismatch at tt with the cross product as a make target.
+     - CI tally (doc/ci-tally.md); each command bench prints ``cpu_minutes``
+     - RESULT_DR9
+   * - DR-10
+     - The noise tally was wrong (ff_hot kT/C 32 uV, quantisation 23 uV) and the stretch rows
+       out of reach.
+     - medium
+     - Cs1 1.5 pF, Cs2 0.4 pF: about 30 uV and 79.7 dB at ff_hot.
+     - noise bench at every corner with its breakdown (stretch row noise_stretch)
+     - RESULT_DR10
+   * - R2-1
+     - A two-point residue slope read the input path's gain as residue gain.
+     - high
+     - Three DC inputs fitted on [1, x, N1]; the residue gain is the N1 coefficient.
+     - residue bench (its fit refuses inputs that share one N1 or are collinear)
+     - fixed: the fit runs in every residue result of this table
+   * - R2-2
+     - The power row left out the logic.
+     - medium
+     - The flow reports the logic's power at 1.2 V, 27 C with a conversion's activity; the
+       channel bench adds it.
+     - flow (not built yet)
+     - pending: the logic's flow is not built (signoff/pending, logic_power)
+   * - R3-1
+     - The sign-off run did not fit CI: one residue transient cost 6 CPU-minutes (trtol = 1
+       forced by the XSPICE devices) and CI took 99 of its 120 minutes.
+     - high
+     - Maximum time step 2.5 ns; trimmed residue error from the S/H's own gain ratio (no second
+       path measurement); channel conversions back to back; at most 450 PSP devices.
+     - CI tally (doc/ci-tally.md); ``cpu_minutes`` of each command bench
+     - RESULT_R31
+   * - R3-2
+     - The integrators' reset kept 25 to 67% of their state: the live OTA drove about 60 uA into
+       the output short.
+     - high
+     - ``ota`` gets ``rst``, an NMOS across its first-stage outputs, driven by the reset; the
+       output short conducts at ss_cold.
+     - reset deck (own rows reset_v1_step1, reset_v2_step1, reset_v1_step2, reset_v2_step2) at
+       every corner; channel bench ``memory_lsb``
+     - RESULT_R32
+   * - R3-3
+     - Transmission gates near vcm do not conduct at ss_cold (49 kOhm at 0.55 V): step-2 mux,
+       S/H track and flip, v1 onto Cs2, ffsum, CMFB.
+     - high
+     - Bootstrapped or gate-boosted switches wherever a node between 0.3 and 0.8 V is switched.
+     - switches deck (own rows) at every corner; residue rows at ss_cold
+     - RESULT_R33
+   * - R3-4
+     - The residue bench read the S/H output, not what step 2 samples.
+     - medium
+     - The residue is read as the voltage across Cs1 just before p1 falls in cycle 33.
+     - residue bench (benches/residue.py, ``path_jobs``)
+     - RESULT_R34
+   * - R3-5
+     - Input noise 45 to 61 uV: SNDR 75.3 dB at ff_hot against 76.
+     - high
+     - INT1's OTA noise down (pair gm, Cc); at most 40 uV at ff_hot.
+     - noise bench at every corner; the model's SNDR
+     - RESULT_R35
+   * - R3-6
+     - The OTA's output common mode moved 23 to 45 mV from vcm with the corner.
+     - high
+     - vbcm from a replica of the OTA's balance; the replica loop's phase margin is printed.
+     - startup bench (locked row startup); stability bench ``pm_rep_deg`` (own row)
+     - RESULT_R36
+   * - R3-7
+     - The CI tally still did not close (4.4 CPU-minutes a transient at 450 devices; the channel
+       converts 128 cycles a transient).
+     - medium
+     - Device cap of 450 including the new switches; P re-measured at the real count.
+     - CI tally (doc/ci-tally.md); whole ``.ci/run`` within 70 minutes on 8 cores
+     - RESULT_R37
+   * - R3-8
+     - One reset window could leave 0.56 LSB that no budget or model sees.
+     - medium
+     - The bound is taken from 0.55 V over W(63) and W(0); the model carries the fraction left.
+     - reset deck (own row reset_v1_step1); the model bench
+     - RESULT_R38
+   * - R3-9
+     - memory_lsb from two rounded codes cannot resolve its bound.
+     - low
+     - Memory from the integrators' analog state at the end of the reset, 1.82 and 0.126 LSB a mV.
+     - channel bench ``memory_lsb`` (own row channel_memory, at most 0.5 LSB)
+     - RESULT_R39
+   * - R3-10
+     - Bootstrapped switches can overstress their oxide while they close across terminals far
+       apart.
+     - high
+     - A fixed boosted gate of at most the lowest passed level + vdd + 0.1 V with a PMOS in
+       parallel, or terminals equalised first.
+     - switches deck ``vg_margin_v`` at every corner
+     - RESULT_R310

@@ -59,7 +59,7 @@ judged on the schematic (no block is drawn yet).
 | bootstrapped switch Ron, ohm (<= 300) / leakage, nA (<= 1) | 116 / 0.003 | 164 / 0.0004 | 177 / 0.004 | 108 / 0.26 | dev |
 | input noise, uV (stretch <= 35) | 52.2 (OTA1 46.4, Cs1 22.4) | 45.5 (OTA1 40.7, Cs1 18.8) | 54.9 (OTA1 48.6, Cs1 23.9) | 60.6 (OTA1 53.6, Cs1 26.4) | CI |
 
-`python3 docs/results.py --run "..."` writes this table and docs/results.md from a finished
+`python3 doc/results.py --run "..."` writes this table and doc/results.md from a finished
 `signoff run` (its report.json); it has not been run on a finished run yet.
 
 Not met and open (signoff/pending): the residue gain after trim at ss_cold (-1.79%), the OTAs' output common mode (start-up), DR-1's
@@ -81,7 +81,7 @@ On a fresh machine with the tools below, from the repository's root:
     make test        # what CI runs (.ci/run): build, signoff run on each configuration, pytest, pending
 
 `make sim BENCH=channel CORNER=tt` runs one bench at one corner while designing;
-`make residue-sweep` runs the residue path over 10 seeds at every corner (docs/records/).
+`make residue-sweep` runs the residue path over 10 seeds at every corner (doc/records/).
 
 ## Tools the project needs
 
@@ -104,4 +104,4 @@ On a fresh machine with the tools below, from the repository's root:
 | klastep/ | product code: ideal arithmetic, trim chooser, SNDR, DNL |
 | tests/ | pytest; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (planted faults) |
 | signoff/ | klastep.limits.toml (locked copy), klastep.toml (cells, benches, own rows, faults), pending |
-| docs/ | design notes, review table, records of long runs, attempts |
+| doc/ | design notes, review table, records of long runs, attempts |

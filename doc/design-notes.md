@@ -27,7 +27,7 @@ last within each block.
 - **The output common mode rests up to +45 mV from vcm (ff_hot) (open).** vbcm is a copy of vbn
   while the OTA's current balance moves with the corner, so the CMFB's rest point moves; the
   startup row's 20 mV band fails at ff_hot. A replica-based vbcm brought it within 2 mV at every
-  corner in the block benches (docs/attempts/ota-v2.md); not yet run in the channel. On the way
+  corner in the block benches (doc/attempts/ota-v2.md); not yet run in the channel. On the way
   there: the replica's swings broke the benches' operating point (fixed by clamping vbcm in
   their ideal CM sources), a 1/8-scale replica gave a 28 mV CM sigma (1/4 scale), the CM pair
   ran out of range (re-balanced for 10 uA of correction each way), a start-up latch at ss_hot
@@ -36,7 +36,7 @@ last within each block.
 - **INT1's OTA noise is four times its budget (open).** 46 uV (ota1_uv, noise bench at tt)
   against 12 uV: the summing nodes' noise is the OTA's input noise over a 100 MHz closed loop,
   and the folding sinks and loads add as much as the pair. More pair current and a larger Cc
-  brought it to 34 uV (docs/attempts/ota-v2.md).
+  brought it to 34 uV (doc/attempts/ota-v2.md).
 
 ## Bootstrapped switch, sampler, int2_in, ffsum (cells/bootsw.spice, sampler.spice, ...)
 

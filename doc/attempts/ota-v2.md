@@ -5,7 +5,7 @@ What the first OTA misses: its output common mode rests up to +45 mV from vcm at
 reference vbcm is a copy of vbn while the OTA's current balance moves with the corner; and INT1's
 OTA noise (ota1_uv, 46 uV at tt in the noise bench) is far over the plan's 12 uV.
 
-What was tried (docs/attempts/ota-v2.patch, against the cells as committed with it):
+What was tried (doc/attempts/ota-v2.patch, against the cells as committed with it):
 - bias: vbcm from a quarter-scale replica of one half of the OTA's first stage, its input at
   vcmi, fed back onto its own CM-pair gate, held within about -40/+25 mV of its working point;
   vcmi decoupling 10 pF. ota.spice and bias.spice then belong together.
