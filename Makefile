@@ -15,7 +15,7 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl demo test signoff pytest pending sim residue-sweep clean
+.PHONY: all rtl layout demo test signoff pytest pending sim residue-sweep clean
 
 all: rtl
 
@@ -30,12 +30,18 @@ build/cosim/klastep_cosim_counts: $(RTL) tb/klastep_cosim_counts.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL) tb/klastep_cosim_counts.sv
 
+# the drawn OTA and CMFB: Magic from the kit's generators, then the EXTBlock that Magic's GDS lacks
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl
+	for c in ota cmfb; do klayout -zz -r layout/extblock.py -rd gds=build/layout/$$c.gds; done
+
 demo: rtl
 	$(PYTHON) benches/channel.py --demo $(VIN)
 
 test: rtl signoff pytest pending
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  start=$$(date +%s); \
@@ -49,7 +55,7 @@ pytest: rtl
 pending:
 	@echo "== signoff/pending (what is not met yet)"; cat signoff/pending
 
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/klastep.toml $(BENCH) --corner $(CORNER)
 
 residue-sweep: rtl
