@@ -104,7 +104,8 @@ proc riser {net x y} {
 }
 
 # Place a MOS device from the kit's generator with its boundary's lower left at x, y; wire its
-# drain and source columns to metal3 straps and its gate bar out to the side, each to a riser.
+# drain and source columns to metal2 straps (both gate bars drawn, for the implant rules at the
+# finger ends) and its gate bar out to the side, each to a metal4 riser.
 # dcol: the drain column used for its riser (0 or 2); gside: gate riser right (1) or left (-1).
 proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
     global gap
