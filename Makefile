@@ -31,11 +31,14 @@ build/cosim/klastep_cosim_counts: $(RTL) tb/klastep_cosim_counts.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL) tb/klastep_cosim_counts.sv
 
-# the drawn OTA and CMFB: Magic from the kit's generators, then the EXTBlock that Magic's GDS lacks
+# the drawn OTA and CMFB: Magic from the kit's generators, then the EXTBlock that Magic's GDS
+# lacks; the channel simulates their extraction with parallel fingers merged (layout/merge.py)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl
 	for c in ota cmfb; do klayout -zz -r layout/extblock.py -rd gds=build/layout/$$c.gds; done
+	signoff extract signoff/ota.toml ota cmfb
+	$(PYTHON) layout/merge.py ota cmfb
 
 demo: rtl
 	$(PYTHON) benches/channel.py --demo $(VIN)
