@@ -7,7 +7,7 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed
 * Loads: the gates each output drives in the channel (cells/*.spice) at 1.3 fF/um of gate width
 * (sg13_lv, L = 0.13 um), times 1.5, plus 30 fF of wire, rounded up: p1 p2 100 fF, p1b 60, p2b 70,
 * p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60, rsti 60, rstib 50, trk 60, trkb 90,
-* hold 100, holdb 160, sel selb 40 fF.
+* hold 140, holdb 200 fF (hold also selects step 2's input).
 * The retiming latches start defined (.ic, uic) at 0: no reset port.
 * Prints (all edges at vddd/2):
 *   gap_min_ns, gap_max_ns  non-overlap p1 fall -> p2 rise and p2 fall -> p1 rise, over all pairs
@@ -17,7 +17,7 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed
 *   dgap_min_ns             p1d fall -> p2 rise and p2d fall -> p1 rise (least; > 0: no overlap)
 *   cut_pulses              p1, p2, p1d, p2d, pc pulses shorter than 40 ns (must be 0)
 *   count_err               |pulses - 6| summed over p1, p2, p1d, p2d, pc (must be 0)
-*   lvl_after_p1_ns         least time from the last q1 fall to a level edge (rsti trk hold sel)
+*   lvl_after_p1_ns         least time from the last q1 fall to a level edge (rsti trk hold)
 *   lvl_before_p2_ns        least time from a level edge to the next q2 rise
 *   edge_max_ns             slowest 10-90 % edge of p1, p2 (rise and fall, first pulse)
 *   power_uw                vddd power over cycles 1 to 12 (run toggling, all loads driven)
@@ -29,10 +29,9 @@ Vrun  run  0 PWL(0n 0 113n 0 113.2n {vddd} 413n {vddd} 413.2n 0 513n 0 513.2n {v
 Vrst  rsti_in 0 PWL(0n 0 213n 0 213.2n {vddd} 313n {vddd} 313.2n 0 613n 0 613.2n {vddd} 913n {vddd} 913.2n 0)
 Vtrk  trk_in  0 PWL(0n 0 113n 0 113.2n {vddd} 513n {vddd} 513.2n 0)
 Vhold hold_in 0 PWL(0n 0 513n 0 513.2n {vddd} 813n {vddd} 813.2n 0)
-Vsel  sel_in  0 PWL(0n 0 313n 0 313.2n {vddd} 913n {vddd} 913.2n 0)
 
-Xdut clk run rsti_in trk_in hold_in sel_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b
-+ rsti rstib trk trkb hold holdb sel selb vddd vss clkgen
+Xdut clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b
++ rsti rstib trk trkb hold holdb vddd vss clkgen
 
 C1  p1    0 100f
 C2  p1b   0 60f
@@ -51,18 +50,16 @@ C14 rsti  0 60f
 C15 rstib 0 50f
 C16 trk   0 60f
 C17 trkb  0 90f
-C18 hold  0 100f
-C19 holdb 0 160f
-C20 sel   0 40f
-C21 selb  0 40f
+C18 hold  0 140f
+C19 holdb 0 200f
 
 * defined start of the retiming latches (all levels 0, run 0)
 .ic v(xdut.ram)=0 v(xdut.run_ab)={vddd} v(xdut.rbm)={vddd} v(xdut.run_b)=0 v(xdut.run_bb)={vddd}
 + v(xdut.rsm)=0 v(rstib)={vddd} v(rsti)=0 v(xdut.trm)=0 v(trkb)={vddd} v(trk)=0
-+ v(xdut.hom)=0 v(holdb)={vddd} v(hold)=0 v(xdut.sem)=0 v(selb)={vddd} v(sel)=0
++ v(xdut.hom)=0 v(holdb)={vddd} v(hold)=0
 
 .options method=gear reltol=1e-4
-.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk) v(hold) v(sel)
+.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk) v(hold)
 
 .control
 set num_threads=1
@@ -73,7 +70,7 @@ let vh = v(vddd)[0] / 2
 let n = length(time)
 let tt = time
 * ---- edges of each signal at vh, interpolated: r_SIG, f_SIG (up to 40), nr_SIG, nf_SIG
-foreach sig p1 p2 pc p1d p2d q1 q2 rsti trk hold sel
+foreach sig p1 p2 pc p1d p2d q1 q2 rsti trk hold
   let x = v($sig)
   let rr = vector(40) * 0
   let ff = vector(40) * 0
@@ -239,7 +236,7 @@ end
 let lvl_after_p1_ns = 1e3
 let lvl_before_p2_ns = 1e3
 let nlvl = 0
-foreach sig rsti trk hold sel
+foreach sig rsti trk hold
   foreach dir 1 2
     if $dir = 1
       let e = r_$sig

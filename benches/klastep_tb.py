@@ -223,7 +223,7 @@ Vt3 trim3_in 0 {pwl(trims[3])}
 Vt2 trim2_in 0 {pwl(trims[2])}
 Vt1 trim1_in 0 {pwl(trims[1])}
 Vt0 trim0_in 0 {pwl(trims[0])}
-XDUT vinp vinn vrefp vrefn vcm ibias clk run rst_int trk hold sel_res tq3 tq2 tq1 tq0 d vdd vddd 0
+XDUT vinp vinn vrefp vrefn vcm ibias clk run rst_int trk hold tq3 tq2 tq1 tq0 d vdd vddd 0
 + klastep
 * conversion logic in Icarus; bridges: 50 ps in, 200 ps edges out, thresholds at vddd/2
 AIN [clk rst_n start d trim3_in trim2_in trim1_in trim0_in] [dclk drst dstart dd dt3 dt2 dt1 dt0] bin

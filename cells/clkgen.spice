@@ -1,23 +1,24 @@
 * clkgen: Klastep clock generator, on vddd. Own static CMOS gates from sg13_lv devices only
-* (110 transistors).
+* (102 transistors).
 *
-* Ports: clk run rsti_in trk_in hold_in sel_in p1 p1b p1d p1db p2 p2b p2d p2db pc
-*        q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb vddd vss
+* Ports: clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc
+*        q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
 *   clk          10 MHz, 50 % duty: clk high = p1 (sample), clk low = p2 (integrate)
-*   run, rsti_in, trk_in, hold_in, sel_in
+*   run, rsti_in, trk_in, hold_in
 *                the sequencer's levels; they change a few ns after a rising clk edge
 *   p1, p2       non-overlapping phases (gap 2 to 4 ns), each with its complement (b)
 *   p1d, p2d     rise with p1, p2 and fall about 1 ns after them (bottom-plate sampling)
 *   pc           comparator clock: rises about 1.1 ns after p1 falls (before p2 rises), falls at
 *                the rising clk edge together with p2, well before p1 rises again
 *   q1, q2       free-running non-overlapping CMFB phases, the same timing as p1, p2, never gated (DR-6)
-*   rsti, trk, hold, sel (and complements)
-*                the levels, retimed
+*   rsti, trk, hold (and complements)
+*                the levels, retimed; hold also selects step 2's input (the sequencer's
+*                sel_res equals hold in every window)
 *   vddd vss     digital supply and ground (NMOS bulks to vss, PMOS bulks to vddd)
 * Loads assumed (benches/clkgen.sp): the gates each output drives in the channel at 1.3 fF/um of
 * gate width (sg13_lv at L = 0.13 um, measured), times 1.5, plus 30 fF of wire, rounded up:
 * p1 p2 100 fF, p1b 60, p2b 70, p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60,
-* rsti 60, rstib 50, trk 60, trkb 90, hold 100, holdb 160, sel selb 40 fF. Edges about 0.3 ns.
+* rsti 60, rstib 50, trk 60, trkb 90, hold 140, holdb 200 fF. Edges about 0.3 ns.
 *
 * Structure. A master non-overlap pair n1 (clk high) and n2 (clk low) from two cross-coupled NORs;
 * each NOR sees the other's output through two long-channel inverters (the gap). The phases are
@@ -33,7 +34,7 @@
 *
 * Timing (cycle k: rising clk edge R(k), falling edge F(k) = R(k) + 50 ns; the sequencer sets its
 * levels L(k) a few ns after R(k)):
-*   A latches (run -> run_ab, rsti, trk, hold, sel) are transparent while pce is high, i.e. from
+*   A latches (run -> run_ab, rsti, trk, hold) are transparent while pce is high, i.e. from
 *   about 1 ns after p1 falls at F(k) to R(k+1): they take L(k) there and hold it while clk is
 *   high. The B latch (run_ab -> run_b) is transparent while q1 is high (clk high of cycle k+1,
 *   from after p2d of cycle k has fallen) and holds while clk is low.
@@ -42,7 +43,7 @@
 *   So p1 and p2 of cycle k+1 both follow the run level set just after R(k); a phase is either
 *   whole or absent: run_ab changes only while q1 and p1 are low (p1d follows p1 and needs no
 *   further care), run_b only while q2, p2 and pc are low and after p2d has fallen.
-*   rsti, trk, hold, sel change about 1.4 ns (tt; 1.25 to 2.15 ns over the corners) after p1 of
+*   rsti, trk, hold change about 1.4 ns (tt; 1.25 to 2.15 ns over the corners) after p1 of
 *   cycle k falls, after p1d has fallen (by 0.3 ns or more) and 0.3 ns or more before p2 rises,
 *   i.e. between phases while clk is low; then they hold a whole cycle: L(k)
 *   is in force from F(k) + 1.4 ns to F(k+1) + 1.4 ns, i.e. through p2 of cycle k and p1 of cycle
@@ -52,7 +53,7 @@
 *   first clk-low half and run_b low after the following clk-high half; from then on every gated
 *   phase is low. Benches start the latches defined: .ic on their nodes with tran ... uic.
 
-.subckt clkgen clk run rsti_in trk_in hold_in sel_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb vddd vss
+.subckt clkgen clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
 *
 * ---- clock input: clk itself drives n2's NOR; ckb = not clk
 * W/L 0.5u/0.13u, 1u/0.13u: drives n1's NOR and the pce NAND (about 5 fF)
@@ -207,22 +208,14 @@ XMN_ka_trk trm trkb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMP_ka_trk trm trkb vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
 XMN_trk trk trkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_trk trk trkb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-* hold: holdb 160 fF (W/L 2u/4u), hold 100 fF (1.5u/3u)
+* hold: holdb 200 fF (W/L 2.5u/5u), hold 140 fF (2u/4u); hold also drives the step-2 select of
+* the sampler (the sequencer's sel_res equals hold in every window), so it has no latch of its own
 XMN_ta_hold hom pce hold_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_hold hom pceb hold_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN_holdb holdb hom vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMP_holdb holdb hom vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+XMN_holdb holdb hom vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XMP_holdb holdb hom vddd vddd sg13_lv_pmos w=5u l=0.13u ng=1
 XMN_ka_hold hom holdb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMP_ka_hold hom holdb vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
-XMN_hold hold holdb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-XMP_hold hold holdb vddd vddd sg13_lv_pmos w=3u l=0.13u ng=1
-* sel: selb 40 fF (W/L 0.6u/1.2u), sel 40 fF (0.6u/1.2u)
-XMN_ta_sel sem pce sel_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP_ta_sel sem pceb sel_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
-XMN_selb selb sem vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMP_selb selb sem vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
-XMN_ka_sel sem selb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMP_ka_sel sem selb vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
-XMN_sel sel selb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMP_sel sel selb vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMN_hold hold holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMP_hold hold holdb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends clkgen

@@ -23,6 +23,6 @@ ff_hot); int2 settling 42.7 ns at ss_hot); ota1_uv 34.4 / 30.3 / 36.3 / 39.6 uV 
 OTA power 0.488 mW at tt (budget 0.5), bias 0.11 mW (budget 0.05). A mismatch run of ota_dc
 (10 seeds, tt) gave a CM error sigma of 15.7 mV.
 
-Why it is not applied: it came after the clean-clone CI run of this issue had started, and the
+Why it is not applied: it came after the first channel's clean-clone CI run had started, and the
 whole channel, the residue path and the start-up have not run with it. Next: apply, run the
 channel, residue and startup benches at every corner, then CI.
