@@ -11,6 +11,7 @@ Klastep noise: OTA noise of INT1 and INT2 in their integrating loops, and the sa
 *   noise, (Ci + Cs + Cp)/Cs times larger, is not kept: the loop changes when p2 ends.) Step 2's noise reaches D divided by 128 g and is left out (< 1 uV).
 * DC point: 1 GH inductors from behavioural sources give the summing nodes and cmc their DC
 * feedback (as in stability.sp); above 1 kHz they are open, so the noise loops are the real ones.
+* vbcm enters the CM sources clamped to 0.1-0.5 V, as in stability.sp (operating point).
 * CMFB capacitors in their q2 state.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -40,7 +41,7 @@ XCS1B s1n vcm cap_cmim w=31.57u l=31.57u
 XCL1A o1p vss cap_cmim w=19.95u l=19.95u
 XCL1B o1n vss cap_cmim w=19.95u l=19.95u
 Lc1 c1 ec1 1e9
-Ec1 ec1 0 vol='v(vbcm) + 0.5*(v(o1p)+v(o1n)) - {vcm}'
+Ec1 ec1 0 vol='min(max(v(vbcm), 0.1), 0.5) + 0.5*(v(o1p)+v(o1n)) - {vcm}'
 Ls1p s1p es1p 1e9
 Es1p es1p 0 vol='v(vcmi) - 0.5*(v(o1p)-v(o1n))'
 Ls1n s1n es1n 1e9
@@ -62,7 +63,7 @@ XCS2B s2n vcm cap_cmim w=16.3u l=16.3u
 XCL2A o2p vss cap_cmim w=8.11u l=8.11u
 XCL2B o2n vss cap_cmim w=8.11u l=8.11u
 Lc2 c2 ec2 1e9
-Ec2 ec2 0 vol='v(vbcm) + 0.5*(v(o2p)+v(o2n)) - {vcm}'
+Ec2 ec2 0 vol='min(max(v(vbcm), 0.1), 0.5) + 0.5*(v(o2p)+v(o2n)) - {vcm}'
 Ls2p s2p es2p 1e9
 Es2p es2p 0 vol='v(vcmi) - 0.5*(v(o2p)-v(o2n))'
 Ls2n s2n es2n 1e9

@@ -5,10 +5,12 @@ Klastep ota_dc: OTA differential DC gain at the output common mode, gain at +-0.
 * 1 GH inductor (closed at DC, open above a few Hz): the outputs sit at vcm + vdtarget/2 and
 * -vdtarget/2, and the AC gain is read at 10 Hz, far below the OTA's dominant pole (kHz) and far
 * above the feedback corner.
+* vbcm enters the CM source clamped to 0.1-0.5 V (it sits at 0.21-0.36 V): vbcm is the output of
+* the replica loop in bias, and an unclamped copy lets the Newton iterations drag the OTA's cmc
+* through that loop's excursions (the operating point then fails in the larger decks).
 * gain_db: at vdtarget = 0. gain_swing_db: the lower of the gains at vdtarget = +0.6 and -0.6 V.
 * power_mw: the OTA's own supply current (bias on its own source) times vdd, at the DC point.
 * vocm_err_mv: output common mode minus vcm with that CM loop.
-
 Vdd vdd 0 {vdd}
 Vddb vddb 0 {vdd}
 Vss vss 0 0
@@ -24,7 +26,7 @@ Lfb err fb 1e9
 Rfb fb 0 1
 Einp inp 0 vol='v(vcmi) + 0.5*v(vac) + 0.5*v(fb)'
 Einn inn 0 vol='v(vcmi) - 0.5*v(vac) - 0.5*v(fb)'
-Ecm cmc 0 vol='v(vbcm) + 0.5*(v(outp) + v(outn)) - {vcm}'
+Ecm cmc 0 vol='min(max(v(vbcm), 0.1), 0.5) + 0.5*(v(outp) + v(outn)) - {vcm}'
 .save v(outp) v(outn) v(vdd) v(vcm) i(Vdd)
 
 .control

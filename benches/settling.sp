@@ -57,8 +57,13 @@ XCS3B i3n s3n cap_cmim w=31.57u l=31.57u
 XCL3A o3p vss cap_cmim w=19.95u l=19.95u
 XCL3B o3n vss cap_cmim w=19.95u l=19.95u
 
-* the CMFB control nodes start at vbcm's typical level; the CMFB has 1 us to settle them
+* the CMFB control nodes start at vbcm's typical level and the outputs at vcm, so each CF starts
+* near its rest charge (vbcm - vcm) and the outputs near their common mode: an output common mode
+* left to rail at the operating point would swing about 0.5 V at the start and, through the Ci and
+* the reset switches, kick vcmi (a start-up transient of the bench, not of the step). The CMFB has
+* 1 us to settle the rest.
 .ic v(xi1.cmc)=0.3 v(xi2.cmc)=0.3 v(xi3.cmc)=0.3
+.ic v(o1p)=0.55 v(o1n)=0.55 v(o2p)=0.55 v(o2n)=0.55 v(o3p)=0.55 v(o3n)=0.55
 .save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(vcm)
 
 .control

@@ -8,6 +8,9 @@ Klastep stability: OTA loop gains (Middlebrook double injection) in INT1, INT2 a
 * DC point: 1 GH inductors from behavioural sources give the summing nodes and cmc their DC
 * feedback (summing nodes take -(outp - outn)/2 around vcmi; cmc = vbcm + outcm - vcm, the SC
 * CMFB's rest condition); above 1 kHz they are open, so the AC loops are the real ones.
+* vbcm enters the CM sources clamped to 0.1-0.5 V (it sits at 0.21-0.36 V): vbcm is the output of
+* the replica loop in bias, and an unclamped copy lets the Newton iterations drag every OTA's cmc
+* through that loop's excursions (the operating point then fails).
 * CMFB caps: q2 state (CS in parallel with CF), the larger CM feedback factor.
 *   INT1 integrating: Cs1 1.5 pF to the DAC side (AC ground), Ci1 3 pF, load Cs2 0.4 + ffsum 0.2 pF
 *   INT2 in cycle 31: Ci2 0.8 pF (Cs2 open), load resh tracking Ch 1 pF + Ct 177 fF through the
@@ -48,7 +51,7 @@ XCS1B s1n vcm cap_cmim w=31.57u l=31.57u
 XCL1A x1p vss cap_cmim w=19.95u l=19.95u
 XCL1B x1n vss cap_cmim w=19.95u l=19.95u
 Lc1 c1 ec1 1e9
-Ec1 ec1 0 vol='v(vbcm) + 0.5*(v(x1p)+v(x1n)) - {vcm}'
+Ec1 ec1 0 vol='min(max(v(vbcm), 0.1), 0.5) + 0.5*(v(x1p)+v(x1n)) - {vcm}'
 Ls1p s1p es1p 1e9
 Es1p es1p 0 vol='v(vcmi) - 0.5*(v(x1p)-v(x1n))'
 Ls1n s1n es1n 1e9
@@ -82,7 +85,7 @@ XCU2B vcmi h2n cap_cmim w=4.565u l=4.565u
 XCL2A x2p vss cap_cmim w=8.11u l=8.11u
 XCL2B x2n vss cap_cmim w=8.11u l=8.11u
 Lc2 c2 ec2 1e9
-Ec2 ec2 0 vol='v(vbcm) + 0.5*(v(x2p)+v(x2n)) - {vcm}'
+Ec2 ec2 0 vol='min(max(v(vbcm), 0.1), 0.5) + 0.5*(v(x2p)+v(x2n)) - {vcm}'
 Ls2p s2p es2p 1e9
 Es2p es2p 0 vol='v(vcmi) - 0.5*(v(x2p)-v(x2n))'
 Ls2n s2n es2n 1e9
@@ -121,13 +124,19 @@ XCU33B g3p vcm cap_cmim w=4.565u l=4.565u
 XCL3A x3p vss cap_cmim w=32.6u l=32.6u
 XCL3B x3n vss cap_cmim w=32.6u l=32.6u
 Lc3 c3 ec3 1e9
-Ec3 ec3 0 vol='v(vbcm) + 0.5*(v(x3p)+v(x3n)) - {vcm}'
+Ec3 ec3 0 vol='min(max(v(vbcm), 0.1), 0.5) + 0.5*(v(x3p)+v(x3n)) - {vcm}'
 Lg3p g3p eg3p 1e9
 Eg3p eg3p 0 vol='v(vcmi) - 0.5*(v(x3p)-v(x3n))'
 Lg3n g3n eg3n 1e9
 Eg3n eg3n 0 vol='v(vcmi) + 0.5*(v(x3p)-v(x3n))'
 
+* ---------------- replica loop in bias (vbcm) ----------------
+* bias's zero-volt source VREP (from vbcm to the replica's CM-pair gate, rcm) takes the voltage
+* injection, Irep the current injection into rcm; the loop carries vbcm's real load (three CMFBs).
+Irep 0 xbias.rcm dc 0 ac 0
+
 .save v(x1p) v(x1n) v(y1p) v(y1n) i(Vz1p) i(Vz1n)
+.save v(vbcm) v(xbias.rcm) i(v.xbias.vrep)
 .save v(x2p) v(x2n) v(y2p) v(y2n) i(Vz2p) i(Vz2n)
 .save v(x3p) v(x3n) v(y3p) v(y3n) i(Vz3p) i(Vz3n)
 
@@ -173,6 +182,28 @@ foreach k 1 2 3
     destroy $pv
   end
 end
+* replica loop: y = vbcm (the replica's output), x = rcm (its CM-pair gate)
+alter v.xbias.vrep acmag=1
+ac dec 40 1k 3g
+let tv = -v(vbcm)/v(xbias.rcm)
+set pv = $curplot
+alter v.xbias.vrep acmag=0
+alter irep acmag=1
+ac dec 40 1k 3g
+let ti = i(v.xbias.vrep)/(1 - i(v.xbias.vrep))
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tph = cph(t)*180/pi
+let tdb = vdb(t)
+meas ac fu when tdb=0 fall=1
+meas ac phu find tph at=fu
+meas ac t0_db find tdb at=1e3
+let pmv = 180 + phu
+let fuv = fu/1e6
+set pm_rep = "$&pmv"
+set fu_rep = "$&fuv"
+set t0_rep = "$&t0_db"
+alter irep acmag=0
+destroy $pv
 let pm_int1_deg = $pm_1_1
 let pm_int2_deg = $pm_2_1
 let pm_sh_deg = $pm_3_1
@@ -184,7 +215,11 @@ let fu_cm1_mhz = $fu_1_2
 let pm_cm1 = $pm_1_2
 let pm_cm2 = $pm_2_2
 let pm_cm3 = $pm_3_2
-print pm_int1_deg pm_int2_deg pm_sh_deg pm_cm_deg
+let pm_rep_deg = $pm_rep
+let fu_rep_mhz = $fu_rep
+let t0_rep_db = $t0_rep
+print pm_int1_deg pm_int2_deg pm_sh_deg pm_cm_deg pm_rep_deg
+print fu_rep_mhz t0_rep_db
 print fu_int1_mhz fu_int2_mhz fu_sh_mhz fu_cm1_mhz pm_cm1 pm_cm2 pm_cm3
 .endc
 .end

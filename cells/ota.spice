@@ -2,8 +2,10 @@
 * Ports: inp inn outp outn cmc rst vbp vbn vdd vss
 *   v(outp) - v(outn) = +A (v(inp) - v(inn)); inputs at vcmi (0.3-0.4 V), outputs at vcm (0.55 V)
 *   cmc  common-mode control from the CMFB: one gate of a PMOS CM pair on its own tail whose other
-*        gate is vbn; cmc up gives more current into the folding nodes, outputs down. Balance at
-*        cmc = vbn (bias makes vbcm a copy of vbn).
+*        gates are vbn; cmc up gives more current into the folding nodes, outputs down. The first
+*        stage balances at cmc 10-25 mV below vbn, by an amount that moves with the corner; bias
+*        makes vbcm from a 1/4 replica of this stage's half circuit at that balance (bias.spice),
+*        so the SC CMFB's rest point is vcm at every corner.
 *   rst  high: the first-stage outputs are shorted, so the OTA has no differential drive while
 *        its integrator's outputs are shorted (reset); low in normal use
 *   vbp  PMOS mirror gate from bias (10 uA in a 12u/0.5u diode: 0.83 uA/um at L = 0.5u)
@@ -12,47 +14,62 @@
 * stage can't be cascoded at +-0.3 V a side from 1.08 V). Stage 2: NMOS common source with PMOS
 * current-source load (about 25 dB). Miller Cc with an rppd nulling resistor from each first-stage
 * output to its output. Cascode gates from local self-cascode bias branches.
-* Currents below are the mirror ratios x 10 uA; the copies run about 20 % above (their Vsd exceeds
-* the bias diode's). Measured at tt: 0.48 mW at 1.2 V (benches/ota_dc.sp).
+* Noise (DR-10): a loop's summing nodes carry the OTA's input-referred noise over the loop's
+* bandwidth, about 2 kT F beta / Cc with F = 1 + (gm of the sinks, loads and CM sources) / gm of
+* the pair, plus the nulling resistor's and the second stage's share near the unity gain. The pair
+* gets the largest share of the first stage's current, the folding branches what slewing needs,
+* the CM pair a small tail, and Cc follows the pair's gm, so the loops keep the unity gain that
+* settling at ss_hot needs (INT2 42.7 ns of 45). At tt the summing nodes of INT1 carry 162 uV rms
+* (218 uV before): pair 23 %, sinks 22 %, loads 21 %, second stage 17 %, nulling resistors 12 %,
+* CM sources 4 % of the power.
+* Currents and gm below are the measured ones at tt (the copies run about 20 % above their mirror
+* ratio x 10 uA: their Vsd exceeds the bias diode's). Measured at tt: 0.49 mW at 1.2 V
+* (benches/ota_dc.sp).
 * The CM pair has its own tail: sharing the input tail, it would let the input common mode, which
 * follows the output through Ci in the SC loops, cancel the CMFB (a positive CM loop in INT2).
+* Finger widths match bias's replica (1/4 of one half) finger for finger: change both together.
 .subckt ota inp inn outp outn cmc rst vbp vbn vdd vss
 * ---- stage 1 ----
-* W/L 48u/0.5u: input tail 40 uA (4 x), Vdsat about 0.12 V for the 1.08 V headroom
-XMP0 tail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-* W/L 40u/0.5u: input pair, 20 uA each, gm about 0.4 mS (GBW with Cc), Cgg about 0.14 pF (beta)
-XMP1 fn inp tail vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMP2 fp inn tail vdd sg13_lv_pmos w=40u l=0.5u ng=4
+* W/L 72u/0.5u: input tail, 73 uA, Vdsat about 0.15 V (0.12 V at ss_cold) for the 1.08 V headroom
+XMP0 tail vbp vdd vdd sg13_lv_pmos w=72u l=0.5u ng=16
+* W/L 64u/0.5u: input pair, 37 uA each at 0.57 uA/um: gm 0.64 mS (gm/Id 17.5) sets GBW with Cc and
+* the noise floor; Cgg about 0.2 pF (beta 0.63 in INT1, 0.56 in INT2)
+XMP1 fn inp tail vdd sg13_lv_pmos w=64u l=0.5u ng=8
+XMP2 fp inn tail vdd sg13_lv_pmos w=64u l=0.5u ng=8
 * CM control pair on its own tail (so the input common mode does not steer it): at balance the
-* half whose gate is vbn feeds 10 uA into each folding node, the cmc half dumps 20 uA to vss.
-* The pair's 40 uA is its authority: corner-to-corner errors of the sink/load ratio move cmc by
-* their current over the pair's gm, which is the output CM error of the SC CMFB.
-* W/L 48u/0.5u: CM tail 40 uA (4 x)
-XMPT ctail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8
-* W/L 40u/0.5u: cmc side; W/L 20u/0.5u each: reference side, one into each folding node
-XMPC vss cmc ctail vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMPCN fn vbn ctail vdd sg13_lv_pmos w=20u l=0.5u ng=2
-XMPCP fp vbn ctail vdd sg13_lv_pmos w=20u l=0.5u ng=2
-* W/L 88u/2u: folding sinks, 55 uA (5.5 x) = 20 pair + 10 CM + 25 cascode; L = 2u for ro at
-* Vds about 0.2 V
-XMN3 fn vbn vss vss sg13_lv_nmos w=88u l=2u ng=22
-XMN4 fp vbn vss vss sg13_lv_nmos w=88u l=2u ng=22
-* W/L 20u/1u: NMOS cascodes, 25 uA, gm ro about 25 on the sink's ro
-XMN5 x1n vcn fn vss sg13_lv_nmos w=20u l=1u ng=4
-XMN6 x1p vcn fp vss sg13_lv_nmos w=20u l=1u ng=4
-* W/L 30u/0.5u: PMOS cascodes, 25 uA
-XMP7 x1n vcp an vdd sg13_lv_pmos w=30u l=0.5u ng=3
-XMP8 x1p vcp ap vdd sg13_lv_pmos w=30u l=0.5u ng=3
-* W/L 30u/0.5u: PMOS loads, 25 uA (2.5 x); the slew current into Cc (about 30 V/us at 0.8 pF)
-XMP9 an vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=5
-XMP10 ap vbp vdd vdd sg13_lv_pmos w=30u l=0.5u ng=5
+* halves whose gate is vbn feed 6.7 uA into each folding node (gm 0.13 mS each, the CM loop's
+* authority and 4 % of the noise), the cmc half dumps 21 uA to vss; up to 17 uA a side is left to
+* correct with.
+* W/L 32u/0.5u: CM tail, 35 uA
+XMPT ctail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
+* W/L 32u/0.5u: cmc side; W/L 16u/0.5u each: reference side, one into each folding node
+XMPC vss cmc ctail vdd sg13_lv_pmos w=32u l=0.5u ng=16
+XMPCN fn vbn ctail vdd sg13_lv_pmos w=16u l=0.5u ng=8
+XMPCP fp vbn ctail vdd sg13_lv_pmos w=16u l=0.5u ng=8
+* W/L 90u/2u: folding sinks, 76 uA = 37 pair + 7 CM + 33 cascode; L = 2u for ro at Vds about
+* 0.2 V (0.15 V at ss_cold). gm 1.17 mS: the largest noise source after the pair, held down by
+* giving the folding branch no more than the slew current
+XMN3 fn vbn vss vss sg13_lv_nmos w=90u l=2u ng=16
+XMN4 fp vbn vss vss sg13_lv_nmos w=90u l=2u ng=16
+* W/L 24u/1u: NMOS cascodes, 33 uA, gm ro about 25 on the sink's ro
+XMN5 x1n vcn fn vss sg13_lv_nmos w=24u l=1u ng=8
+XMN6 x1p vcn fp vss sg13_lv_nmos w=24u l=1u ng=8
+* W/L 32u/0.5u: PMOS cascodes, 33 uA
+XMP7 x1n vcp an vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMP8 x1p vcp ap vdd sg13_lv_pmos w=32u l=0.5u ng=8
+* W/L 32u/0.5u: PMOS loads, 33 uA (gm 0.47 mS): the first stage's slew current into Cc, +33 / -37
+* uA (28-31 V/us at the first-stage output side of Cc)
+XMP9 an vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMP10 ap vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
 * ---- stage 2 ----
 * inp up: fn current down, x1n down, outp up
-* W/L 8u/0.5u: common source, 90 uA, gm about 1.2 mS for the non-dominant pole; narrow so its
-* Vgs (the first-stage output level) keeps the NMOS cascodes saturated at ff_hot
-XMN11 outp x1n vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-XMN12 outn x1p vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-* W/L 108u/0.5u: loads, 90 uA (9 x); positive slew about 40 V/us into 2.7 pF
+* W/L 7.5u/0.35u: common source, 114 uA, gm 1.07 mS for the non-dominant pole; narrow so its Vgs
+* (the first-stage output level, 0.41-0.54 V over the corners) keeps the NMOS cascodes saturated at
+* ff_hot; L = 0.35u gives gm/Id 9.5 (8.7 at 0.5u) and less Cgs at that Vgs, for 2 deg of phase
+* margin in resh at ss_cold, for up to 1.5 dB of gain (ff_hot)
+XMN11 outp x1n vss vss sg13_lv_nmos w=7.5u l=0.35u ng=2
+XMN12 outn x1p vss vss sg13_lv_nmos w=7.5u l=0.35u ng=2
+* W/L 108u/0.5u: loads, 114 uA (9 x); positive slew about 50 V/us into 2.2 pF
 XMP13 outp vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
 XMP14 outn vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
 * ---- reset ----
@@ -61,24 +78,25 @@ XMP14 outn vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
 * current into the integrator's output short (a live OTA drove about 60 uA into it)
 XMR x1n rst x1p vss sg13_lv_nmos w=4u l=0.13u
 * ---- compensation ----
-* cap_cmim 23u x 23u: Cc 0.8 pF, GBW = gm1/Cc about 55 MHz (unity gain 35-50 MHz in the three loops)
-XCC1 outp zn cap_cmim w=23u l=23u
-XCC2 outn zp cap_cmim w=23u l=23u
-* rppd 1u x 13u: nulling resistor about 3.5 kOhm (> 1/gm2): left-half-plane zero near the loops'
-* unity gain, worth 5-10 deg of phase margin in the resh loop
-XRZ1 zn x1n vss rppd w=1u l=13u
-XRZ2 zp x1p vss rppd w=1u l=13u
-* ---- cascode bias ----
-* W/L 6u/0.5u: 5 uA into the NMOS cascode bias
-XMPB1 vcn vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1
-* W/L 4u/1u: diode near the cascodes' density
-XMNB1 vcn vcn nb vss sg13_lv_nmos w=4u l=1u ng=1
-* W/L 1u/2u: triode foot, sets the folding nodes near 0.19 V (0.16-0.23 V over the corners)
-XMNB2 nb vcn vss vss sg13_lv_nmos w=1u l=2u ng=1
-* W/L 8u/2u: 5 uA out of the PMOS cascode bias
-XMNB3 vcp vbn vss vss sg13_lv_nmos w=8u l=2u ng=2
-* W/L 6u/0.5u: diode at the PMOS cascodes' density
-XMPB3 vcp vcp pb vdd sg13_lv_pmos w=6u l=0.5u ng=1
-* W/L 1u/2u: triode head, sets the load drains about 0.38 V below vdd
-XMPB4 pb vcp vdd vdd sg13_lv_pmos w=1u l=2u ng=1
+* cap_cmim 28u x 28u: Cc 1.18 pF, GBW = gm1/Cc about 87 MHz (unity gain 32-80 MHz in the three
+* loops over the corners); Cc in proportion to the pair's gm holds the loops' noise bandwidth
+XCC1 outp zn cap_cmim w=28u l=28u
+XCC2 outn zp cap_cmim w=28u l=28u
+* rppd 1u x 9u: nulling resistor 2.4 kOhm (> 1/gm2 = 0.93 kOhm): left-half-plane zero near
+* 90 MHz, phase margin in the resh loop; 10u cost INT2 (its light load) 3 ns of settling at ss_hot
+XRZ1 zn x1n vss rppd w=1u l=9u
+XRZ2 zp x1p vss rppd w=1u l=9u
+* ---- cascode bias (3.3 uA each; copied in bias's replica) ----
+* W/L 3u/0.5u: 3.3 uA into the NMOS cascode bias
+XMPB1 vcn vbp vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1
+* W/L 2u/1u: diode near the cascodes' density
+XMNB1 vcn vcn nb vss sg13_lv_nmos w=2u l=1u ng=1
+* W/L 0.5u/2u: triode foot, sets the folding nodes near 0.2 V (0.15-0.24 V over the corners)
+XMNB2 nb vcn vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+* W/L 4u/2u: 3.3 uA out of the PMOS cascode bias
+XMNB3 vcp vbn vss vss sg13_lv_nmos w=4u l=2u ng=1
+* W/L 3u/0.5u: diode at the PMOS cascodes' density
+XMPB3 vcp vcp pb vdd sg13_lv_pmos w=3u l=0.5u ng=1
+* W/L 0.5u/2u: triode head, sets the load drains about 0.36 V below vdd
+XMPB4 pb vcp vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 .ends ota
