@@ -20,8 +20,8 @@ Vss vss 0 0
 Vcm vcm 0 {vcm}
 Iref vdd ibias 10u
 Xbias ibias vbp vbn vbcm vcmi vdd vss bias
-Vq1 q1 0 pwl(0n 0 3n 0 3.2n {vdd} 46.8n {vdd} 47n 0 103n 0 103.2n {vdd} 146.8n {vdd} 147n 0 203n 0 203.2n {vdd} 246.8n {vdd} 247n 0 303n 0 303.2n {vdd} 346.8n {vdd} 347n 0 403n 0 403.2n {vdd} 446.8n {vdd} 447n 0 503n 0 503.2n {vdd} 546.8n {vdd} 547n 0 603n 0 603.2n {vdd} 646.8n {vdd} 647n 0 703n 0 703.2n {vdd} 746.8n {vdd} 747n 0 803n 0 803.2n {vdd} 846.8n {vdd} 847n 0 903n 0 903.2n {vdd} 946.8n {vdd} 947n 0 1003n 0 1003.2n {vdd} 1046.8n {vdd} 1047n 0 1103n 0 1103.2n {vdd} 1146.8n {vdd} 1147n 0 1203n 0 1203.2n {vdd} 1246.8n {vdd} 1247n 0 1303n 0 1303.2n {vdd} 1346.8n {vdd} 1347n 0 1403n 0 1403.2n {vdd} 1446.8n {vdd} 1447n 0)
-Vq1b q1b 0 pwl(0n {vdd} 3n {vdd} 3.2n 0 46.8n 0 47n {vdd} 103n {vdd} 103.2n 0 146.8n 0 147n {vdd} 203n {vdd} 203.2n 0 246.8n 0 247n {vdd} 303n {vdd} 303.2n 0 346.8n 0 347n {vdd} 403n {vdd} 403.2n 0 446.8n 0 447n {vdd} 503n {vdd} 503.2n 0 546.8n 0 547n {vdd} 603n {vdd} 603.2n 0 646.8n 0 647n {vdd} 703n {vdd} 703.2n 0 746.8n 0 747n {vdd} 803n {vdd} 803.2n 0 846.8n 0 847n {vdd} 903n {vdd} 903.2n 0 946.8n 0 947n {vdd} 1003n {vdd} 1003.2n 0 1046.8n 0 1047n {vdd} 1103n {vdd} 1103.2n 0 1146.8n 0 1147n {vdd} 1203n {vdd} 1203.2n 0 1246.8n 0 1247n {vdd} 1303n {vdd} 1303.2n 0 1346.8n 0 1347n {vdd} 1403n {vdd} 1403.2n 0 1446.8n 0 1447n {vdd})
+Vq1 q1 0 pwl(0n {vdd} 46.8n {vdd} 47n 0 103n 0 103.2n {vdd} 146.8n {vdd} 147n 0 203n 0 203.2n {vdd} 246.8n {vdd} 247n 0 303n 0 303.2n {vdd} 346.8n {vdd} 347n 0 403n 0 403.2n {vdd} 446.8n {vdd} 447n 0 503n 0 503.2n {vdd} 546.8n {vdd} 547n 0 603n 0 603.2n {vdd} 646.8n {vdd} 647n 0 703n 0 703.2n {vdd} 746.8n {vdd} 747n 0 803n 0 803.2n {vdd} 846.8n {vdd} 847n 0 903n 0 903.2n {vdd} 946.8n {vdd} 947n 0 1003n 0 1003.2n {vdd} 1046.8n {vdd} 1047n 0 1103n 0 1103.2n {vdd} 1146.8n {vdd} 1147n 0 1203n 0 1203.2n {vdd} 1246.8n {vdd} 1247n 0 1303n 0 1303.2n {vdd} 1346.8n {vdd} 1347n 0 1403n 0 1403.2n {vdd} 1446.8n {vdd} 1447n 0)
+Vq1b q1b 0 pwl(0n 0 46.8n 0 47n {vdd} 103n {vdd} 103.2n 0 146.8n 0 147n {vdd} 203n {vdd} 203.2n 0 246.8n 0 247n {vdd} 303n {vdd} 303.2n 0 346.8n 0 347n {vdd} 403n {vdd} 403.2n 0 446.8n 0 447n {vdd} 503n {vdd} 503.2n 0 546.8n 0 547n {vdd} 603n {vdd} 603.2n 0 646.8n 0 647n {vdd} 703n {vdd} 703.2n 0 746.8n 0 747n {vdd} 803n {vdd} 803.2n 0 846.8n 0 847n {vdd} 903n {vdd} 903.2n 0 946.8n 0 947n {vdd} 1003n {vdd} 1003.2n 0 1046.8n 0 1047n {vdd} 1103n {vdd} 1103.2n 0 1146.8n 0 1147n {vdd} 1203n {vdd} 1203.2n 0 1246.8n 0 1247n {vdd} 1303n {vdd} 1303.2n 0 1346.8n 0 1347n {vdd} 1403n {vdd} 1403.2n 0 1446.8n 0 1447n {vdd})
 Vq2 q2 0 pwl(0n 0 53n 0 53.2n {vdd} 96.8n {vdd} 97n 0 153n 0 153.2n {vdd} 196.8n {vdd} 197n 0 253n 0 253.2n {vdd} 296.8n {vdd} 297n 0 353n 0 353.2n {vdd} 396.8n {vdd} 397n 0 453n 0 453.2n {vdd} 496.8n {vdd} 497n 0 553n 0 553.2n {vdd} 596.8n {vdd} 597n 0 653n 0 653.2n {vdd} 696.8n {vdd} 697n 0 753n 0 753.2n {vdd} 796.8n {vdd} 797n 0 853n 0 853.2n {vdd} 896.8n {vdd} 897n 0 953n 0 953.2n {vdd} 996.8n {vdd} 997n 0 1053n 0 1053.2n {vdd} 1096.8n {vdd} 1097n 0 1153n 0 1153.2n {vdd} 1196.8n {vdd} 1197n 0 1253n 0 1253.2n {vdd} 1296.8n {vdd} 1297n 0 1353n 0 1353.2n {vdd} 1396.8n {vdd} 1397n 0 1453n 0 1453.2n {vdd} 1496.8n {vdd} 1497n 0 1553n 0 1553.2n {vdd})
 Vq2b q2b 0 pwl(0n {vdd} 53n {vdd} 53.2n 0 96.8n 0 97n {vdd} 153n {vdd} 153.2n 0 196.8n 0 197n {vdd} 253n {vdd} 253.2n 0 296.8n 0 297n {vdd} 353n {vdd} 353.2n 0 396.8n 0 397n {vdd} 453n {vdd} 453.2n 0 496.8n 0 497n {vdd} 553n {vdd} 553.2n 0 596.8n 0 597n {vdd} 653n {vdd} 653.2n 0 696.8n 0 697n {vdd} 753n {vdd} 753.2n 0 796.8n 0 797n {vdd} 853n {vdd} 853.2n 0 896.8n 0 897n {vdd} 953n {vdd} 953.2n 0 996.8n 0 997n {vdd} 1053n {vdd} 1053.2n 0 1096.8n 0 1097n {vdd} 1153n {vdd} 1153.2n 0 1196.8n 0 1197n {vdd} 1253n {vdd} 1253.2n 0 1296.8n 0 1297n {vdd} 1353n {vdd} 1353.2n 0 1396.8n 0 1397n {vdd} 1453n {vdd} 1453.2n 0 1496.8n 0 1497n {vdd} 1553n {vdd} 1553.2n 0)
 Vrst rsti 0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)
@@ -57,13 +57,17 @@ XCS3B i3n s3n cap_cmim w=31.57u l=31.57u
 XCL3A o3p vss cap_cmim w=19.95u l=19.95u
 XCL3B o3n vss cap_cmim w=19.95u l=19.95u
 
-* the CMFB control nodes start at vbcm's typical level and the outputs at vcm, so each CF starts
-* near its rest charge (vbcm - vcm) and the outputs near their common mode: an output common mode
-* left to rail at the operating point would swing about 0.5 V at the start and, through the Ci and
-* the reset switches, kick vcmi (a start-up transient of the bench, not of the step). The CMFB has
-* 1 us to settle the rest.
-.ic v(xi1.cmc)=0.3 v(xi2.cmc)=0.3 v(xi3.cmc)=0.3
-.ic v(o1p)=0.55 v(o1n)=0.55 v(o2p)=0.55 v(o2n)=0.55 v(o3p)=0.55 v(o3n)=0.55
+* Start: a settled operating point. Each cmc node is a gate on capacitors only (a floating node at
+* DC), so for the operating point a behavioural conductance (1 mS, Bcm) ties it to the SC CMFB's
+* rest condition, cmc = vbcm + output common mode - vcm: every output common mode starts at vcm and
+* each CF at its rest charge vbcm - vcm. Vop takes the conductance to exactly zero between 1 and
+* 1.1 ns, before anything moves; the CMFB alone holds the common mode from then on. q1 is high from
+* t = 0, so the CS plates start on vcm and vbcm (floating plates failed the operating point). The
+* reset holds the outputs shorted and the summing nodes at vcmi until 1 us.
+Vop op 0 pwl(0 1 1n 1 1.1n 0)
+Bcm1 xi1.cmc 0 i='1m*v(op)*(v(xi1.cmc) - v(vbcm) - 0.5*(v(o1p)+v(o1n)) + {vcm})'
+Bcm2 xi2.cmc 0 i='1m*v(op)*(v(xi2.cmc) - v(vbcm) - 0.5*(v(o2p)+v(o2n)) + {vcm})'
+Bcm3 xi3.cmc 0 i='1m*v(op)*(v(xi3.cmc) - v(vbcm) - 0.5*(v(o3p)+v(o3n)) + {vcm})'
 .save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(vcm)
 
 .control

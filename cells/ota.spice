@@ -6,8 +6,8 @@
 *        stage balances at cmc 10-25 mV below vbn, by an amount that moves with the corner; bias
 *        makes vbcm from a 1/4 replica of this stage's half circuit at that balance (bias.spice),
 *        so the SC CMFB's rest point is vcm at every corner.
-*   rst  high: the first-stage outputs are shorted, so the OTA has no differential drive while
-*        its integrator's outputs are shorted (reset); low in normal use
+*   rst  high: the folding nodes and the first-stage outputs are shorted, so the OTA has no
+*        differential drive while its integrator's outputs are shorted (reset); low in normal use
 *   vbp  PMOS mirror gate from bias (10 uA in a 12u/0.5u diode: 0.83 uA/um at L = 0.5u)
 *   vbn  NMOS mirror gate from bias (10 uA in a 16u/2u diode: 0.625 uA/um at L = 2u)
 * Stage 1: PMOS pair folded into NMOS cascodes with PMOS cascode loads (about 45-50 dB; the second
@@ -73,10 +73,16 @@ XMN12 outn x1p vss vss sg13_lv_nmos w=7.5u l=0.35u ng=2
 XMP13 outp vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
 XMP14 outn vbp vdd vdd sg13_lv_pmos w=108u l=0.5u ng=18
 * ---- reset ----
-* W/L 4u/0.13u: shorts the first-stage outputs (both near 0.35-0.45 V, Vgs >= 0.6 V at 1.08 V),
-* a few hundred ohm against the cascodes' megohms: the second stage then pushes no differential
-* current into the integrator's output short (a live OTA drove about 60 uA into it)
-XMR x1n rst x1p vss sg13_lv_nmos w=4u l=0.13u
+* rst high stops the differential drive in two places (sized from a sweep at ss_cold, 0.1 V of
+* differential input, outputs shorted by 2 kOhm: benches/ota_dc.sp). XMRF shorts the folding nodes
+* (0.15-0.24 V, Vgs >= 0.84 V even at 1.08 V), so the pair's differential current goes round the
+* cascodes; XMR shorts the first-stage outputs, which sit near the second stage's Vgs (0.54 V at
+* ss_cold, where an NMOS there barely conducts) and take only the rest. XMR alone left 78 uA (4u)
+* or 16 uA (80u) in the short at ss_cold; the pair 16u/16u leaves 2.1 uA (0.04 uA at tt).
+* W/L 16u/0.13u: folding-node short
+XMRF fn rst fp vss sg13_lv_nmos w=16u l=0.13u ng=4
+* W/L 16u/0.13u: first-stage output short
+XMR x1n rst x1p vss sg13_lv_nmos w=16u l=0.13u ng=4
 * ---- compensation ----
 * cap_cmim 28u x 28u: Cc 1.18 pF, GBW = gm1/Cc about 87 MHz (unity gain 32-80 MHz in the three
 * loops over the corners); Cc in proportion to the pair's gm holds the loops' noise bandwidth
