@@ -16,7 +16,8 @@
 *          keep that difference out of the balance.
 *   vdd vss supplies
 * Mirrors and one replica loop (a single operating point, dominant pole at rx1, unity gain about
-* 1.7 MHz, 90 deg): no start-up circuit is needed. vbcm is held in a window of about -40/+25 mV
+* 2 MHz, phase margin 90-96 deg over the corners in the stability bench, which injects at VREP): no
+* start-up circuit is needed. vbcm is held in a window of about -40/+25 mV
 * around its operating value by the replica's output stage (XMR16-XMR19), so a replica that has not
 * settled at power-up can't drive the CMFBs' target out of range.
 * Ratio of the replica to the ota must follow any change of the ota's first stage or cascode bias.

@@ -19,7 +19,7 @@
 * the pair, plus the nulling resistor's and the second stage's share near the unity gain. The pair
 * gets the largest share of the first stage's current, the folding branches what slewing needs,
 * the CM pair a small tail, and Cc follows the pair's gm, so the loops keep the unity gain that
-* settling at ss_hot needs (INT2 42.7 ns of 45). At tt the summing nodes of INT1 carry 162 uV rms
+* settling at ss_hot needs (INT2 42.4 ns of 45). At tt the summing nodes of INT1 carry 162 uV rms
 * (218 uV before): pair 23 %, sinks 22 %, loads 21 %, second stage 17 %, nulling resistors 12 %,
 * CM sources 4 % of the power.
 * Currents and gm below are the measured ones at tt (the copies run about 20 % above their mirror
