@@ -1,4 +1,4 @@
-Klastep stability: OTA loop gains (Middlebrook double injection) in INT1, INT2 and resh loops
+Klastep stability: OTA loop gains (Middlebrook double injection) in INT1, INT2 and resh loops, and bias's replica loop
 * Each loop is the shared ota + cmfb with the real capacitors (cap_cmim, so the cap corner applies)
 * in the switch state of the loop's phase, built from the leaf cells with the same wiring as
 * cells/integrator.spice and cells/resh.spice (the probe has to sit at the OTA's output pins, inside
@@ -136,9 +136,9 @@ Eg3n eg3n 0 vol='v(vcmi) + 0.5*(v(x3p)-v(x3n))'
 Irep 0 xbias.rcm dc 0 ac 0
 
 .save v(x1p) v(x1n) v(y1p) v(y1n) i(Vz1p) i(Vz1n)
-.save v(vbcm) v(xbias.rcm) i(v.xbias.vrep)
 .save v(x2p) v(x2n) v(y2p) v(y2n) i(Vz2p) i(Vz2n)
 .save v(x3p) v(x3n) v(y3p) v(y3n) i(Vz3p) i(Vz3n)
+.save v(vbcm) v(xbias.rcm) i(v.xbias.vrep)
 
 .control
 op
@@ -182,7 +182,8 @@ foreach k 1 2 3
     destroy $pv
   end
 end
-* replica loop: y = vbcm (the replica's output), x = rcm (its CM-pair gate)
+* replica loop: y = vbcm (the replica's output), x = rcm (its CM-pair gate); t0_rep_db is its gain
+* at 1 kHz (vbcm's accuracy)
 alter v.xbias.vrep acmag=1
 ac dec 40 1k 3g
 let tv = -v(vbcm)/v(xbias.rcm)

@@ -21,7 +21,9 @@
 * the CM pair a small tail, and Cc follows the pair's gm, so the loops keep the unity gain that
 * settling at ss_hot needs (INT2 42.4 ns of 45). At tt the summing nodes of INT1 carry 162 uV rms
 * (218 uV before): pair 23 %, sinks 22 %, loads 21 %, second stage 17 %, nulling resistors 12 %,
-* CM sources 4 % of the power.
+* CM sources 4 % of the power. At ff_hot (105 C, cap bcs) they carry 187 uV, input_uv 48.5 uV
+* against R3-5's 40 uV: F stays near 4 at this slew current and power, and the second stage's and
+* the nulling resistors' share does not fall with Cc.
 * Currents and gm below are the measured ones at tt (the copies run about 20 % above their mirror
 * ratio x 10 uA: their Vsd exceeds the bias diode's). Measured at tt: 0.49 mW at 1.2 V
 * (benches/ota_dc.sp).
