@@ -24,19 +24,48 @@ last within each block.
   3.5 kOhm, 64-72 deg.
 - **CM error overcorrected to -75 mV.** A series PMOS diode in the vbn branch, tried to match
   drain voltages, overcorrected. Reverted.
-- **The output common mode rests up to +45 mV from vcm (ff_hot) (open).** vbcm is a copy of vbn
-  while the OTA's current balance moves with the corner, so the CMFB's rest point moves; the
-  startup row's 20 mV band fails at ff_hot. A replica-based vbcm brought it within 2 mV at every
-  corner in the block benches (doc/attempts/ota-v2.md); not yet run in the channel. On the way
-  there: the replica's swings broke the benches' operating point (fixed by clamping vbcm in
-  their ideal CM sources), a 1/8-scale replica gave a 28 mV CM sigma (1/4 scale), the CM pair
-  ran out of range (re-balanced for 10 uA of correction each way), a start-up latch at ss_hot
-  where a CM swing through Ci lifted vcmi (10 pF on vcmi), and an Ahuja compensation tried for
-  noise gave 388 uV (its cascode's noise is no longer suppressed; dropped).
-- **INT1's OTA noise is four times its budget (open).** 46 uV (ota1_uv, noise bench at tt)
-  against 12 uV: the summing nodes' noise is the OTA's input noise over a 100 MHz closed loop,
-  and the folding sinks and loads add as much as the pair. More pair current and a larger Cc
-  brought it to 34 uV (doc/attempts/ota-v2.md).
+- **The output common mode rested up to +45 mV from vcm (ff_hot).** vbcm was a copy of vbn
+  while the OTA's current balance moves with the corner, so the CMFB's rest point moved and the
+  startup row's 20 mV band failed at ff_hot. Fix (doc/attempts/ota-v2.md, now applied): vbcm from
+  a quarter-scale replica of the OTA's first stage in a loop of its own (pm_rep 90 to 96 deg);
+  in the whole channel the common mode rests within 6 mV of vcm at every corner and start-up
+  takes 0.62 to 0.85 us (startup bench, schematic). On the way there: the replica's swings broke
+  the benches' operating point (fixed by clamping vbcm in their ideal CM sources), a 1/8-scale
+  replica gave a 28 mV CM sigma (1/4 scale), the CM pair ran out of range (re-balanced for 10 uA
+  of correction each way), a start-up latch at ss_hot where a CM swing through Ci lifted vcmi
+  (10 pF on vcmi), and an Ahuja compensation tried for noise gave 388 uV (its cascode's noise is
+  no longer suppressed; dropped).
+- **INT1's OTA noise is three times its budget (open).** 46 uV (ota1_uv at tt) against 12 uV:
+  the summing nodes' noise is the OTA's input noise over a 100 MHz closed loop, and the folding
+  sinks and loads add as much as the pair. The second pass (more pair current, larger Cc) gives
+  input noise 41.8 / 36.3 / 44.2 / 48.5 uV at tt / ss_cold / ss_hot / ff_hot against 40 uV at
+  ff_hot. At ff_hot the pair is about 23% of INT1's summing-node noise, the sinks and the loads
+  about 21% each, the second stage and the nulling resistors about 32%, which a larger Cc does
+  not reduce. Tried at ff_hot: pair width x2 46.1 uV (pm_sh at ss_cold falls to 49 deg), with
+  Cc +15% 44.8 uV (int2 settling 46.6 ns at ss_hot), with a longer nulling resistor 47.4 uV
+  (47.5 ns), a shorter pair 47 uV, low-density bias of the loads 47.4 and 48.2 uV. Reaching
+  40 uV needs more pair current and Cc with the slew current to match, about 0.15 mW an OTA.
+- **The OTA's reset did not conduct at ss_cold.** The first-stage outputs sit at the second
+  stage's Vgs (0.54 V at ss_cold), where an NMOS barely turns on: the 4u short left 78 of 105 uA
+  flowing into a 2 kOhm output short, 80u still 16 uA. Fix: a second device shorts the folding
+  nodes (0.15 to 0.24 V, Vgs >= 0.84 V), both 16u/0.13u: 2.1 uA left at ss_cold, 0.04 uA at tt
+  (ota_dc `rst_drive_ua`).
+- **The settling bench's operating point failed.** The cmc nodes are gates on capacitors only and
+  the CMFB's sampling plates floated at t = 0; the old initial conditions forced cmc 24 mV above
+  balance and railed the outputs. Fix: a behavioural conductance ties cmc to the CMFB's rest
+  condition during the operating point and opens at 1 ns, with q1 high from t = 0; the operating
+  point now converges at every corner (gmin or source stepping).
+- **pm_sh fell to 56.7 deg at ss_cold with the second-pass OTA.** Its higher unity gain brings
+  the S/H loop's crossover near the pole of the 12u/24u flip switch with Ch. Fix: the boosted
+  flip switch of the switch rework (below).
+- **Per-device noise totals were wrong.** ngspice's per-device totals of the kit's MOS models are
+  far larger than the overall total. The noise breakdown sums each device's components instead.
+- **Magic extracts every finger as its own transistor.** The drawn OTA came back as 156 PSP
+  instances for the schematic's 26, and the channel's transients slowed by about a third.
+  Fix: layout/merge.py merges parallel fingers of one device (same gate, bulk, length and
+  drain-source nets) back into one instance with the summed width and junctions, drops tied
+  dummies, and keeps every wiring capacitor; the channel configuration simulates that netlist
+  (signoff's `extracted` key, checked against the schematic).
 
 ## Bootstrapped switch, sampler, int2_in, ffsum (cells/bootsw.spice, sampler.spice, ...)
 

@@ -1,4 +1,4 @@
-# OTA second pass (common mode and noise): attempt 1, not yet applied
+# OTA second pass (common mode and noise): attempt 1, applied
 
 What the first OTA misses: its output common mode rests up to +45 mV from vcm at ff_hot
 (-13 mV ss_cold, +16 mV ss_hot) against the 20 mV band of the `startup` row, because the CMFB's
@@ -26,3 +26,7 @@ OTA power 0.488 mW at tt (budget 0.5), bias 0.11 mW (budget 0.05). A mismatch ru
 Why it is not applied: it came after the first channel's clean-clone CI run had started, and the
 whole channel, the residue path and the start-up have not run with it. Next: apply, run the
 channel, residue and startup benches at every corner, then CI.
+
+Applied since, by hand on the OTA with its reset input (cells/ota.spice, cells/bias.spice), with
+a second reset device on the folding nodes; the resh flip switch became a boosted switch instead
+(cells/resh.spice). Figures of the applied cells: doc/design-notes.md ("OTA, CMFB, bias").
