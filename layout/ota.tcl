@@ -5,36 +5,37 @@
 # W and L are the schematic's; fingers is the schematic's ng, so finger widths match the simulation.
 # Capacitors: name cap_cmim W L - top bottom - -. Resistors: name rppd W L - r1 r2 bulk -.
 set ota_devices {
-    XMP0  pmos 48  0.5  8  tail  vbp  vdd   vdd
-    XMP1  pmos 40  0.5  4  fn    inp  tail  vdd
-    XMP2  pmos 40  0.5  4  fp    inn  tail  vdd
-    XMPT  pmos 48  0.5  8  ctail vbp  vdd   vdd
-    XMPC  pmos 40  0.5  4  vss   cmc  ctail vdd
-    XMPCN pmos 20  0.5  2  fn    vbn  ctail vdd
-    XMPCP pmos 20  0.5  2  fp    vbn  ctail vdd
-    XMN3  nmos 88  2    22 fn    vbn  vss   vss
-    XMN4  nmos 88  2    22 fp    vbn  vss   vss
-    XMN5  nmos 20  1    4  x1n   vcn  fn    vss
-    XMN6  nmos 20  1    4  x1p   vcn  fp    vss
-    XMP7  pmos 30  0.5  3  x1n   vcp  an    vdd
-    XMP8  pmos 30  0.5  3  x1p   vcp  ap    vdd
-    XMP9  pmos 30  0.5  5  an    vbp  vdd   vdd
-    XMP10 pmos 30  0.5  5  ap    vbp  vdd   vdd
-    XMN11 nmos 8   0.5  2  outp  x1n  vss   vss
-    XMN12 nmos 8   0.5  2  outn  x1p  vss   vss
+    XMP0  pmos 72  0.5  16 tail  vbp  vdd   vdd
+    XMP1  pmos 64  0.5  8  fn    inp  tail  vdd
+    XMP2  pmos 64  0.5  8  fp    inn  tail  vdd
+    XMPT  pmos 32  0.5  16 ctail vbp  vdd   vdd
+    XMPC  pmos 32  0.5  16 vss   cmc  ctail vdd
+    XMPCN pmos 16  0.5  8  fn    vbn  ctail vdd
+    XMPCP pmos 16  0.5  8  fp    vbn  ctail vdd
+    XMN3  nmos 90  2    16 fn    vbn  vss   vss
+    XMN4  nmos 90  2    16 fp    vbn  vss   vss
+    XMN5  nmos 24  1    8  x1n   vcn  fn    vss
+    XMN6  nmos 24  1    8  x1p   vcn  fp    vss
+    XMP7  pmos 32  0.5  8  x1n   vcp  an    vdd
+    XMP8  pmos 32  0.5  8  x1p   vcp  ap    vdd
+    XMP9  pmos 32  0.5  8  an    vbp  vdd   vdd
+    XMP10 pmos 32  0.5  8  ap    vbp  vdd   vdd
+    XMN11 nmos 7.5 0.35 2  outp  x1n  vss   vss
+    XMN12 nmos 7.5 0.35 2  outn  x1p  vss   vss
     XMP13 pmos 108 0.5  18 outp  vbp  vdd   vdd
     XMP14 pmos 108 0.5  18 outn  vbp  vdd   vdd
-    XMR   nmos 4   0.13 1  x1n   rst  x1p   vss
-    XCC1  cap_cmim 23 23 - outp zn  -  -
-    XCC2  cap_cmim 23 23 - outn zp  -  -
-    XRZ1  rppd 1   13   -  zn    x1n  vss  -
-    XRZ2  rppd 1   13   -  zp    x1p  vss  -
-    XMPB1 pmos 6   0.5  1  vcn   vbp  vdd   vdd
-    XMNB1 nmos 4   1    1  vcn   vcn  nb    vss
-    XMNB2 nmos 1   2    1  nb    vcn  vss   vss
-    XMNB3 nmos 8   2    2  vcp   vbn  vss   vss
-    XMPB3 pmos 6   0.5  1  vcp   vcp  pb    vdd
-    XMPB4 pmos 1   2    1  pb    vcp  vdd   vdd
+    XMRF  nmos 16  0.13 4  fn    rst  fp    vss
+    XMR   nmos 16  0.13 4  x1n   rst  x1p   vss
+    XCC1  cap_cmim 28 28 - outp zn  -  -
+    XCC2  cap_cmim 28 28 - outn zp  -  -
+    XRZ1  rppd 1   9    -  zn    x1n  vss  -
+    XRZ2  rppd 1   9    -  zp    x1p  vss  -
+    XMPB1 pmos 3   0.5  1  vcn   vbp  vdd   vdd
+    XMNB1 nmos 2   1    1  vcn   vcn  nb    vss
+    XMNB2 nmos 0.5 2    1  nb    vcn  vss   vss
+    XMNB3 nmos 4   2    1  vcp   vbn  vss   vss
+    XMPB3 pmos 3   0.5  1  vcp   vcp  pb    vdd
+    XMPB4 pmos 0.5 2    1  pb    vcp  vdd   vdd
 }
 set cmfb_devices {
     XCFP cap_cmim 10 10 - cmc outp -  -
@@ -64,7 +65,7 @@ set cmfb_devices {
 # dummies; mirrored devices sit mirrored about the centre of their row.
 set ota_rows {
     caps {XRZ1 XCC1 XCC2 XRZ2}
-    nmos {XMNB3 XMNB2 XMNB1 XMN11 XMN3 XMN5 XMR XMN6 XMN4 XMN12}
+    nmos {XMNB3 XMNB2 XMNB1 XMN11 XMN3 XMN5 XMRF XMR XMN6 XMN4 XMN12}
     pmos {XMPB4 XMPB3 XMPB1 XMP13 XMP9 XMP7 XMPCN XMP0 PAIR XMPT XMPCP XMP8 XMP10 XMP14 XMPC}
 }
 set cmfb_rows {
@@ -109,7 +110,11 @@ proc riser {net x y} {
 # dcol: the drain column used for its riser (0 or 2); gside: gate riser right (1) or left (-1).
 proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
     global gap
-    set wf [r5 [expr {double($W) / $nf}]]
+    # The generator draws fingers on a 10 nm grid: the gate bars below must sit where it puts them.
+    set wf [expr {round(double($W) / $nf * 100.0) / 100.0}]
+    if {abs($wf * $nf - $W) > 1e-6} {
+        puts "layout/ota.tcl: $name drawn at [expr {$wf * $nf}] um for the schematic's $W um (fingers on the 10 nm grid)"
+    }
     if {$nf > 1 && $wf < 2.0} { error "$name: fingers under 2 um need a strap plan" }
     box [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
     magic::gencell sg13g2::sg13_lv_$type $name w $wf l $L nf $nf guard 1 topc 1 botc 1 conn_gates 1 \
