@@ -48,11 +48,11 @@ XMPT ctail vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=16
 XMPC vss cmc ctail vdd sg13_lv_pmos w=32u l=0.5u ng=16
 XMPCN fn vbn ctail vdd sg13_lv_pmos w=16u l=0.5u ng=8
 XMPCP fp vbn ctail vdd sg13_lv_pmos w=16u l=0.5u ng=8
-* W/L 90u/2u: folding sinks, 76 uA = 37 pair + 7 CM + 33 cascode; L = 2u for ro at Vds about
+* W/L 90.08u/2u (16 fingers of 5.63u on the kit's 10 nm grid): folding sinks, 76 uA = 37 pair + 7 CM + 33 cascode; L = 2u for ro at Vds about
 * 0.2 V (0.15 V at ss_cold). gm 1.17 mS: the largest noise source after the pair, held down by
 * giving the folding branch no more than the slew current
-XMN3 fn vbn vss vss sg13_lv_nmos w=90u l=2u ng=16
-XMN4 fp vbn vss vss sg13_lv_nmos w=90u l=2u ng=16
+XMN3 fn vbn vss vss sg13_lv_nmos w=90.08u l=2u ng=16
+XMN4 fp vbn vss vss sg13_lv_nmos w=90.08u l=2u ng=16
 * W/L 24u/1u: NMOS cascodes, 33 uA, gm ro about 25 on the sink's ro
 XMN5 x1n vcn fn vss sg13_lv_nmos w=24u l=1u ng=8
 XMN6 x1p vcn fp vss sg13_lv_nmos w=24u l=1u ng=8

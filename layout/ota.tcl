@@ -12,8 +12,8 @@ set ota_devices {
     XMPC  pmos 32  0.5  16 vss   cmc  ctail vdd
     XMPCN pmos 16  0.5  8  fn    vbn  ctail vdd
     XMPCP pmos 16  0.5  8  fp    vbn  ctail vdd
-    XMN3  nmos 90  2    16 fn    vbn  vss   vss
-    XMN4  nmos 90  2    16 fp    vbn  vss   vss
+    XMN3  nmos 90.08 2   16 fn    vbn  vss   vss
+    XMN4  nmos 90.08 2   16 fp    vbn  vss   vss
     XMN5  nmos 24  1    8  x1n   vcn  fn    vss
     XMN6  nmos 24  1    8  x1p   vcn  fp    vss
     XMP7  pmos 32  0.5  8  x1n   vcp  an    vdd
