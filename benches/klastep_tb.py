@@ -73,7 +73,7 @@ def corner_from_env() -> Corner:
                   process=env.get("SIGNOFF_PROCESS", "tt"), seed=env.get("SIGNOFF_SEED", ""))
 
 
-LEAF_CELLS = ["bias", "clkgen", "bootsw", "int2_in", "ota", "cmfb", "ffsum", "comp"]
+LEAF_CELLS = ["bias", "clkgen", "bootsw", "boost", "int2_in", "ota", "cmfb", "ffsum", "comp"]
 LEVELS = ["sampler", "integrator", "resh", "modulator", "klastep"]     # .included above leaves
 
 

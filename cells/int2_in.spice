@@ -6,19 +6,22 @@
 *   outp, outn INT2 summing nodes
 * p1: the left (bottom) plates lp track v1p, v1n (transmission gates on p1d), the right plates rp sit
 * at vcmi (switch on p1); the sample is taken when p1 falls. p2: the right plates go to the summing
-* nodes (switch on p2) and the two left plates are shorted together (transmission gate on p2d):
+* nodes (switch on p2) and the two left plates are shorted together (NMOS on p2d):
 * no common-mode charge is moved, the differential charge is Cs2 (v1p - v1n), and with
 * Ci2 = 0.8 pF v2p - v2n += 0.5 (v1p - v1n).
+* In the channel p1d and p2d are the modulator's boosted lines (0 or about vdd + 0.22 V at
+* ss_cold, cells/boost.spice), so the NMOS gates here conduct near mid-rail (R3-3).
 * NMOS bulks vss, PMOS bulks vdd.
 .subckt int2_in v1p v1n vcmi p1 p1b p1d p1db p2 p2b p2d p2db outp outn vdd vss
-* left-plate sampling: transmission gates 2u/4u (~400 ohm over 0.28..0.82 V), tau with Cs2 ~0.2 ns
-XSPN v1p p1d lpp vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSPP v1p p1db lpp vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XSNN v1n p1d lpn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSNP v1n p1db lpn vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* p2d: left plates together (common node near 0.55 V: transmission gate, 2u/4u)
+* left-plate sampling: NMOS 3u/0.13u on the boosted p1d, PMOS 6u/0.13u on p1db: at most 2.6 kOhm
+* over 0.25..0.85 V at ss_cold (sweep at gate 1.30 V), tau with Cs2 about 1.1 ns in a 45 ns p1
+XSPN v1p p1d lpp vss sg13_lv_nmos w=3u l=0.13u ng=1
+XSPP v1p p1db lpp vdd sg13_lv_pmos w=6u l=0.13u ng=1
+XSNN v1n p1d lpn vss sg13_lv_nmos w=3u l=0.13u ng=1
+XSNP v1n p1db lpn vdd sg13_lv_pmos w=6u l=0.13u ng=1
+* p2d: left plates together; they meet near 0.55 V, where the boosted NMOS 2u/0.13u gives about
+* 2.6 kOhm at ss_cold (gate 1.30 V), so no PMOS is needed
 XSHN lpp p2d lpn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XSHP lpp p2db lpn vdd sg13_lv_pmos w=4u l=0.13u ng=1
 * Cs2 = 0.4 pF a side: 16.28u x 16.28u at 1.5 fF/um2 plus 40 aF/um fringe; top plate on the
 * summing side, bottom plate (larger parasitic) on the driven left plate
 XCSP rpp lpp cap_cmim w=16.28u l=16.28u

@@ -1,9 +1,10 @@
 * sampler: input network of the first integrator (INT1), both sides.
-* Ports: vinp vinn shp shn vrefp vrefn vcmi d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db
+* Ports: vinp vinn shp shn vrefp vrefn vcmi vcm d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db
 *        xp xn outp outn vdd vss
 *   vinp, vinn   input pins (500 ohm source), sampled through bootstrapped switches when sel low
-*   shp, shn     residue S/H outputs, sampled through transmission gates when sel high
+*   shp, shn     residue S/H outputs, sampled through the boosted mux when sel high
 *   vrefp, vrefn reference (0.925 V, 0.175 V); vcmi: OTA input common mode (0.3..0.4 V)
+*   vcm          output common mode (0.55 V), the fixed level of the step-2 mux's boosted gate
 *   d, db        comparator decision (held through p2); sel, selb: step-2 input select (level)
 *   p1.. p2db    sampling phases and complements (p1d, p2d fall 1 ns after p1, p2)
 *   xp, xn       the muxed nodes = the left (bottom) plates of Cs1, exported to ffsum (DR-2):
@@ -14,7 +15,10 @@
 * xp to vrefp if d = 1 or vrefn if d = 0 (switches on p2d); xn gets the opposite reference.
 * Charge into INT1 (Ci1 3 pF): v1p - v1n += (Cs1/Ci1) [(x) - (+-vref)] = 0.5 (x - d Vref).
 * All logic is static CMOS on vdd (vddd = vdd at every corner). NMOS bulks vss, PMOS bulks vdd.
-.subckt sampler vinp vinn shp shn vrefp vrefn vcmi d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db
+* The step-2 mux passes 0.25..0.85 V and closes on xp left at vrefn (0.175 V) or vrefp by the DAC:
+* its NMOS gate is a boosted copy of gsh at about vdd + 0.22 V (at most 0.175 V + vdd + 0.1 V), with
+* a PMOS in parallel for the top of the range (R3-3, R3-10).
+.subckt sampler vinp vinn shp shn vrefp vrefn vcmi vcm d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db
 + xp xn outp outn vdd vss
 
 * ---- phase gating (shared by both sides); gates 0.5u/1u, inverters 1u/2u, all L 0.13u ----
@@ -32,30 +36,29 @@ XGSH3 gsh_m p1db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XGSH4 gsh selb gsh_m vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XGSH5 gshb gsh vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGSH6 gshb gsh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* ga = p2d & d, gab its complement; gb = p2d & db, gbb its complement (DAC switches)
-XGA1 ga p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGA2 ga db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGA3 ga_m p2db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XGA4 ga db ga_m vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XGA5 gab ga vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XGA6 gab ga vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XGB1 gb p2db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGB2 gb d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGB3 gb_m p2db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XGB4 gb d gb_m vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XGB5 gbb gb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XGB6 gbb gb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* boosted gsh for the mux NMOS: cb 115 fF against the two 6u gates (k about 0.8)
+XBSH gsh gshb vcm gshh vdd vss boost cb=115f
 
 * ---- positive side ----
-* input mux: pin through the bootstrapped switch (Ron <= 170 ohm), or shp through a transmission
-* gate (2u/4u: ~400 ohm at 0.55 V; the S/H output is an OTA output, so tau stays < 1 ns)
+* input mux: pin through the bootstrapped switch (Ron <= 170 ohm), or shp through the boosted
+* NMOS 6u/0.13u and a PMOS 16u/0.13u: about 1.3 kOhm at worst over 0.25..0.85 V at ss_cold (sweep
+* at gate 1.30 V: 8 kOhm for 1u/2u near 0.65 V, where the gate, drawn down by the switches' channel
+* charge, sits at 1.24 V), tau with Cs1 and the ffsum x cap about 2-4 ns in a 45 ns p1 (4u/8u left
+* 0.18% there)
 XBP vinp xp gin ginb vdd vss bootsw
-XTPN shp gsh xp vss sg13_lv_nmos w=2u l=0.13u ng=1
-XTPP shp gshb xp vdd sg13_lv_pmos w=4u l=0.13u ng=1
-* DAC: xp to vrefp when d (PMOS 10u/0.13u: ~300 ohm at Vsg 0.925 V, ss), to vrefn when db
-* (NMOS 4u/0.13u: ~250 ohm at Vgs 0.9 V, ss); tau with Cs1 < 0.5 ns against 45 ns of p2
-XDPP xp gab vrefp vdd sg13_lv_pmos w=10u l=0.13u ng=2
-XDPN xp gb vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XTPN shp gshh xp vss sg13_lv_nmos w=6u l=0.13u ng=1
+XTPP shp gshb xp vdd sg13_lv_pmos w=16u l=0.13u ng=2
+* DAC: xp to vrefp when d, to vrefn when db, each through a p2d switch in series with a d switch
+* (no gating logic). PMOS 10u then 4u: about 1 kOhm at Vsg 0.925 V, ss; NMOS 4u then 2u: about
+* 0.8 kOhm at Vgs 0.9 V, ss. The d devices are small to keep the comparator's load near the
+* gating it replaces. p2d rises with p2, so the DAC would move xp before the right-plate switch
+* (gate p2, source near vcmi) conducts and kick the floating right plate below vss; rppd 1u x 3.9u
+* (about 1 kOhm) in the path slows xp (tau with Cs1 about 3.4 ns with the switches: 13 tau in p2).
+XRDP xp xdp vss rppd w=1u l=3.9u
+XDPP xdp p2db dpp vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XDPQ dpp db vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XDPN xdp p2d dpn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XDPO dpn db vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Cs1 = 1.5 pF: 31.57u x 31.57u at 1.5 fF/um2 plus 40 aF/um fringe; top plate on the summing side (rp),
 * bottom plate (larger parasitic) on the driven node xp
 XCSP rpp xp cap_cmim w=31.57u l=31.57u
@@ -67,10 +70,13 @@ XRP2 rpp p2 outp vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * ---- negative side (mirror; the DAC takes the opposite reference) ----
 XBN vinn xn gin ginb vdd vss bootsw
-XTNN shn gsh xn vss sg13_lv_nmos w=2u l=0.13u ng=1
-XTNP shn gshb xn vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XDNP xn gbb vrefp vdd sg13_lv_pmos w=10u l=0.13u ng=2
-XDNN xn ga vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XTNN shn gshh xn vss sg13_lv_nmos w=6u l=0.13u ng=1
+XTNP shn gshb xn vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XRDN xn xdn vss rppd w=1u l=3.9u
+XDNP xdn p2db dnp vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XDNQ dnp d vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=1
+XDNN xdn p2d dnn vss sg13_lv_nmos w=4u l=0.13u ng=1
+XDNO dnn d vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
 XCSN rpn xn cap_cmim w=31.57u l=31.57u
 XRN1 rpn p1 vcmi vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRN2 rpn p2 outn vss sg13_lv_nmos w=6u l=0.13u ng=2
