@@ -152,6 +152,9 @@ XCLP rop vcmi cap_cmim w=32.6u l=32.6u
 XCLN ron vcmi cap_cmim w=32.6u l=32.6u
 
 .ic v(xn1.cmc)=0.3 v(xn2.cmc)=0.3 v(xr.cmc)=0.3
+* resh's floating plates and outputs start at vcm (the operating point would leave the floating
+* bottom plates wherever the solver ends, below vss at ff_hot)
+.ic v(xr.hp)={vcm} v(xr.hn)={vcm} v(xr.c0p)={vcm} v(xr.c0n)={vcm} v(rop)={vcm} v(ron)={vcm}
 .options method=gear reltol=1e-4
 
 .control
