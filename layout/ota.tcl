@@ -42,22 +42,22 @@ set cmfb_devices {
     XCFN cap_cmim 10 10 - cmc outn -  -
     XCSP cap_cmim 7  7  - tp  bp   -  -
     XCSN cap_cmim 7  7  - tn  bn   -  -
-    XN1  nmos 0.5 0.13 1  tp  q1   vcm  vss
-    XP1  pmos 1   0.13 1  tp  q1b  vcm  vdd
-    XN2  nmos 0.5 0.13 1  bp  q1   vbcm vss
-    XP2  pmos 1   0.13 1  bp  q1b  vbcm vdd
-    XN3  nmos 0.5 0.13 1  tn  q1   vcm  vss
-    XP3  pmos 1   0.13 1  tn  q1b  vcm  vdd
-    XN4  nmos 0.5 0.13 1  bn  q1   vbcm vss
-    XP4  pmos 1   0.13 1  bn  q1b  vbcm vdd
-    XN5  nmos 0.5 0.13 1  tp  q2   outp vss
-    XP5  pmos 1   0.13 1  tp  q2b  outp vdd
-    XN6  nmos 0.5 0.13 1  bp  q2   cmc  vss
-    XP6  pmos 1   0.13 1  bp  q2b  cmc  vdd
-    XN7  nmos 0.5 0.13 1  tn  q2   outn vss
-    XP7  pmos 1   0.13 1  tn  q2b  outn vdd
-    XN8  nmos 0.5 0.13 1  bn  q2   cmc  vss
-    XP8  pmos 1   0.13 1  bn  q2b  cmc  vdd
+    XN1  nmos 1.5 0.13 1  tp  q1   vcm  vss
+    XP1  pmos 3   0.13 1  tp  q1b  vcm  vdd
+    XN2  nmos 1.5 0.13 1  bp  q1   vbcm vss
+    XP2  pmos 3   0.13 1  bp  q1b  vbcm vdd
+    XN3  nmos 1.5 0.13 1  tn  q1   vcm  vss
+    XP3  pmos 3   0.13 1  tn  q1b  vcm  vdd
+    XN4  nmos 1.5 0.13 1  bn  q1   vbcm vss
+    XP4  pmos 3   0.13 1  bn  q1b  vbcm vdd
+    XN5  nmos 1.5 0.13 1  tp  q2   outp vss
+    XP5  pmos 3   0.13 1  tp  q2b  outp vdd
+    XN6  nmos 1.5 0.13 1  bp  q2   cmc  vss
+    XP6  pmos 3   0.13 1  bp  q2b  cmc  vdd
+    XN7  nmos 1.5 0.13 1  tn  q2   outn vss
+    XP7  pmos 3   0.13 1  tn  q2b  outn vdd
+    XN8  nmos 1.5 0.13 1  bn  q2   cmc  vss
+    XP8  pmos 3   0.13 1  bn  q2b  cmc  vdd
 }
 
 # ---- placement: rows bottom to top; each row's wires rise or fall into its own channel ----
