@@ -4,8 +4,10 @@ Klastep reset: integrator state left after the reset windows, every corner
 * 10 MHz. Each integrator is charged to a 0.55 V differential state by a step of an ideal source
 * through its Cs (a 1.1 V differential step at Cs/Ci = 0.5), then reset as the frame does: the
 * windows W(63) and W(0) before step 1 (200 ns) and the window W(32) before step 2 (100 ns). rsti
-* rises and falls 1.4 ns after a clk fall, as the clock generator retimes it. The state left is
-* printed scaled to a 0.55 V state before the reset.
+* rises and falls 1.4 ns after a clk fall, as the clock generator retimes it; as in the channel,
+* rsti holds the OTAs' rst and the summing-node switches; the output shorts take the modulator's
+* boosted reset line (cells/boost.spice), driven by rstp = rsti AND q1 (cells/clkgen.spice).
+* The state left is printed scaled to a 0.55 V state before the reset.
 *   0 to 1.0514 us      reset (the CMFBs settle)
 *   1.2514 us           input step 0 -> +1.1 V: state about -0.55 V
 *   1.5514 to 1.7514 us reset, two windows; v1 and v2 left are read just before rsti falls
@@ -26,20 +28,23 @@ Vq2 q2 0 pulse(0 {vdd} 52.5n 0.2n 0.2n 47n 100n)
 Vq2b q2b 0 pulse({vdd} 0 52.5n 0.2n 0.2n 47n 100n)
 Vrst rsti 0 pwl(0 {vdd} 1.0514u {vdd} 1.0516u 0 1.5514u 0 1.5516u {vdd} 1.7514u {vdd} 1.7516u 0
 + 2.2514u 0 2.2516u {vdd} 2.3514u {vdd} 2.3516u 0)
-Ervb rstib 0 vol='{vdd} - v(rsti)'
+* rstp: q1 while rsti is high (rsti moves only while q1 is low)
+Brstp rstp 0 v=v(q1)*(v(rsti) > {vdd/2})
+Erstpb rstpb 0 vol='{vdd} - v(rstp)'
+XBRS rstp rstpb vcm rsth vdd vss boost cb=240f
 * differential input through Cs: 0 -> 1.1 V at 1.2514 us, back to 0 at 1.9514 us (200 ps edges)
 Vd vd 0 pwl(0 0 1.2514u 0 1.2516u 1.1 1.9514u 1.1 1.9516u 0)
 Eip ip 0 vol='v(vcm) + 0.5*v(vd)'
 Ein in 0 vol='v(vcm) - 0.5*v(vd)'
 
 * INT1: Cs1 1.5 pF a side; load Cs2 0.4 pF + ffsum 0.2 pF a side
-XI1 s1p s1n o1p o1n rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
+XI1 s1p s1n o1p o1n rsth rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
 XCS1A ip s1p cap_cmim w=31.57u l=31.57u
 XCS1B in s1n cap_cmim w=31.57u l=31.57u
 XCL1A o1p vss cap_cmim w=19.95u l=19.95u
 XCL1B o1n vss cap_cmim w=19.95u l=19.95u
 * INT2: Cs2 0.4 pF a side; load ffsum 0.1 pF and the S/H's tracking caps (1.18 pF) a side
-XI2 s2p s2n o2p o2n rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
+XI2 s2p s2n o2p o2n rsth rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
 XCS2A ip s2p cap_cmim w=16.28u l=16.28u
 XCS2B in s2n cap_cmim w=16.28u l=16.28u
 XCL2A o2p vss cap_cmim w=28.7u l=28.7u

@@ -39,19 +39,19 @@ E3p i3p 0 vol='v(vcm) + 0.5*v(vd3)'
 E3n i3n 0 vol='v(vcm) - 0.5*v(vd3)'
 
 * INT1, 0.3 V step
-XI1 s1p s1n o1p o1n rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
+XI1 s1p s1n o1p o1n rsti rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
 XCS1A i1p s1p cap_cmim w=31.57u l=31.57u
 XCS1B i1n s1n cap_cmim w=31.57u l=31.57u
 XCL1A o1p vss cap_cmim w=19.95u l=19.95u
 XCL1B o1n vss cap_cmim w=19.95u l=19.95u
 * INT2, 0.3 V step
-XI2 s2p s2n o2p o2n rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
+XI2 s2p s2n o2p o2n rsti rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
 XCS2A i2p s2p cap_cmim w=16.28u l=16.28u
 XCS2B i2n s2n cap_cmim w=16.28u l=16.28u
 XCL2A o2p vss cap_cmim w=8.11u l=8.11u
 XCL2B o2n vss cap_cmim w=8.11u l=8.11u
 * INT1, 0.675 V step
-XI3 s3p s3n o3p o3n rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
+XI3 s3p s3n o3p o3n rsti rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
 XCS3A i3p s3p cap_cmim w=31.57u l=31.57u
 XCS3B i3n s3n cap_cmim w=31.57u l=31.57u
 XCL3A o3p vss cap_cmim w=19.95u l=19.95u

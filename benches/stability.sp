@@ -27,6 +27,8 @@ Vq2 q2 0 {vdd}
 Vq2b q2b 0 0
 Vlo lo 0 0
 Vhi hi 0 {vdd}
+* a boosted line's level while on (cells/boost.spice: vdd + 0.2 to 0.3 V over the corners)
+Vhb hb 0 {vdd + 0.25}
 Iref vdd ibias 10u
 Xbias ibias vbp vbn vbcm vcmi vdd vss bias
 
@@ -40,8 +42,7 @@ XF1 x1p x1n c1 vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 XCI1A s1p x1n cap_cmim w=44.72u l=44.72u
 XCI1B s1n x1p cap_cmim w=44.72u l=44.72u
 * reset switches off (as in integrator.spice)
-XNR1A x1p lo x1n vss sg13_lv_nmos w=2u l=0.13u
-XPR1A x1p hi x1n vdd sg13_lv_pmos w=4u l=0.13u
+XNR1A x1p lo x1n vss sg13_lv_nmos w=4u l=0.13u
 XNR1B s1p lo vcmi vss sg13_lv_nmos w=2u l=0.13u
 XNR1C s1n lo vcmi vss sg13_lv_nmos w=2u l=0.13u
 * Cs1 1.5 pF (31.6u square), DAC side at AC ground
@@ -66,15 +67,15 @@ Iz2n 0 x2n dc 0 ac 0
 XF2 x2p x2n c2 vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 XCI2A s2p x2n cap_cmim w=23.09u l=23.09u
 XCI2B s2n x2p cap_cmim w=23.09u l=23.09u
-XNR2A x2p lo x2n vss sg13_lv_nmos w=2u l=0.13u
-XPR2A x2p hi x2n vdd sg13_lv_pmos w=4u l=0.13u
+XNR2A x2p lo x2n vss sg13_lv_nmos w=4u l=0.13u
 XNR2B s2p lo vcmi vss sg13_lv_nmos w=2u l=0.13u
 XNR2C s2n lo vcmi vss sg13_lv_nmos w=2u l=0.13u
-* resh tracking: track TG (as in resh.spice) into Ch 1 pF and Ct 145 + 32 fF, top plates at vcmi
-XNT2A h2p hi x2p vss sg13_lv_nmos w=4u l=0.13u
-XPT2A h2p lo x2p vdd sg13_lv_pmos w=8u l=0.13u
-XNT2B h2n hi x2n vss sg13_lv_nmos w=4u l=0.13u
-XPT2B h2n lo x2n vdd sg13_lv_pmos w=8u l=0.13u
+* resh tracking: track switch (as in resh.spice: boosted NMOS, PMOS beside it) into Ch 1 pF and
+* Ct 145 + 32 fF, top plates at vcmi
+XNT2A h2p hb x2p vss sg13_lv_nmos w=3u l=0.13u
+XPT2A h2p lo x2p vdd sg13_lv_pmos w=6u l=0.13u
+XNT2B h2n hb x2n vss sg13_lv_nmos w=3u l=0.13u
+XPT2B h2n lo x2n vdd sg13_lv_pmos w=6u l=0.13u
 XCH2A vcmi h2p cap_cmim w=25.765u l=25.765u
 XCH2B vcmi h2n cap_cmim w=25.765u l=25.765u
 XCT2A vcmi h2p cap_cmim w=9.78u l=9.78u
@@ -105,10 +106,11 @@ XNS3 x3p lo x3n vss sg13_lv_nmos w=2u l=0.13u
 XPS3 x3p hi x3n vdd sg13_lv_pmos w=4u l=0.13u
 XCH3A g3n h3p cap_cmim w=25.765u l=25.765u
 XCH3B g3p h3n cap_cmim w=25.765u l=25.765u
-XNH3A h3p hi x3p vss sg13_lv_nmos w=12u l=0.13u
-XPH3A h3p lo x3p vdd sg13_lv_pmos w=24u l=0.13u
-XNH3B h3n hi x3n vss sg13_lv_nmos w=12u l=0.13u
-XPH3B h3n lo x3n vdd sg13_lv_pmos w=24u l=0.13u
+* flip switch as in resh.spice: boosted NMOS 8u, PMOS 16u
+XNH3A h3p hb x3p vss sg13_lv_nmos w=8u l=0.13u
+XPH3A h3p lo x3p vdd sg13_lv_pmos w=16u l=0.13u
+XNH3B h3n hb x3n vss sg13_lv_nmos w=8u l=0.13u
+XPH3B h3n lo x3n vdd sg13_lv_pmos w=16u l=0.13u
 * Ct 145 fF + trim units 4/8/16/32 fF, bottom plates at vcm in hold
 XCT3A g3n vcm cap_cmim w=9.78u l=9.78u
 XCT3B g3p vcm cap_cmim w=9.78u l=9.78u

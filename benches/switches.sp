@@ -90,7 +90,11 @@ Vdb db 0 PWL(0 {vdd} 1.1496u {vdd} 1.1499u 0 1.2496u 0 1.2499u {vdd} 1.3496u {vd
 * ---- boosted lines of the modulator ----
 XB1 p1d p1db vcm p1h vdd vss boost cb=110f
 XB2 p2d p2db vcm p2h vdd vss boost cb=105f
-XBR rsti rstib vcm rsth vdd vss boost cb=170f
+* the reset reaches the modulator as rstp = rsti AND q1 (cells/clkgen.spice); rsti moves only
+* while q1 is low
+Brstp rstp 0 v=v(q1)*(v(rsti) > {vdd/2})
+Erstpb rstpb 0 vol='{vdd} - v(rstp)'
+XBR rstp rstpb vcm rsth vdd vss boost cb=240f
 
 * ---- front end ----
 * step-1 input: +0.6 V from 500 ohm
@@ -129,12 +133,12 @@ Rl2n s2n vcmi 1e12
 * ---- integrators with their OTA and CMFB: a 1.1 V differential step on Cs at 1.2 us ----
 Vstp stp 0 PWL(0 {vcm} 1.2u {vcm} 1.21u {vcm + 0.55})
 Vstn stn 0 PWL(0 {vcm} 1.2u {vcm} 1.21u {vcm - 0.55})
-XN1 n1sp n1sn n1op n1on rsth rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
+XN1 n1sp n1sn n1op n1on rsth rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
 XCS1A stp n1sp cap_cmim w=31.57u l=31.57u
 XCS1B stn n1sn cap_cmim w=31.57u l=31.57u
 XCL1A n1op vss cap_cmim w=19.95u l=19.95u
 XCL1B n1on vss cap_cmim w=19.95u l=19.95u
-XN2 n2sp n2sn n2op n2on rsth rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
+XN2 n2sp n2sn n2op n2on rsth rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
 XCS2A stp n2sp cap_cmim w=16.28u l=16.28u
 XCS2B stn n2sn cap_cmim w=16.28u l=16.28u
 XCL2A n2op vss cap_cmim w=8.11u l=8.11u

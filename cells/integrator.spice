@@ -1,18 +1,21 @@
 * integrator: fully differential SC integrator core, a level above the leaves (.include it).
-* Ports: sump sumn outp outn rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss
+* Ports: sump sumn outp outn rsti rstl vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss
 * Parameter: ci = integrating capacitor per side in farads (INT1 3p, INT2 0.8p); Ci is a square
 *   cap_cmim of side sqrt(ci / 1.5 fF/um^2) (the perimeter term adds about 0.3 %).
 *   sump, sumn  summing nodes = ota inp, inn (the input network's caps connect here)
 *   Ci from outn to sump and from outp to sumn: v(outp) - v(outn) = +A (v(sump) - v(sumn)), so this
 *   wiring is the negative feedback.
-*   rsti high: differential reset. outp and outn shorted, sump and sumn tied to vcmi; the Ci are
-*   not shorted, each keeps vcm - vcmi in common mode and 0 V differentially (DR-1). In the channel
+*   Differential reset (DR-1, R3-2): rstl high ties sump and sumn to vcmi and stops the OTA's
+*   differential drive (its rst) for the whole reset window; rsti high shorts outp to outn. The Ci
+*   are not shorted, each keeps vcm - vcmi in common mode and 0 V differentially. In the channel
 *   rsti is the modulator's boosted reset line (0 or about vdd + 0.22 V at ss_cold,
-*   cells/boost.spice), which also drives the OTA's rst and the summing-node switches; rstib is not
-*   used.
+*   cells/boost.spice), which pulses with q1 inside the window so that the line is refreshed every
+*   cycle; it ends 1.4 ns before rstl, so the outputs let go while the OTA is still held and the
+*   summing nodes and the OTA let go together. rstl drives nodes near 0.2 to 0.5 V, where vdd on
+*   the gate conducts.
 *   q1 q1b q2 q2b: CMFB phases (free-running).
-.subckt integrator sump sumn outp outn rsti rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss ci=3p
-XOTA sump sumn outp outn cmc rsti vbp vbn vdd vss ota
+.subckt integrator sump sumn outp outn rsti rstl vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss ci=3p
+XOTA sump sumn outp outn cmc rstl vbp vbn vdd vss ota
 XCMFB outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 * Ci pair: top plate on the summing node (its bottom-plate parasitic sits on the low-impedance output)
 XCI1 sump outn cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
@@ -20,8 +23,8 @@ XCI2 sumn outp cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
 * output short: NMOS 4u/0.13u on the boosted rsti; the outputs close from as far apart as
 * 0.275/0.825 V and meet near vcm, where it gives about 1.3 kOhm at ss_cold (gate 1.30 V), so no
 * PMOS is needed: tau with Ci/2 and the output loads (about 2 pF for INT1) under 3 ns in a 100 ns window
-XNR1 outp rsti outn vss sg13_lv_nmos w=4u l=0.13u
+XNR1 outp rsti outn vss sg13_lv_nmos w=12u l=0.13u
 * summing nodes to vcmi: NMOS W/L 2u/0.13u (vcmi 0.3-0.4 V: Vgs >= 0.68 V at 1.08 V)
-XNR2 sump rsti vcmi vss sg13_lv_nmos w=2u l=0.13u
-XNR3 sumn rsti vcmi vss sg13_lv_nmos w=2u l=0.13u
+XNR2 sump rstl vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNR3 sumn rstl vcmi vss sg13_lv_nmos w=4u l=0.13u
 .ends integrator

@@ -1,33 +1,35 @@
 * modulator: the second-order feed-forward switched-capacitor modulator of Klastep with its
 * residue sample-and-hold (a level above the leaves: .include it; its leaves are listed cells).
 * Ports: vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
-*        p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb
+*        p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstp rstpb trk trkb hold holdb sel selb
 *        trim0 trim1 trim2 trim3 d db vdd vddd vss
 *   d, db   the comparator's decision (d = 1: y = x + 2 v1 + v2 > 0), to the DAC and the logic
 * Signs (normalised to Vref): v1 = v(v1p) - v(v1n) += 0.5 (x - d); v2 = v(v2p) - v(v2n) += 0.5 v1.
 * The integrator cell puts Ci from its outn pin to sump, so charge Cs (x - dref) into sump moves
 * its outn pin up: each integrator's outp pin is wired to the negative net (v1n, v2n).
 * Boosted lines (R3-3, cells/boost.spice, fixed level vcm): p1h and p2h are p1d and p2d, rsth is
-* rsti, each at about vdd + 0.22 V at ss_cold (1.30 V), for int2_in, ffsum and both integrators.
+* rstp (the reset level ANDed with q1: one pulse a cycle while reset), each at about vdd + 0.22 V
+* at ss_cold (1.30 V), for int2_in, ffsum and both integrators' output shorts (the integrators
+* take the level rsti for their OTA's rst and summing-node switches).
 * The lowest level their switches meet is 0.175 V (the ffsum x plate closing on xp left at vrefn,
 * and floating plates kicked below their range when a phase ends), so each line stays under
 * 0.175 V + vdd + 0.1 V; k = cb / (cb + load) about 0.8 keeps that at every supply.
 .subckt modulator vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb
++ p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstp rstpb trk trkb hold holdb sel selb
 + trim0 trim1 trim2 trim3 d db vdd vddd vss
-* boosted lines; cb about 4 times each line's load (p1h 12u, p2h 12u, rsth 24u of NMOS gate), k 0.8
+* boosted lines; cb about 4 times each line's load (p1h 12u, p2h 12u, rsth 8u of NMOS gate), k 0.8
 XBP1 p1d p1db vcm p1h vdd vss boost cb=110f
 XBP2 p2d p2db vcm p2h vdd vss boost cb=105f
-XBRS rsti rstib vcm rsth vdd vss boost cb=170f
+XBRS rstp rstpb vcm rsth vdd vss boost cb=240f
 * input network: mux (pins in step 1, residue S/H in step 2), Cs1, 1-bit DAC; x exported to ffsum
 XSAM vinp vinn shp shn vrefp vrefn vcmi vcm d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db xp xn s1p s1n
 + vdd vss sampler
 * INT1: Ci1 = 3 pF a side (a1 = Cs1/Ci1 = 0.5)
-XINT1 s1p s1n v1n v1p rsth rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
+XINT1 s1p s1n v1n v1p rsth rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
 * INT2 input: Cs2 = 0.4 pF samples v1
 XI2IN v1p v1n vcmi p1 p1b p1h p1db p2 p2b p2h p2db s2p s2n vdd vss int2_in
 * INT2: Ci2 = 0.8 pF a side (a2 = Cs2/Ci2 = 0.5)
-XINT2 s2p s2n v2n v2p rsth rstib vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
+XINT2 s2p s2n v2n v2p rsth rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
 * feed-forward sum 1:2:1 (x + 2 v1 + v2) / 4, reset in p2 (on p2h), plates on p1h
 XFF xp xn v1p v1n v2p v2n vcm p2h p2db p1h p1db yp yn vdd vss ffsum
 * comparator, fired by pc after p1 falls; q = 1 when yp > yn
