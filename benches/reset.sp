@@ -31,7 +31,7 @@ Vrst rsti 0 pwl(0 {vdd} 1.0514u {vdd} 1.0516u 0 1.5514u 0 1.5516u {vdd} 1.7514u 
 * rstp: q1 while rsti is high (rsti moves only while q1 is low)
 Brstp rstp 0 v=v(q1)*(v(rsti) > {vdd/2})
 Erstpb rstpb 0 vol='{vdd} - v(rstp)'
-XBRS rstp rstpb vcm rsth vdd vss boost cb=240f
+XBRS rstp rstpb vcm rsth vdd vss boost cb=200f
 * differential input through Cs: 0 -> 1.1 V at 1.2514 us, back to 0 at 1.9514 us (200 ps edges)
 Vd vd 0 pwl(0 0 1.2514u 0 1.2516u 1.1 1.9514u 1.1 1.9516u 0)
 Eip ip 0 vol='v(vcm) + 0.5*v(vd)'

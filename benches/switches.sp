@@ -94,7 +94,7 @@ XB2 p2d p2db vcm p2h vdd vss boost cb=105f
 * while q1 is low
 Brstp rstp 0 v=v(q1)*(v(rsti) > {vdd/2})
 Erstpb rstpb 0 vol='{vdd} - v(rstp)'
-XBR rstp rstpb vcm rsth vdd vss boost cb=240f
+XBR rstp rstpb vcm rsth vdd vss boost cb=200f
 
 * ---- front end ----
 * step-1 input: +0.6 V from 500 ohm
@@ -747,18 +747,18 @@ let sv[48] = vecmax(abs(v(rsth) - v(xbr.t)))
 let sv[49] = vecmax(abs(v(rsth) - v(vdd)))
 let sv[50] = vecmax(abs(v(xbr.xg) - v(rsth)))
 let sv[51] = vecmax(abs(v(xbr.xg) - v(xbr.t)))
-let sv[52] = vecmax(abs(v(rsti) - v(xbr.xg)))
-let sv[53] = vecmax(abs(v(rsti) - v(vdd)))
-let sv[54] = vecmax(abs(v(rsti) - v(xbr.xg)))
-let sv[55] = vecmax(abs(v(rsti) - v(xbr.b)))
+let sv[52] = vecmax(abs(v(rstp) - v(xbr.xg)))
+let sv[53] = vecmax(abs(v(rstp) - v(vdd)))
+let sv[54] = vecmax(abs(v(rstp) - v(xbr.xg)))
+let sv[55] = vecmax(abs(v(rstp) - v(xbr.b)))
 let sv[56] = vecmax(abs(v(xbr.bg) - v(xbr.b)))
 let sv[57] = vecmax(abs(v(xbr.bg) - 0))
 let sv[58] = vecmax(abs(v(rsth) - v(vcm)))
 let sv[59] = vecmax(abs(v(rsth) - v(xbr.b)))
 let sv[60] = vecmax(abs(v(vdd) - v(rsth)))
 let sv[61] = vecmax(abs(v(vdd) - v(xbr.m)))
-let sv[62] = vecmax(abs(v(rstib) - v(xbr.m)))
-let sv[63] = vecmax(abs(v(rstib) - 0))
+let sv[62] = vecmax(abs(v(rstpb) - v(xbr.m)))
+let sv[63] = vecmax(abs(v(rstpb) - 0))
 let sv[64] = vecmax(abs(v(xr.trkh) - v(xr.xbt.t)))
 let sv[65] = vecmax(abs(v(xr.trkh) - v(vdd)))
 let sv[66] = vecmax(abs(v(xr.xbt.xg) - v(xr.trkh)))

@@ -23,7 +23,7 @@ XCI2 sumn outp cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
 * output short: NMOS 4u/0.13u on the boosted rsti; the outputs close from as far apart as
 * 0.275/0.825 V and meet near vcm, where it gives about 1.3 kOhm at ss_cold (gate 1.30 V), so no
 * PMOS is needed: tau with Ci/2 and the output loads (about 2 pF for INT1) under 3 ns in a 100 ns window
-XNR1 outp rsti outn vss sg13_lv_nmos w=12u l=0.13u
+XNR1 outp rsti outn vss sg13_lv_nmos w=20u l=0.13u
 * summing nodes to vcmi: NMOS W/L 2u/0.13u (vcmi 0.3-0.4 V: Vgs >= 0.68 V at 1.08 V)
 XNR2 sump rstl vcmi vss sg13_lv_nmos w=4u l=0.13u
 XNR3 sumn rstl vcmi vss sg13_lv_nmos w=4u l=0.13u

@@ -122,25 +122,39 @@ last within each block.
 
 ## Channel (cells/integrator.spice, modulator.spice, klastep.spice)
 
-- **The integrators' differential reset leaves the previous state behind (open).** With the
-  outputs shorted and the summing nodes at vcmi, the OTA runs open loop: its first-stage outputs
-  drift back only with Cc times the first stage's output resistance (about 1.5 us), and the
-  second stage drives that imbalance into the 1 kOhm short. After a 500 ns reset following a
-  step-2 excursion, 59 mV of v1 remained and decayed by a quarter in 450 ns (transient of the
-  residue bench's first version at tt, conversions cut short by rst_n). A v1 of 0.06 Vref at the
-  start of step 1 moves the code by about 80 LSB, so back-to-back conversions depend on the one
-  before. Step 2's start is hit too, but its error reaches D divided by 128. The benches convert
-  from power-up, where the integrators start empty, and so do not show it. Cause: a reset that
-  fixes the Ci charge only through a loop that is open while it acts. Fix to make: disconnect
-  Ci's output plate from the OTA during the reset and hold it at vcm (Ci then holds exactly
-  vcmi - vcm a side, DR-1's common mode, with no OTA in the path), or reset the OTA's first stage
-  with it; the stability and settling benches change with it. Listed on signoff/pending.
-- **The summing nodes' common mode rises 33 to 36 mV above vcmi in the first integration (open).**
-  Measured at the end of the first p2 of step 1 (x = 0.3 Vref, tt and ss_cold): INT1 33 / 36 mV,
-  INT2 35 / 36 mV, where DR-1's run asks 30 mV. Cause: nothing controls the OTAs' input common
-  mode, and the charge of the p1 switches on the Cs right plates lands on the summing nodes when
-  p2 connects them. Far from DR-1's 140 mV (Ci shorted), but over its bound; to fix with the
-  reset above (the summing nodes could be refreshed to vcmi in every p1).
+- **The integrators' differential reset left the previous state behind.** With the outputs
+  shorted and the summing nodes at vcmi the OTA ran open loop and drove its Miller state into the
+  short: 27% (INT1) and 32% (INT2) of a 0.6 V state stayed after a 100 ns window at tt, 25% and
+  67% at ss_cold, and back-to-back conversions depended on the one before. Fix (R3-2): the OTA's
+  `rst` (first-stage outputs and folding nodes shorted) holds through the window; the output short
+  conducts at ss_cold (boosted below). Reset deck: under 0.1 mV of 0.55 V left at every corner
+  after W(63) and W(0), under 0.6 mV after W(32) (dev runs, reset deck); channel bench at tt:
+  memory 0.002 LSB back to back.
+- **A boosted reset line held high never boosts.** The reset level is high from power-up and
+  through idle, so a boost cell driven by it saw no rising edge and its line sat near 0.6 V
+  (vdd less a PMOS threshold); the integrators latched at the rails (residue bench at ss_cold,
+  all three inputs gave N1 = 133). A line held high for a long idle would also sag by leakage.
+  Fix: the clock generator gives rstp = reset AND q1, one pulse a cycle, and the boost cell on it
+  refreshes the line every cycle; the OTA's rst and the summing-node switches take the plain level.
+- **The reset pulsed with q1 alone left 67 mV (tt) and 54 mV (ss_cold).** With the OTA's rst and
+  the summing switches on the boosted line too, their 72 um of gate pulled the line down to about
+  vdd, and a 47 ns pulse did not clear the OTA's Miller state. Fix: those two on the plain level
+  for the whole window, only the output short (20u) on the boosted line.
+- **Clearing the OTA before the output short left 39 to 126 mV.** A trial with the OTA's rst in
+  the clk-low half and the short in the clk-high half let the live OTA see the summing nodes step
+  back to vcmi and restart its Miller state: the short never wins against a live OTA (R3-2).
+  Reverted to the OTA held through the whole window.
+- **A constant -4 mV of v1 after every reset on the drawn OTA.** With every reset switch released
+  together, the extracted OTA leaves about -4 mV after a reset of either sign (33 uV on the
+  schematic): the layout couples rst to outp (12 fF) and fp to inn (13 fF), and the wiring on the
+  first-stage outputs is unequal (132 and 88 fF). It is the same for every conversion (an offset,
+  not memory). With the output short released first (1.4 ns before the OTA and the summing nodes)
+  it is under 0.1 mV at every corner.
+- **The summing nodes' common mode rose 33 to 36 mV above vcmi in the first integration.**
+  Measured at the end of the first p2 of step 1 (x = 0.3 Vref, tt and ss_cold) against DR-1's
+  30 mV: the p1 switches' charge landed on summing nodes that the reset did not hold. With the
+  reset reworked (summing nodes held at vcmi by the level through the window, the OTA's rst) it
+  is 23.7 mV at tt (channel bench, dev run); the other corners are in the CI run.
 - **The residue bench cut conversions short and restarted them.** Its first version ran its
   three inputs in one transient, aborting each conversion by rst_n after the flip; the reset
   residue above gave N1 = 103, 107, 113 where 103, 105, 105 belonged, and a fit of -190%. Fix:
@@ -148,10 +162,36 @@ last within each block.
 
 ## Residue path
 
-- **The residue path loses 2% of gain at ss_cold (open).** -2.13% at code 8 and -1.79% with the
-  code 9 that the search at 1.2 V, 27 C chose, against +-0.8% (residue bench at ss_cold, after
-  the bench mends); tt, ss_hot and ff_hot stay within 0.42%. Cause not yet found: the path's
-  gain (INT1, INT2 and the S/H at 1.08 V, -40 C) to be split by the block benches next.
+- **The residue path lost 2% of gain at ss_cold.** -2.13% at code 8 and -1.79% after trim: the
+  transmission gates near vcm barely conducted at 1.08 V, -40 C (49 kOhm for 2u/4u at 0.55 V), so
+  the step-2 mux, the S/H's track and flip and v1's sampling onto Cs2 did not settle in their
+  phase (R3-3), and the bench read the S/H output rather than what step 2 samples (R3-4). Fix:
+  boosted switches (below) and the residue read across Cs1. Residue bench at ss_cold after both:
+  -0.159% before trim, +0.173% after (code 9) (dev run).
+
+## Boosted switches (cells/boost.spice and the cells that use it)
+
+- **Boost cell, first version: the line reached 0.51 V at ss_cold.** The bottom plate rose before
+  the PMOS gate fell. Fix: the bottom plate is held at vss through an RC-delayed phb and lifted by
+  a device gated by the line itself.
+- **The line's pull-down fought its rise** (stuck at 0.55 V). Fix: a cascoded pull-down to vss.
+- **A stray factor in the capacitor's side made Cb zero.** Fix: side = sqrt(cb / 1.5 fF/um^2).
+- **Lines at vdd + 0.29 to 0.33 V overstressed switches on floating plates** kicked below their
+  range when a phase ends (1.19 V on int2_in's short, 1.22 V on the S/H flip). Fix: every line at
+  about vdd + 0.22 V.
+- **The series DAC moved xp before the right-plate switch conducted**, kicking the right plate to
+  -0.32 V (1.40 V of gate stress). Fix: 1 kOhm in each DAC path.
+- **The step-2 mux at 4u/8u left 0.18% at ss_cold**: the boosted line droops as the switch
+  channels take charge. Fix: 6u/16u.
+- **A boost cell whose phase is high at the operating point never boosts.** The switches deck's
+  levels start low; the channel's reset line is refreshed every cycle (above).
+- **Per-side settling errors included a common-mode drop** from vcmi's slow recovery. Fix: the
+  0.05% class is judged on the differential charge.
+- **The switches deck's operating point left the S/H's floating plates below vss at ff_hot**
+  (1.46 V on the track PMOS). Fix: start-up conditions at vcm.
+- **The reset line's boost cell is stressed beyond vdd + 0.1 V (open).** With the reset line
+  driving two 20u output shorts and pulsing every cycle, its cascode node dips below vss and its
+  top-plate gate lags the bottom plate (switches deck: 1.36 V at ss_cold). See signoff/pending.
 
 ## Conversion logic in the transistor benches (tb/, benches/klastep_tb.py)
 
