@@ -29,9 +29,13 @@ Vq2b q2b 0 pulse({vdd} 0 52.5n 0.2n 0.2n 47n 100n)
 Vrst rsti 0 pwl(0 {vdd} 1.0514u {vdd} 1.0516u 0 1.5514u 0 1.5516u {vdd} 1.7514u {vdd} 1.7516u 0
 + 2.2514u 0 2.2516u {vdd} 2.3514u {vdd} 2.3516u 0)
 * rstp: q1 while rsti is high (rsti moves only while q1 is low)
-Brstp rstp 0 v=v(q1)*(v(rsti) > {vdd/2})
-Erstpb rstpb 0 vol='{vdd} - v(rstp)'
-XBRS rstp rstpb vcm rsth vdd vss boost cb=200f
+Brstp rstpi 0 v=v(q1)*(v(rsti) > {vdd/2})
+* driven as the clock generator drives them: rstp from a NOR (about 2 kOhm), rstpb by a 0.5u/1u
+* inverter (the boost cell's pull-down coupling follows these edges)
+Rrstp rstpi rstp 2k
+XMNRP rstpb rstp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPRP rstpb rstp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBRS rstp rstpb vcm rsth vdd vss boost cb=150f
 * differential input through Cs: 0 -> 1.1 V at 1.2514 us, back to 0 at 1.9514 us (200 ps edges)
 Vd vd 0 pwl(0 0 1.2514u 0 1.2516u 1.1 1.9514u 1.1 1.9516u 0)
 Eip ip 0 vol='v(vcm) + 0.5*v(vd)'

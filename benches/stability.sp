@@ -42,9 +42,9 @@ XF1 x1p x1n c1 vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 XCI1A s1p x1n cap_cmim w=44.72u l=44.72u
 XCI1B s1n x1p cap_cmim w=44.72u l=44.72u
 * reset switches off (as in integrator.spice)
-XNR1A x1p lo x1n vss sg13_lv_nmos w=4u l=0.13u
-XNR1B s1p lo vcmi vss sg13_lv_nmos w=2u l=0.13u
-XNR1C s1n lo vcmi vss sg13_lv_nmos w=2u l=0.13u
+XNR1A x1p lo x1n vss sg13_lv_nmos w=10u l=0.13u
+XNR1B s1p lo vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNR1C s1n lo vcmi vss sg13_lv_nmos w=4u l=0.13u
 * Cs1 1.5 pF (31.6u square), DAC side at AC ground
 XCS1A s1p vcm cap_cmim w=31.57u l=31.57u
 XCS1B s1n vcm cap_cmim w=31.57u l=31.57u
@@ -67,9 +67,9 @@ Iz2n 0 x2n dc 0 ac 0
 XF2 x2p x2n c2 vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 XCI2A s2p x2n cap_cmim w=23.09u l=23.09u
 XCI2B s2n x2p cap_cmim w=23.09u l=23.09u
-XNR2A x2p lo x2n vss sg13_lv_nmos w=4u l=0.13u
-XNR2B s2p lo vcmi vss sg13_lv_nmos w=2u l=0.13u
-XNR2C s2n lo vcmi vss sg13_lv_nmos w=2u l=0.13u
+XNR2A x2p lo x2n vss sg13_lv_nmos w=10u l=0.13u
+XNR2B s2p lo vcmi vss sg13_lv_nmos w=4u l=0.13u
+XNR2C s2n lo vcmi vss sg13_lv_nmos w=4u l=0.13u
 * resh tracking: track switch (as in resh.spice: boosted NMOS, PMOS beside it) into Ch 1 pF and
 * Ct 145 + 32 fF, top plates at vcmi
 XNT2A h2p hb x2p vss sg13_lv_nmos w=3u l=0.13u

@@ -92,9 +92,13 @@ XB1 p1d p1db vcm p1h vdd vss boost cb=110f
 XB2 p2d p2db vcm p2h vdd vss boost cb=105f
 * the reset reaches the modulator as rstp = rsti AND q1 (cells/clkgen.spice); rsti moves only
 * while q1 is low
-Brstp rstp 0 v=v(q1)*(v(rsti) > {vdd/2})
-Erstpb rstpb 0 vol='{vdd} - v(rstp)'
-XBR rstp rstpb vcm rsth vdd vss boost cb=200f
+Brstp rstpi 0 v=v(q1)*(v(rsti) > {vdd/2})
+* driven as the clock generator drives them: rstp from a NOR (about 2 kOhm), rstpb by a 0.5u/1u
+* inverter (the boost cell's pull-down coupling follows these edges)
+Rrstp rstpi rstp 2k
+XMNRP rstpb rstp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMPRP rstpb rstp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XBR rstp rstpb vcm rsth vdd vss boost cb=150f
 
 * ---- front end ----
 * step-1 input: +0.6 V from 500 ohm

@@ -20,11 +20,13 @@ XCMFB outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 * Ci pair: top plate on the summing node (its bottom-plate parasitic sits on the low-impedance output)
 XCI1 sump outn cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
 XCI2 sumn outp cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
-* output short: NMOS 4u/0.13u on the boosted rsti; the outputs close from as far apart as
-* 0.275/0.825 V and meet near vcm, where it gives about 1.3 kOhm at ss_cold (gate 1.30 V), so no
-* PMOS is needed: tau with Ci/2 and the output loads (about 2 pF for INT1) under 3 ns in a 100 ns window
-XNR1 outp rsti outn vss sg13_lv_nmos w=20u l=0.13u
-* summing nodes to vcmi: NMOS W/L 2u/0.13u (vcmi 0.3-0.4 V: Vgs >= 0.68 V at 1.08 V)
+* output short: NMOS 10u/0.13u on the boosted rsti, which pulses once a cycle (47 ns): the outputs
+* close from as far apart as 0.275/0.825 V and meet near vcm; one pulse leaves 0.8 mV of 0.55 V at
+* ss_cold (reset deck), 4u left 54 mV; wider adds channel charge, a common-mode kick at each pulse
+* through idle that the start-up row sees (20u: 30 mV)
+XNR1 outp rsti outn vss sg13_lv_nmos w=10u l=0.13u
+* summing nodes to vcmi: NMOS W/L 4u/0.13u (vcmi 0.3-0.4 V: Vgs >= 0.68 V at 1.08 V); they sink the
+* charge the output short moves through Ci
 XNR2 sump rstl vcmi vss sg13_lv_nmos w=4u l=0.13u
 XNR3 sumn rstl vcmi vss sg13_lv_nmos w=4u l=0.13u
 .ends integrator

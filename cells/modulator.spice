@@ -20,7 +20,7 @@
 * boosted lines; cb about 4 times each line's load (p1h 12u, p2h 12u, rsth 8u of NMOS gate), k 0.8
 XBP1 p1d p1db vcm p1h vdd vss boost cb=110f
 XBP2 p2d p2db vcm p2h vdd vss boost cb=105f
-XBRS rstp rstpb vcm rsth vdd vss boost cb=200f
+XBRS rstp rstpb vcm rsth vdd vss boost cb=150f
 * input network: mux (pins in step 1, residue S/H in step 2), Cs1, 1-bit DAC; x exported to ffsum
 XSAM vinp vinn shp shn vrefp vrefn vcmi vcm d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db xp xn s1p s1n
 + vdd vss sampler
