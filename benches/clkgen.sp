@@ -6,7 +6,7 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed
 * (k = 5) and low (k = 4) and the power-up with run low test the gating.
 * Loads: the gates each output drives in the channel (cells/*.spice) at 1.3 fF/um of gate width
 * (sg13_lv, L = 0.13 um), times 1.5, plus 30 fF of wire, rounded up: p1 p2 100 fF, p1b 60, p2b 70,
-* p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60, rsti 60, rstp rstpb 20, trk 60, trkb 90,
+* p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60, rsti 60, rstib 50, trk 60, trkb 90,
 * hold 140, holdb 200 fF (hold also selects step 2's input).
 * The retiming latches start defined (.ic, uic) at 0: no reset port.
 * Prints (all edges at vddd/2):
@@ -16,8 +16,7 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed
 *   p1d_delay_min/max_ns, p2d_delay_min/max_ns   p1 fall -> p1d fall, p2 fall -> p2d fall
 *   dgap_min_ns             p1d fall -> p2 rise and p2d fall -> p1 rise (least; > 0: no overlap)
 *   cut_pulses              p1, p2, p1d, p2d, pc pulses shorter than 40 ns (must be 0)
-*   count_err               |pulses - 6| summed over p1, p2, p1d, p2d, pc, and |rstp pulses - 4|
-*                           (q1 pulses inside the reset windows W(2), W(6) to W(8)) (must be 0)
+*   count_err               |pulses - 6| summed over p1, p2, p1d, p2d, pc (must be 0)
 *   lvl_after_p1_ns         least time from the last q1 fall to a level edge (rsti trk hold)
 *   lvl_before_p2_ns        least time from a level edge to the next q2 rise
 *   edge_max_ns             slowest 10-90 % edge of p1, p2 (rise and fall, first pulse)
@@ -32,7 +31,7 @@ Vtrk  trk_in  0 PWL(0n 0 113n 0 113.2n {vddd} 513n {vddd} 513.2n 0)
 Vhold hold_in 0 PWL(0n 0 513n 0 513.2n {vddd} 813n {vddd} 813.2n 0)
 
 Xdut clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b
-+ rsti rstp rstpb trk trkb hold holdb vddd vss clkgen
++ rsti rstib trk trkb hold holdb vddd vss clkgen
 
 C1  p1    0 100f
 C2  p1b   0 60f
@@ -47,9 +46,8 @@ C10 q1    0 40f
 C11 q1b   0 60f
 C12 q2    0 40f
 C13 q2b   0 60f
-C14 rstp  0 20f
-C15 rstpb 0 20f
-C20 rsti  0 60f
+C14 rsti  0 60f
+C15 rstib 0 50f
 C16 trk   0 60f
 C17 trkb  0 90f
 C18 hold  0 140f
@@ -57,11 +55,11 @@ C19 holdb 0 200f
 
 * defined start of the retiming latches (all levels 0, run 0)
 .ic v(xdut.ram)=0 v(xdut.run_ab)={vddd} v(xdut.rbm)={vddd} v(xdut.run_b)=0 v(xdut.run_bb)={vddd}
-+ v(xdut.rsm)=0 v(xdut.rstib)={vddd} v(rsti)=0 v(rstp)=0 v(xdut.trm)=0 v(trkb)={vddd} v(trk)=0
++ v(xdut.rsm)=0 v(rstib)={vddd} v(rsti)=0 v(xdut.trm)=0 v(trkb)={vddd} v(trk)=0
 + v(xdut.hom)=0 v(holdb)={vddd} v(hold)=0
 
 .options method=gear reltol=1e-4
-.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(rstp) v(trk) v(hold)
+.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk) v(hold)
 
 .control
 set num_threads=1
@@ -72,7 +70,7 @@ let vh = v(vddd)[0] / 2
 let n = length(time)
 let tt = time
 * ---- edges of each signal at vh, interpolated: r_SIG, f_SIG (up to 40), nr_SIG, nf_SIG
-foreach sig p1 p2 pc p1d p2d q1 q2 rsti rstp trk hold
+foreach sig p1 p2 pc p1d p2d q1 q2 rsti trk hold
   let x = v($sig)
   let rr = vector(40) * 0
   let ff = vector(40) * 0
@@ -98,7 +96,6 @@ end
 * ---- pulse widths and counts
 let cut_pulses = 0
 let count_err = 0
-let count_err = count_err + abs(nr_rstp - 4) + abs(nf_rstp - nr_rstp)
 foreach sig p1 p2 p1d p2d pc
   let rr = r_$sig
   let ff = f_$sig

@@ -6,9 +6,10 @@ Klastep reset: integrator state left after the reset windows, every corner
 * windows W(63) and W(0) before step 1 (200 ns) and the window W(32) before step 2 (100 ns). rsti
 * rises and falls 1.4 ns after a clk fall, as the clock generator retimes it; as in the channel,
 * rsti holds the OTAs' rst and the summing-node switches; the output shorts take the modulator's
-* boosted reset line (cells/boost.spice), driven by rstp = rsti AND q1 (cells/clkgen.spice).
+* boosted reset line (cells/boost.spice), which boosts on each rising edge of rsti.
 * The state left is printed scaled to a 0.55 V state before the reset.
-*   0 to 1.0514 us      reset (the CMFBs settle)
+*   5 ns to 1.0514 us   reset (the CMFBs settle); rsti rises after the supplies, as the sequencer
+*                       raises rst_int after rst_n
 *   1.2514 us           input step 0 -> +1.1 V: state about -0.55 V
 *   1.5514 to 1.7514 us reset, two windows; v1 and v2 left are read just before rsti falls
 *   1.9514 us           input step +1.1 -> 0 V: state about +0.55 V
@@ -26,16 +27,11 @@ Vq1 q1 0 pulse(0 {vdd} 2.5n 0.2n 0.2n 47n 100n)
 Vq1b q1b 0 pulse({vdd} 0 2.5n 0.2n 0.2n 47n 100n)
 Vq2 q2 0 pulse(0 {vdd} 52.5n 0.2n 0.2n 47n 100n)
 Vq2b q2b 0 pulse({vdd} 0 52.5n 0.2n 0.2n 47n 100n)
-Vrst rsti 0 pwl(0 {vdd} 1.0514u {vdd} 1.0516u 0 1.5514u 0 1.5516u {vdd} 1.7514u {vdd} 1.7516u 0
+Vrst rsti 0 pwl(0 0 5n 0 5.3n {vdd} 1.0514u {vdd} 1.0516u 0 1.5514u 0 1.5516u {vdd} 1.7514u {vdd} 1.7516u 0
 + 2.2514u 0 2.2516u {vdd} 2.3514u {vdd} 2.3516u 0)
-* rstp: q1 while rsti is high (rsti moves only while q1 is low)
-Brstp rstpi 0 v=v(q1)*(v(rsti) > {vdd/2})
-* driven as the clock generator drives them: rstp from a NOR (about 2 kOhm), rstpb by a 0.5u/1u
-* inverter (the boost cell's pull-down coupling follows these edges)
-Rrstp rstpi rstp 2k
-XMNRP rstpb rstp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPRP rstpb rstp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XBRS rstp rstpb vcm rsth vdd vss boost cb=150f
+* the boosted reset line on rsti, as in the modulator (cells/modulator.spice)
+Ervb rstib 0 vol='{vdd} - v(rsti)'
+XBRS rsti rstib vcm rsth vdd vss boost cb=150f
 * differential input through Cs: 0 -> 1.1 V at 1.2514 us, back to 0 at 1.9514 us (200 ps edges)
 Vd vd 0 pwl(0 0 1.2514u 0 1.2516u 1.1 1.9514u 1.1 1.9516u 0)
 Eip ip 0 vol='v(vcm) + 0.5*v(vd)'

@@ -90,15 +90,9 @@ Vdb db 0 PWL(0 {vdd} 1.1496u {vdd} 1.1499u 0 1.2496u 0 1.2499u {vdd} 1.3496u {vd
 * ---- boosted lines of the modulator ----
 XB1 p1d p1db vcm p1h vdd vss boost cb=110f
 XB2 p2d p2db vcm p2h vdd vss boost cb=105f
-* the reset reaches the modulator as rstp = rsti AND q1 (cells/clkgen.spice); rsti moves only
 * while q1 is low
-Brstp rstpi 0 v=v(q1)*(v(rsti) > {vdd/2})
-* driven as the clock generator drives them: rstp from a NOR (about 2 kOhm), rstpb by a 0.5u/1u
-* inverter (the boost cell's pull-down coupling follows these edges)
-Rrstp rstpi rstp 2k
-XMNRP rstpb rstp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMPRP rstpb rstp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XBR rstp rstpb vcm rsth vdd vss boost cb=150f
+* the boosted reset line on rsti, as in the modulator (cells/modulator.spice)
+XBR rsti rstib vcm rsth vdd vss boost cb=150f
 
 * ---- front end ----
 * step-1 input: +0.6 V from 500 ohm
@@ -751,18 +745,18 @@ let sv[48] = vecmax(abs(v(rsth) - v(xbr.t)))
 let sv[49] = vecmax(abs(v(rsth) - v(vdd)))
 let sv[50] = vecmax(abs(v(xbr.xg) - v(rsth)))
 let sv[51] = vecmax(abs(v(xbr.xg) - v(xbr.t)))
-let sv[52] = vecmax(abs(v(rstp) - v(xbr.xg)))
-let sv[53] = vecmax(abs(v(rstp) - v(vdd)))
-let sv[54] = vecmax(abs(v(rstp) - v(xbr.xg)))
-let sv[55] = vecmax(abs(v(rstp) - v(xbr.b)))
+let sv[52] = vecmax(abs(v(rsti) - v(xbr.xg)))
+let sv[53] = vecmax(abs(v(rsti) - v(vdd)))
+let sv[54] = vecmax(abs(v(rsti) - v(xbr.xg)))
+let sv[55] = vecmax(abs(v(rsti) - v(xbr.b)))
 let sv[56] = vecmax(abs(v(xbr.bg) - v(xbr.b)))
 let sv[57] = vecmax(abs(v(xbr.bg) - 0))
 let sv[58] = vecmax(abs(v(rsth) - v(vcm)))
 let sv[59] = vecmax(abs(v(rsth) - v(xbr.b)))
 let sv[60] = vecmax(abs(v(vdd) - v(rsth)))
 let sv[61] = vecmax(abs(v(vdd) - v(xbr.m)))
-let sv[62] = vecmax(abs(v(rstpb) - v(xbr.m)))
-let sv[63] = vecmax(abs(v(rstpb) - 0))
+let sv[62] = vecmax(abs(v(rstib) - v(xbr.m)))
+let sv[63] = vecmax(abs(v(rstib) - 0))
 let sv[64] = vecmax(abs(v(xr.trkh) - v(xr.xbt.t)))
 let sv[65] = vecmax(abs(v(xr.trkh) - v(vdd)))
 let sv[66] = vecmax(abs(v(xr.xbt.xg) - v(xr.trkh)))

@@ -1,8 +1,8 @@
 * clkgen: Klastep clock generator, on vddd. Own static CMOS gates from sg13_lv devices only
-* (108 transistors).
+* (102 transistors).
 *
 * Ports: clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc
-*        q1 q1b q2 q2b rsti rstp rstpb trk trkb hold holdb vddd vss
+*        q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
 *   clk          10 MHz, 50 % duty: clk high = p1 (sample), clk low = p2 (integrate)
 *   run, rsti_in, trk_in, hold_in
 *                the sequencer's levels; they change a few ns after a rising clk edge
@@ -11,10 +11,7 @@
 *   pc           comparator clock: rises about 1.1 ns after p1 falls (before p2 rises), falls at
 *                the rising clk edge together with p2, well before p1 rises again
 *   q1, q2       free-running non-overlapping CMFB phases, the same timing as p1, p2, never gated (DR-6)
-*   rsti         the reset level, retimed
-*   rstp, rstpb  the reset level ANDed with q1: one pulse a cycle while reset, so the
-*                boosted reset line (cells/boost.spice) is refreshed every cycle, also through a
-*                long idle; its edges are q1's, well clear of the level's
+*   rsti, rstib  the reset level, retimed, and its complement
 *   trk, hold (and complements)
 *                the levels, retimed; hold also selects step 2's input (the sequencer's
 *                sel_res equals hold in every window)
@@ -22,7 +19,7 @@
 * Loads assumed (benches/clkgen.sp): the gates each output drives in the channel at 1.3 fF/um of
 * gate width (sg13_lv at L = 0.13 um, measured), times 1.5, plus 30 fF of wire, rounded up:
 * p1 p2 100 fF, p1b 60, p2b 70, p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60,
-* rsti 60, rstp rstpb 20, trk 60, trkb 90, hold 140, holdb 200 fF. Edges about 0.3 ns.
+* rsti 60, rstib 50, trk 60, trkb 90, hold 140, holdb 200 fF. Edges about 0.3 ns.
 *
 * Structure. A master non-overlap pair n1 (clk high) and n2 (clk low) from two cross-coupled NORs;
 * each NOR sees the other's output through two long-channel inverters (the gap). The phases are
@@ -57,7 +54,7 @@
 *   first clk-low half and run_b low after the following clk-high half; from then on every gated
 *   phase is low. Benches start the latches defined: .ic on their nodes with tran ... uic.
 
-.subckt clkgen clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstp rstpb trk trkb hold holdb vddd vss
+.subckt clkgen clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
 *
 * ---- clock input: clk itself drives n2's NOR; ckb = not clk
 * W/L 0.5u/0.13u, 1u/0.13u: drives n1's NOR and the pce NAND (about 5 fF)
@@ -194,7 +191,7 @@ XMP_run_bb run_bb run_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 *
 * ---- level latches (A, transparent while pce is high): xm = X_in; Xb = not xm drives the
 * complement; X = not Xb drives the level; keeper from Xb back to xm
-* rsti: rstib (W/L 0.8u/1.6u: the rsti driver, the keeper and one NOR input), rsti 60 fF (1u/2u)
+* rsti: rstib 50 fF (W/L 0.8u/1.6u), rsti 60 fF (1u/2u)
 XMN_ta_rst rsm pce rsti_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_rst rsm pceb rsti_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_rstib rstib rsm vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
@@ -203,16 +200,6 @@ XMN_ka_rst rsm rstib vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMP_ka_rst rsm rstib vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
 XMN_rsti rsti rstib vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_rsti rsti rstib vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-* rstp = NOR(rstib, q1b) = rsti AND q1, 20 fF (the boost cell's input and rstpb's inverter); the
-* level moves 1.2 ns or more after q1 falls and long before it rises, so no pulse is cut.
-* W/L 0.6u/0.13u NMOS (parallel), 2u/0.13u PMOS (series, q1b's next to the output)
-XMNA_rstp rstp rstib vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMNB_rstp rstp q1b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMPA_rstp rstp q1b rstp_x vddd sg13_lv_pmos w=2u l=0.13u ng=1
-XMPB_rstp rstp_x rstib vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
-* W/L 0.5u/1u: rstpb 20 fF (the boost cell's delayed release and pull-down)
-XMN_rstpb rstpb rstp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP_rstpb rstpb rstp vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * trk: trkb 90 fF (W/L 1.2u/2.4u), trk 60 fF (1u/2u)
 XMN_ta_trk trm pce trk_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_trk trm pceb trk_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -10,8 +10,8 @@
 + trim3 trim2 trim1 trim0 d vdd vddd vss
 XBIAS ibias vbp vbn vbcm vcmi vdd vss bias
 XCLK clk run rst_int trk hold p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b
-+ rsti rstp rstpb trkq trkqb holdq holdqb vddd vss clkgen
++ rsti rstib trkq trkqb holdq holdqb vddd vss clkgen
 XMOD vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstp rstpb trkq trkqb holdq holdqb holdq holdqb
++ p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trkq trkqb holdq holdqb holdq holdqb
 + trim0 trim1 trim2 trim3 d db vdd vddd vss modulator
 .ends klastep

@@ -1,26 +1,28 @@
 * modulator: the second-order feed-forward switched-capacitor modulator of Klastep with its
 * residue sample-and-hold (a level above the leaves: .include it; its leaves are listed cells).
 * Ports: vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
-*        p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstp rstpb trk trkb hold holdb sel selb
+*        p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb
 *        trim0 trim1 trim2 trim3 d db vdd vddd vss
 *   d, db   the comparator's decision (d = 1: y = x + 2 v1 + v2 > 0), to the DAC and the logic
 * Signs (normalised to Vref): v1 = v(v1p) - v(v1n) += 0.5 (x - d); v2 = v(v2p) - v(v2n) += 0.5 v1.
 * The integrator cell puts Ci from its outn pin to sump, so charge Cs (x - dref) into sump moves
 * its outn pin up: each integrator's outp pin is wired to the negative net (v1n, v2n).
 * Boosted lines (R3-3, cells/boost.spice, fixed level vcm): p1h and p2h are p1d and p2d, rsth is
-* rstp (the reset level ANDed with q1: one pulse a cycle while reset), each at about vdd + 0.22 V
-* at ss_cold (1.30 V), for int2_in, ffsum and both integrators' output shorts (the integrators
-* take the level rsti for their OTA's rst and summing-node switches).
+* rsti, each at about vdd + 0.22 V at ss_cold (1.30 V), for int2_in, ffsum and both integrators'
+* output shorts (the integrators take rsti itself for their OTA's rst and summing-node switches).
+* rsth boosts on each rising edge of rsti: the sequencer holds rst_int low until rst_n is
+* released, and raises it again for every reset window; through a long idle the line may sag by
+* leakage while the OTA's rst and the summing-node switches, on rsti, keep Ci cleared.
 * The lowest level their switches meet is 0.175 V (the ffsum x plate closing on xp left at vrefn,
 * and floating plates kicked below their range when a phase ends), so each line stays under
 * 0.175 V + vdd + 0.1 V; k = cb / (cb + load) about 0.8 keeps that at every supply.
 .subckt modulator vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
-+ p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstp rstpb trk trkb hold holdb sel selb
++ p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb
 + trim0 trim1 trim2 trim3 d db vdd vddd vss
 * boosted lines; cb about 4 times each line's load (p1h 12u, p2h 12u, rsth 8u of NMOS gate), k 0.8
 XBP1 p1d p1db vcm p1h vdd vss boost cb=110f
 XBP2 p2d p2db vcm p2h vdd vss boost cb=105f
-XBRS rstp rstpb vcm rsth vdd vss boost cb=150f
+XBRS rsti rstib vcm rsth vdd vss boost cb=150f
 * input network: mux (pins in step 1, residue S/H in step 2), Cs1, 1-bit DAC; x exported to ffsum
 XSAM vinp vinn shp shn vrefp vrefn vcmi vcm d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db xp xn s1p s1n
 + vdd vss sampler

@@ -26,6 +26,8 @@
 // comparator bit registered at the end of that cycle belongs to.
 //
 // rst_n: asynchronous assert, synchronous release. A start during a conversion is ignored.
+// rst_int is low while rst_n holds the logic in reset and rises once it is released (idle): the
+// integrators' output short takes a boosted copy of it, which boosts only on a rising edge.
 `timescale 1ns/1ps
 module klastep_seq (
     input  logic       clk,
@@ -81,7 +83,7 @@ module klastep_seq (
             busy    <= 1'b0;
             acyc    <= 6'd0;
             run     <= 1'b0;
-            rst_int <= 1'b1;
+            rst_int <= 1'b0;
             trk     <= 1'b0;
             hold    <= 1'b0;
             sel_res <= 1'b0;
@@ -89,7 +91,7 @@ module klastep_seq (
             busy    <= 1'b0;
             acyc    <= 6'd0;
             run     <= 1'b0;
-            rst_int <= 1'b1;
+            rst_int <= 1'b0;
             trk     <= 1'b0;
             hold    <= 1'b0;
             sel_res <= 1'b0;

@@ -127,29 +127,31 @@ last within each block.
   short: 27% (INT1) and 32% (INT2) of a 0.6 V state stayed after a 100 ns window at tt, 25% and
   67% at ss_cold, and back-to-back conversions depended on the one before. Fix (R3-2): the OTA's
   `rst` (first-stage outputs and folding nodes shorted) holds through the window; the output short
-  conducts at ss_cold (boosted below). Reset deck: under 0.1 mV of 0.55 V left at every corner
-  after W(63) and W(0), under 0.6 mV after W(32) (dev runs, reset deck); channel bench at tt:
-  memory 0.002 LSB back to back.
-- **A boosted reset line held high never boosts.** The reset level is high from power-up and
-  through idle, so a boost cell driven by it saw no rising edge and its line sat near 0.6 V
-  (vdd less a PMOS threshold); the integrators latched at the rails (residue bench at ss_cold,
-  all three inputs gave N1 = 133). A line held high for a long idle would also sag by leakage.
-  Fix: the clock generator gives rstp = reset AND q1, one pulse a cycle, and the boost cell on it
-  refreshes the line every cycle; the OTA's rst and the summing-node switches take the plain level.
-- **The reset pulsed with q1 alone left 67 mV (tt) and 54 mV (ss_cold).** With the OTA's rst and
-  the summing switches on the boosted line too, their 72 um of gate pulled the line down to about
-  vdd, and a 47 ns pulse did not clear the OTA's Miller state. Fix: those two on the plain level
-  for the whole window, only the output short (20u) on the boosted line.
+  conducts at ss_cold (a 10u NMOS on a boosted line, below). Reset deck: at most 2 uV of 0.55 V
+  left at tt, ss_cold and ff_hot after W(63) and W(0) and after W(32) (dev runs).
+- **A boosted reset line held high never boosts.** The reset level was high from power-up and
+  through idle, so the boost cell driven by it saw no rising edge and its line sat near 0.6 V;
+  the integrators latched at the rails (residue bench at ss_cold: all three inputs gave N1 = 133).
+  Fix: the sequencer holds rst_int low while rst_n holds the logic and raises it on release, so
+  the line boosts on that edge and again at every reset window; through a long idle it may sag by
+  leakage while the OTA's rst and the summing-node switches, on the level, keep Ci cleared.
+- **The boosted line loaded by the OTA's rst did not boost.** With the OTA's rst and the summing
+  switches on the boosted line too, their 72 um of gate pulled it down to about vdd. Fix: those
+  on the plain level, only the output short on the boosted line.
+- **A reset pulsed once a cycle kicked the common mode by 27 to 34 mV through idle.** A trial that
+  refreshed the boosted line with the reset ANDed with q1 dumped the output short's channel charge
+  onto both outputs every cycle; the start-up row's 20 mV band failed at ff_hot (startup bench,
+  ready 5.06 us). One 47 ns pulse also cleared too little at ss_cold (54 mV with a 4u short).
+  Reverted to the level with the line re-boosted at each window.
 - **Clearing the OTA before the output short left 39 to 126 mV.** A trial with the OTA's rst in
   the clk-low half and the short in the clk-high half let the live OTA see the summing nodes step
   back to vcmi and restart its Miller state: the short never wins against a live OTA (R3-2).
-  Reverted to the OTA held through the whole window.
 - **A constant -4 mV of v1 after every reset on the drawn OTA.** With every reset switch released
   together, the extracted OTA leaves about -4 mV after a reset of either sign (33 uV on the
   schematic): the layout couples rst to outp (12 fF) and fp to inn (13 fF), and the wiring on the
   first-stage outputs is unequal (132 and 88 fF). It is the same for every conversion (an offset,
   not memory). With the output short released first (1.4 ns before the OTA and the summing nodes)
-  it is under 0.1 mV at every corner.
+  it is under 0.01 mV at every corner (reset deck, dev runs).
 - **The summing nodes' common mode rose 33 to 36 mV above vcmi in the first integration.**
   Measured at the end of the first p2 of step 1 (x = 0.3 Vref, tt and ss_cold) against DR-1's
   30 mV: the p1 switches' charge landed on summing nodes that the reset did not hold. With the
@@ -189,9 +191,9 @@ last within each block.
   0.05% class is judged on the differential charge.
 - **The switches deck's operating point left the S/H's floating plates below vss at ff_hot**
   (1.46 V on the track PMOS). Fix: start-up conditions at vcm.
-- **The reset line's boost cell is stressed beyond vdd + 0.1 V (open).** With the reset line
-  driving two 20u output shorts and pulsing every cycle, its cascode node dips below vss and its
-  top-plate gate lags the bottom plate (switches deck: 1.36 V at ss_cold). See signoff/pending.
+- **The reset line's boost cell was stressed to 1.36 V at ss_cold** while it pulsed every cycle
+  from ideal sources with 0.2 ns edges: its cascode node dipped below vss. Gone with the level
+  drive (above); the switches deck's figures are in the CI run.
 
 ## Conversion logic in the transistor benches (tb/, benches/klastep_tb.py)
 
