@@ -6,13 +6,10 @@
 *   Ci from outn to sump and from outp to sumn: v(outp) - v(outn) = +A (v(sump) - v(sumn)), so this
 *   wiring is the negative feedback.
 *   Differential reset (DR-1, R3-2): rstl high ties sump and sumn to vcmi and stops the OTA's
-*   differential drive (its rst) for the whole reset window; rsti high shorts outp to outn. The Ci
-*   are not shorted, each keeps vcm - vcmi in common mode and 0 V differentially. In the channel
-*   rsti is the modulator's boosted reset line (0 or about vdd + 0.22 V at ss_cold,
-*   cells/boost.spice), which pulses with q1 inside the window so that the line is refreshed every
-*   cycle; it ends 1.4 ns before rstl, so the outputs let go while the OTA is still held and the
-*   summing nodes and the OTA let go together. rstl drives nodes near 0.2 to 0.5 V, where vdd on
-*   the gate conducts.
+*   differential drive (its rst); rsti high shorts outp to outn. The Ci are not shorted, each keeps
+*   vcm - vcmi in common mode and 0 V differentially. In the channel rsti is the modulator's
+*   boosted copy of the reset level (0 or about vdd + 0.22 V at ss_cold, cells/boost.spice) and
+*   rstl the level itself (nodes near 0.2 to 0.5 V, where vdd on the gate conducts).
 *   q1 q1b q2 q2b: CMFB phases (free-running).
 .subckt integrator sump sumn outp outn rsti rstl vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss ci=3p
 XOTA sump sumn outp outn cmc rstl vbp vbn vdd vss ota
@@ -20,10 +17,9 @@ XCMFB outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 * Ci pair: top plate on the summing node (its bottom-plate parasitic sits on the low-impedance output)
 XCI1 sump outn cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
 XCI2 sumn outp cap_cmim w={sqrt(ci/1.5e-3)} l={sqrt(ci/1.5e-3)}
-* output short: NMOS 10u/0.13u on the boosted rsti, which pulses once a cycle (47 ns): the outputs
-* close from as far apart as 0.275/0.825 V and meet near vcm; one pulse leaves 0.8 mV of 0.55 V at
-* ss_cold (reset deck), 4u left 54 mV; wider adds channel charge, a common-mode kick at each pulse
-* through idle that the start-up row sees (20u: 30 mV)
+* output short: NMOS 10u/0.13u on the boosted rsti: the outputs close from as far apart as
+* 0.275/0.825 V and meet near vcm; a 100 ns window leaves under 2 uV of 0.55 V at ss_cold (reset
+* deck); its channel charge is a common-mode kick at each window's end, so no wider
 XNR1 outp rsti outn vss sg13_lv_nmos w=10u l=0.13u
 * summing nodes to vcmi: NMOS W/L 4u/0.13u (vcmi 0.3-0.4 V: Vgs >= 0.68 V at 1.08 V); they sink the
 * charge the output short moves through Ci
