@@ -88,21 +88,26 @@ def path_error(c, figs, name, vdd=None):
 
 
 def sh_job(c, vdd, temp, name):
-    """Deck of the sample-and-hold's gain at codes 0..15 from one held differential input."""
+    """Deck of the sample-and-hold's gain at codes 0..15 from one held differential input.
+
+    A first track and hold at code 0 is not measured: the S/H's boosted lines (cells/boost.spice)
+    and its common mode settle in it, and the first hold read 0.2% high at tt."""
     vin = SH_VIN
     t_code = 400e-9                              # track 100 ns, hold 200 ns, reset 100 ns
     trk, hold = [(0, 0)], [(0, 0)]
     bits = [[(0, 0)] for _ in range(4)]
     ctl = ["let dout = v(outp) - v(outn)"]
-    for k in range(CODES):
-        t = 100e-9 + k * t_code
+    for slot in range(CODES + 1):
+        k = max(slot - 1, 0)                     # slot 0: the warm-up at code 0
+        t = 100e-9 + slot * t_code
         trk += [(t, 0), (t + 0.2e-9, vdd), (t + 100e-9, vdd), (t + 100.2e-9, 0)]
         hold += [(t + 104e-9, 0), (t + 104.2e-9, vdd), (t + 300e-9, vdd), (t + 300.2e-9, 0)]
         for b in range(4):
             v = vdd if (k >> b) & 1 else 0.0
             bits[b] += [(t - 50e-9, bits[b][-1][1]), (t - 49.8e-9, v)]
-        ctl.append(f"meas tran out{k} FIND dout AT={t + 299e-9:.6e}")
-        ctl.append(f"print out{k}")
+        if slot:
+            ctl.append(f"meas tran out{k} FIND dout AT={t + 299e-9:.6e}")
+            ctl.append(f"print out{k}")
 
     def pw(p):
         return "pwl(" + " ".join(f"{a:.6e} {b:.4f}" for a, b in p) + ")"
@@ -136,7 +141,7 @@ Clp outp 0 1.6p
 Cln outn 0 1.6p
 XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd 0 resh
 .save v(outp) v(outn)
-.tran 1n {100e-9 + CODES * t_code:.6e}
+.tran 1n {100e-9 + (CODES + 1) * t_code:.6e}
 .control
 run
 {chr(10).join(ctl)}
