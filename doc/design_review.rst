@@ -32,13 +32,13 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - high
      - Differential reset: outputs shorted, summing nodes at vcmi, each Ci keeps vcm - vcmi.
      - channel bench ``sum_cm_dev_mv`` (own row sum_node_cm, at most 30 mV) at every corner
-     - not met at ss_hot: 26.8 mV at ss_cold and 30.1 mV at ss_hot against 30 mV (CI run; tt and ff_hot gave no value there, 23.7 mV at tt in a dev run on the channel before the switch rework); open on signoff/pending (sum_node_cm)
+     - not met at ss_hot: 26.8 mV at ss_cold and 30.1 mV at ss_hot against 30 mV (CI run; tt and ff_hot gave no value there; 27.4 mV at tt in the dev run of commit e5edd87 named in README.md); open on signoff/pending (sum_node_cm)
    * - DR-2
      - ffsum had no step-2 input: v2 reached 1.5 Vref, DNL -1.0/+1.25.
      - high
      - The sampler exports its muxed node (xp, xn) to ffsum.
      - channel bench ``peak_v2_step2`` (own row step2_v2_range, at most 0.6 Vref)
-     - met where measured: 0.406 Vref at ss_cold, 0.352 Vref at ss_hot (CI run); tt and ff_hot in the dev runs named in README.md
+     - met where measured: 0.406 Vref at ss_cold, 0.352 Vref at ss_hot (CI run), 0.424 Vref at tt (dev run named in README.md); ff_hot not run since the mend
    * - DR-3
      - Comparator offset ate the residue range (3 sigma overloads step 2).
      - high
@@ -121,7 +121,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
        output short conducts at ss_cold.
      - reset deck (own rows reset_v1_step1, reset_v2_step1, reset_v1_step2, reset_v2_step2) at
        every corner; channel bench ``memory_lsb``
-     - met: the reset deck leaves at most 0.7 uV of a 0.55 V state after W(63) and W(0) and 5 uV after W(32) at every corner (CI run); the channel bench's memory_lsb is 0.0025 (ss_cold) and 0.0020 (ss_hot) LSB back to back (CI run)
+     - met: the reset deck leaves at most 0.7 uV of a 0.55 V state after W(63) and W(0) and 5 uV after W(32) at every corner (CI run); the channel bench's memory_lsb is 0.0025 (ss_cold) and 0.0020 (ss_hot) LSB back to back (CI run), 0.0019 LSB at tt (dev run)
    * - R3-3
      - Transmission gates near vcm do not conduct at ss_cold (49 kOhm at 0.55 V): step-2 mux,
        S/H track and flip, v1 onto Cs2, ffsum, CMFB.

@@ -95,6 +95,25 @@ Check times: lock 0.0 min, spec 82.6 min, faults 2.1 min.
 Every value at every corner and seed: doc/results.md.
 <!-- results:end -->
 
+The mended benches, run after the CI run above on commit e5edd87 with `signoff sim
+signoff/klastep.toml BENCH --corner C --samples 0` (dev runs), and the CI run's own figures where
+it gave them:
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| residue gain error after trim, % (+-0.8), code | +0.150, 9 (dev) | -0.012, 9 (CI) | -0.575, 9 (CI) | -0.048, 9 (dev) |
+| residue gain error before trim, % | -0.188 (dev) | -0.343 (CI) | -0.909 (CI) | -0.385 (dev) |
+| residue after trim, 10 seeds at tt, % | seeds 2, 3, 5, 6, 7, 8, 10: -0.053 to +0.065 (CI); seeds 1, 4, 9 not run again | | | |
+| channel codes at -70%, 0, +70% (ideal 2457.6, 8192, 13926.4) | 2459, 8191, 13924 (dev) | 2459, 8191, 13923 (CI) | 2459, 8191, 13924 (CI) | not run |
+| channel offset, LSB (+-16) / gain error, % (+-4) | -1 / -0.033 (dev) | -1 / -0.042 (CI) | -1 / -0.033 (CI) | not run |
+| memory back to back, LSB (0.5) | 0.0019 (dev) | 0.0025 (CI) | 0.0020 (CI) | not run |
+| power, mW (2.4 at tt) | 1.601 (dev) | | | |
+| largest v2 in step 2, Vref (DR-2, 0.6) | 0.424 (dev) | 0.406 (CI) | 0.352 (CI) | not run |
+| summing-node CM at the first integration, mV (DR-1, 30) | 27.4 (dev) | 26.8 (CI) | 30.1 (CI) | not run |
+
+A channel conversion costs about 47 CPU-minutes a corner with its trim search (CI tally,
+doc/ci-tally.md), and the whole `.ci/run` took 85 minutes on 8 cores against the plan's 70.
+
 ## Two commands
 
 On a fresh machine with the tools below, from the repository's root:

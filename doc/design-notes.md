@@ -3,6 +3,10 @@
 Each design failure met while building the channel: what went wrong, why, and the fix. Newest
 last within each block.
 
+Runs named here: "CI run" is the clean-clone run of `.ci/run` on commit 786de40 (2026-12-21,
+doc/ci-tally.md), unless an earlier one is named; "dev run" is `signoff sim signoff/klastep.toml
+BENCH --corner C` on that day's commits, or a block bench while the block was designed.
+
 ## OTA, CMFB, bias (cells/ota.spice, cmfb.spice, bias.spice)
 
 - **Positive common-mode loop in INT2.** The CM control device first shared the input pair's
@@ -156,7 +160,8 @@ last within each block.
   Measured at the end of the first p2 of step 1 (x = 0.3 Vref, tt and ss_cold) against DR-1's
   30 mV: the p1 switches' charge landed on summing nodes that the reset did not hold. With the
   reset reworked (summing nodes held at vcmi by the level through the window, the OTA's rst) it
-  is 23.7 mV at tt (channel bench, dev run); the other corners are in the CI run.
+  is 27.4 mV at tt (dev run), 26.8 mV at ss_cold and 30.1 mV at ss_hot (CI run): still over the
+  30 mV bound at ss_hot (open, signoff/pending).
 - **The residue bench cut conversions short and restarted them.** Its first version ran its
   three inputs in one transient, aborting each conversion by rst_n after the flip; the reset
   residue above gave N1 = 103, 107, 113 where 103, 105, 105 belonged, and a fit of -190%. Fix:
@@ -169,7 +174,12 @@ last within each block.
   the step-2 mux, the S/H's track and flip and v1's sampling onto Cs2 did not settle in their
   phase (R3-3), and the bench read the S/H output rather than what step 2 samples (R3-4). Fix:
   boosted switches (below) and the residue read across Cs1. Residue bench at ss_cold after both:
-  -0.159% before trim, +0.173% after (code 9) (dev run).
+  -0.343% before trim, -0.012% after (code 9) (CI run).
+- **The chooser refused the S/H's gains at tt and ff_hot.** The S/H gain sweep's first hold, at
+  code 0, read 0.5% high while the S/H's boosted lines and common mode settled, so the gains did
+  not rise with the code (CI run: residue and channel at tt and ff_hot, three seeds). Fix: a
+  first track and hold that is not measured; at tt and ff_hot the gains then rise at every code
+  and the residue's trimmed error is +0.150% and -0.048% (dev runs).
 
 ## Boosted switches (cells/boost.spice and the cells that use it)
 
