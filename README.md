@@ -111,8 +111,9 @@ it gave them:
 | largest v2 in step 2, Vref (DR-2, 0.6) | 0.424 (dev) | 0.406 (CI) | 0.352 (CI) | not run |
 | summing-node CM at the first integration, mV (DR-1, 30) | 27.4 (dev) | 26.8 (CI) | 30.1 (CI) | not run |
 
-A channel conversion costs about 47 CPU-minutes a corner with its trim search (CI tally,
-doc/ci-tally.md), and the whole `.ci/run` took 85 minutes on 8 cores against the plan's 70.
+The channel bench costs about 47 CPU-minutes a corner (its trim search and three conversions in
+two transients, dev run at tt), a residue transient about 5.5, and the whole `.ci/run` took 85
+minutes on 8 cores against the plan's 70 (doc/ci-tally.md).
 
 ## Two commands
 
