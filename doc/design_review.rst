@@ -78,7 +78,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Closed loop with the real comparator and logic; a three-input fit; the S/H's gain at
        every code from one held input.
      - residue bench and its seeds (locked rows residue_gain_trimmed and _mismatch)
-     - met where measured: after trim +0.150% (tt, dev run after the S/H sweep's mend), -0.012% (ss_cold, CI), -0.575% (ss_hot, CI), -0.048% (ff_hot, dev run after the mend); seeds 2, 3, 5, 6, 7, 8, 10 at tt within -0.053 to +0.065% (CI); seeds 1, 4 and 9 gave no value in that run (the S/H sweep's first hold, mended since) and have not been run again
+     - met where measured: after trim +0.150% (tt, dev run after the S/H sweep's mend), -0.012% (ss_cold, CI), -0.575% (ss_hot, CI), -0.048% (ff_hot, dev run after the mend); seeds 2, 3, 5, 6, 7, 8, 10 at tt within -0.053 to +0.065% (CI); seeds 1, 4 and 9 gave no value in that run (the S/H sweep's first hold) and after the mend give -0.115, -0.044 and +0.163% (dev runs of the residue command on that run's seeded netlists)
    * - DR-9
      - The CI run time did not add up.
      - medium

@@ -103,7 +103,7 @@ it gave them:
 |---|---|---|---|---|
 | residue gain error after trim, % (+-0.8), code | +0.150, 9 (dev) | -0.012, 9 (CI) | -0.575, 9 (CI) | -0.048, 9 (dev) |
 | residue gain error before trim, % | -0.188 (dev) | -0.343 (CI) | -0.909 (CI) | -0.385 (dev) |
-| residue after trim, 10 seeds at tt, % | seeds 2, 3, 5, 6, 7, 8, 10: -0.053 to +0.065 (CI); seeds 1, 4, 9 not run again | | | |
+| residue after trim, 10 seeds at tt, % | seeds 2, 3, 5, 6, 7, 8, 10: -0.053 to +0.065 (CI); seeds 1, 4, 9: -0.115, -0.044, +0.163 (before trim -1.77, -1.38, -1.50; dev, the residue command on the CI run's seeded netlists) | | | |
 | channel codes at -70%, 0, +70% (ideal 2457.6, 8192, 13926.4) | 2459, 8191, 13924 (dev) | 2459, 8191, 13923 (CI) | 2459, 8191, 13924 (CI) | not run |
 | channel offset, LSB (+-16) / gain error, % (+-4) | -1 / -0.033 (dev) | -1 / -0.042 (CI) | -1 / -0.033 (CI) | not run |
 | memory back to back, LSB (0.5) | 0.0019 (dev) | 0.0025 (CI) | 0.0020 (CI) | not run |
