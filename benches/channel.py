@@ -33,8 +33,9 @@ from residue import search_jobs, search_result  # noqa: E402
 XS = (-0.56, 0.0, 0.56)
 DATA = [f"data_{b}" for b in range(13, -1, -1)]
 SOURCES = ("vdd", "vddd", "vrefp", "vrefn", "vcm")
-MEM_V1_LSB_PER_MV = 1.82    # code moved by v1 left at the start of step 1 (architecture, "Frame")
-MEM_V2_LSB_PER_MV = 0.126   # and by v2
+# code moved by v1 and v2 left at the start of step 1 ("Klastep architecture", "Frame")
+MEM_V1_LSB_PER_MV = 1.82
+MEM_V2_LSB_PER_MV = 0.126
 
 
 def conversion(xs, trim: int, name: str, c):
