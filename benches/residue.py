@@ -91,7 +91,7 @@ def sh_job(c, vdd, temp, name):
     """Deck of the sample-and-hold's gain at codes 0..15 from one held differential input.
 
     A first track and hold at code 0 is not measured: the S/H's boosted lines (cells/boost.spice)
-    and its common mode settle in it, and the first hold read 0.2% high at tt."""
+    and its common mode settle in it, and the first hold read 0.5% high at tt."""
     vin = SH_VIN
     t_code = 400e-9                              # track 100 ns, hold 200 ns, reset 100 ns
     trk, hold = [(0, 0)], [(0, 0)]
