@@ -108,7 +108,7 @@ def main():
               f"power {sum(power.values()) * 1e3:.3f} mW)")
         return
     c = corner_from_env()
-    trim = search_result(c, run_parallel(c, search_jobs(c)))[2].code
+    trim = search_result(c, run_parallel(c, search_jobs(c), shared=True))[2].code
     fa, fb = run_parallel(c, [conversion(XS[0:2], trim, "conv_m70_0", c),
                               conversion(XS[2:3], trim, "conv_p70", c)])
     res = [read(fa, c, 0), read(fa, c, 1), read(fb, c, 0)]

@@ -180,7 +180,7 @@ def main():
     if not nominal:
         jobs += path_jobs(c, NOMINAL_CODE, "corner_c8")
         jobs.append(sh_job(c, c.vdd, c.temp, "corner_sh"))
-    figs = run_parallel(c, jobs)
+    figs = run_parallel(c, jobs, shared=True)
     e8, gains, ch = search_result(c, figs[0:4])
     (c.workdir / "trim_record.json").write_text(
         ch.record(corner=c.name, process=c.process, seed=c.seed, vdd=1.2, temp=27,

@@ -47,3 +47,51 @@ def test_deck_holds_logic_bridges_and_uic(tmp_path, monkeypatch):
     with pytest.raises(tb.BenchError):
         tb.conversion_deck(c, [tb.Segment(0.1)], counts=False, cycles=64, title="t",
                            t_first=1.05e-6)
+
+
+def _key_setup(tmp_path, header_text):
+    work = tmp_path / "w"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "h.spice").write_text(header_text)
+    (work / "n.spice").write_text(".subckt a x\nR1 x 0 1k\n.ends\n")
+    c = tb.Corner("ss_cold", work / "h.spice", work / "n.spice", work, 1.08, 1.08, 0.925,
+                  0.175, 0.55, -40.0, "ss")
+    deck = f"t\n.include {c.header}\n.include {c.netlist}\n.temp 27\n.tran 1n 1u\n.end\n"
+    return c, deck
+
+
+def test_shared_key_follows_content_not_names(tmp_path):
+    c1, d1 = _key_setup(tmp_path / "a", "* ss_cold\n.lib m.lib mos_ss\n.temp -40\n")
+    c2, d2 = _key_setup(tmp_path / "b", "* ss_hot\n.lib m.lib mos_ss\n.temp 105\n")
+    # the deck sets 27 C itself: the two corners' searches are one deck
+    assert tb.shared_key(c1, d1) == tb.shared_key(c2, d2)
+    # a cell that differs, a process that differs, or a deck that keeps the header's temperature
+    c2.netlist.write_text(".subckt a x\nR1 x 0 2k\n.ends\n")
+    assert tb.shared_key(c1, d1) != tb.shared_key(c2, d2)
+    c3, d3 = _key_setup(tmp_path / "c", "* ss_cold\n.lib m.lib mos_ff\n.temp -40\n")
+    assert tb.shared_key(c1, d1) != tb.shared_key(c3, d3)
+    assert (tb.shared_key(c1, d1.replace(".temp 27\n", ""))
+            != tb.shared_key(c2, d2.replace(".temp 27\n", "")))
+
+
+def test_shared_key_refuses_a_missing_include(tmp_path):
+    c, deck = _key_setup(tmp_path, ".temp 27\n")
+    c.netlist.unlink()
+    with pytest.raises(tb.BenchError):
+        tb.shared_key(c, deck)
+
+
+def test_shared_run_reads_back_the_same_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(tb, "SHARED", tmp_path / "shared")
+    figs = []
+    for corner in ("a", "b"):
+        c, _ = _key_setup(tmp_path / corner, f"* {corner}\n.temp 50\n")
+        deck = (f"divider\n.include {c.header}\n.include {c.netlist}\n.temp 27\n"
+                "V1 1 0 1\nR1 1 2 1k\nR2 2 0 3k\n.control\nop\nlet half = v(2)\nprint half\n"
+                ".endc\n.end\n")
+        figs.append(tb.run_shared(c, "div", deck))
+        assert (c.workdir / "div.log").is_file()
+    assert figs[0] == figs[1] == {"half": pytest.approx(0.75)}
+    # the second corner did not run ngspice: its log says where the figures came from
+    assert "not run again" in ((tmp_path / "b" / "w" / "div.log").read_text())
+    assert "not run again" not in ((tmp_path / "a" / "w" / "div.log").read_text())
