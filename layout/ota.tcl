@@ -62,17 +62,35 @@ set cmfb_devices {
 
 # ---- placement: rows bottom to top; each row's wires rise or fall into its own channel ----
 # The input pair is a 2 x 2 common centroid (A = XMP1, B = XMP2, each split in two) between
-# dummies; mirrored devices sit mirrored about the centre of their row.
+# dummies; mirrored devices sit mirrored about the centre line, which runs through the device
+# named in ota_centre in every row. The first stage gathers round that line: the second-stage
+# NMOS, the cascodes and the folding sinks beside the folding-node short XMRF, the Miller RC
+# beside the output short XMR, each with its drain and source risers on the side nearest the line.
 set ota_rows {
-    caps {XRZ1 XCC1 XCC2 XRZ2}
-    nmos {XMNB3 XMNB2 XMNB1 XMN11 XMN3 XMN5 XMRF XMR XMN6 XMN4 XMN12}
-    pmos {XMPB4 XMPB3 XMPB1 XMP13 XMP9 XMP7 XMPCN XMP0 PAIR XMPT XMPCP XMP8 XMP10 XMP14 XMPC}
+    caps {XCC1 XRZ1 XMR XRZ2 XCC2}
+    nmos {XMNB3 XMNB2 XMNB1 XMN3 XMN5 XMN11 XMRF XMN12 XMN6 XMN4}
+    pmos {XMPB4 XMPB3 XMPB1 XMP13 XMP0 XMP9 XMPCN XMP7 PAIR XMP8 XMPCP XMP10 XMPT XMP14 XMPC}
+}
+set ota_centre {caps XMR nmos XMRF pmos PAIR}
+# Internal nets, wired where they are: a track a channel over their own devices only, channels
+# joined by metal4 jumpers, in this order from the channels' shared edges (x1n and x1p nearest).
+# Every other net runs to the side connectors on the right, where the ports are.
+set ota_local {x1n x1p fn fp vcn vcp zn zp an ap tail ctail nb pb}
+# The other tracks of each channel from the bottom up ('-' an empty track): rst beside vss, and
+# the outputs apart and off the bias lines, so each couples to supplies rather than to a signal.
+set ota_tracks {
+    caps {rst vss outp zn zp outn}
+    nmos {outp vss rst - vbn nb outn}
+    pmos {vss outp vdd vbn inp tail cmc ctail pb an ap vbp inn - outn}
 }
 set cmfb_rows {
     caps {XCSP XCFP XCFN XCSN}
     nmos {XN1 XN2 XN5 XN6 XN8 XN7 XN4 XN3}
     pmos {XP1 XP2 XP5 XP6 XP8 XP7 XP4 XP3}
 }
+set cmfb_centre {}
+set cmfb_local {}
+set cmfb_tracks {}
 set ota_ports {inp inn outp outn cmc rst vbp vbn vdd vss}
 set cmfb_ports {outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss}
 
@@ -80,6 +98,7 @@ set cmfb_ports {outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss}
 set gap 2.0        ;# between device boundaries in a row: room for a gate riser and the wells
 set pitch 0.8      ;# channel track pitch (metal5, 0.3 wide)
 set chgap 1.5      ;# rows to channels
+set m4clear 0.3    ;# a jumper's metal4 from any other net's metal4 (the rule is 0.21)
 
 proc r5 {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc rect {layer x0 y0 x1 y1} {
@@ -104,11 +123,46 @@ proc riser {net x y} {
     lappend risers [list $net $x $y]
 }
 
+# Boundary width of a device of the table (as the procs below draw it), for placing a row.
+proc devwidth {name devname} {
+    global gap
+    upvar $devname dev
+    if {$name eq "PAIR"} {
+        lassign $dev(XMP1) t W L nf
+        return [expr {4 * (1.02 + $nf / 2 * ($L + 0.38)) + 3 * $gap}]
+    }
+    lassign $dev($name) t W L nf
+    switch $t {
+        cap_cmim { return [expr {$W + 1.2 + 2.5}] }
+        rppd     { return [expr {$W + 1.12}] }
+        default  { return [expr {1.02 + $nf * ($L + 0.38)}] }
+    }
+}
+
+# Boundary height of a device of the table (a rising row's devices hang from its top, so their
+# risers to the channel above are short).
+proc devheight {name devname} {
+    global gap
+    upvar $devname dev
+    set m [expr {$name eq "PAIR" ? "XMP1" : $name}]
+    lassign $dev($m) t W L nf
+    switch $t {
+        cap_cmim { return [expr {$L + 1.2 + 3.0}] }
+        rppd     { return [expr {$L + 1.98}] }
+    }
+    # the pair's halves have half the width in half the fingers: the same finger width
+    set bh [expr {round(double($W) / $nf * 100.0) / 100.0 + 1.18}]
+    return [expr {$name eq "PAIR" ? 2 * $bh + $gap : $bh}]
+}
+
 # Place a MOS device from the kit's generator with its boundary's lower left at x, y; wire its
 # drain and source columns to metal2 straps (both gate bars drawn, for the implant rules at the
 # finger ends) and its gate bar out to the side, each to a metal4 riser.
-# dcol: the drain column used for its riser (0 or 2); gside: gate riser right (1) or left (-1).
-proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
+# dcol: the drain column used for its riser (0 or 2); gside: gate riser right (1) or left (-1);
+# near: 1 puts the drain and source risers on the last columns (the right end), 2 the source's only;
+# mirror: the gate riser 0.6 um left of the device and the bulk on the ring's right corner, as a
+# device left of the centre line has them on the right and left.
+proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0} {near 0} {mirror 0}} {
     global gap
     # The generator draws fingers on a 10 nm grid: the gate bars below must sit where it puts them.
     set wf [expr {round(double($W) / $nf * 100.0) / 100.0}]
@@ -123,6 +177,13 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
     set bw [expr {1.02 + $nf * $p}]
     set bh [expr {$wf + 1.18}]
     set ybar [expr {$y + $wf + 0.81}]
+    if {$mirror} {
+        if {$nf == 1} { error "$name: a mirrored device needs two fingers or more" }
+        set gside -1
+    }
+    set scol 1
+    if {$nf > 1 && $near >= 1} { set scol [expr {$nf - 1 + $nf % 2}] }
+    if {$nf > 1 && $near == 1} { set dcol [expr {$nf - $nf % 2}] }
     if {$dummy} {
         # every terminal on the ring: metal1 from each column to the ring, from the gate bar up
         for {set i 0} {$i <= $nf} {incr i} {
@@ -133,7 +194,7 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
         rect metal1 [expr {$xg-0.13}] [expr {$ybar}] [expr {$xg+0.13}] [expr {$y+$bh}]
     } else {
         # drain and source: via1 on the metal1 columns, a metal2 strap a net, one column up to metal4
-        foreach {term col ys} [list D $dcol 0.7 S 1 0.3] {
+        foreach {term col ys} [list D $dcol 0.7 S $scol 0.3] {
             set net [set $term]
             set first [expr {$term eq "D" ? 0 : 1}]
             if {$nf == 1} {
@@ -173,7 +234,7 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
             }
         } else {
             set xa [expr {$x + 0.51}]
-            set xg [expr {$x - 0.5}]
+            set xg [expr {$x - ($mirror ? 0.6 : 0.5)}]
             rect metal2 [expr {$xg-0.15}] [expr {$ybar-0.1}] $xa [expr {$ybar+0.1}]
         }
         via via2 $xg $ybar
@@ -184,14 +245,17 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0}} {
     # bulk: the guard ring's corner on the channel side
     global rowdir
     set yb [expr {$rowdir > 0 ? $y + $bh : $y}]
-    stack 1 4 $x $yb
-    riser $B $x $yb
+    set xb [expr {$mirror ? $x + $bw : $x}]
+    stack 1 4 $xb $yb
+    riser $B $xb $yb
     return [list $bw $bh]
 }
 
 # A cap_cmim from the generator at x, y: the top plate leaves on TopMetal1 upwards to a TopVia1
-# pad, the bottom plate on a metal5 tab to the left; both rise on metal4.
-proc mim {name W L top bot x y} {
+# pad, the bottom plate on a metal5 tab to the left (side -1) or right (side 1); both rise on
+# metal4. Its area is recorded as closed to jumpers.
+proc mim {name W L top bot x y {side -1}} {
+    global keepout
     box [r5 $x]um [r5 $y]um [r5 $x]um [r5 $y]um
     magic::gencell sg13g2::cap_cmim $name w $W l $L
     set bw [expr {$W + 1.2}]
@@ -203,9 +267,16 @@ proc mim {name W L top bot x y} {
     rect via5 [expr {$cx-0.31}] [expr {$yt+2.1}] [expr {$cx+0.31}] [expr {$yt+2.72}]
     via via4 $cx [expr {$yt+1.1}]
     riser $top $cx [expr {$yt+1.1}]
-    rect metal5 [expr {$x-2.0}] [expr {$yt-1.5}] [expr {$x+0.1}] [expr {$yt}]
-    via via4 [expr {$x-1.5}] [expr {$yt-0.6}]
-    riser $bot [expr {$x-1.5}] [expr {$yt-0.6}]
+    if {$side < 0} {
+        rect metal5 [expr {$x-2.0}] [expr {$yt-1.5}] [expr {$x+0.1}] [expr {$yt}]
+        set xt [expr {$x-1.5}]
+    } else {
+        rect metal5 [expr {$x+$bw-0.1}] [expr {$yt-1.5}] [expr {$x+$bw+2.0}] [expr {$yt}]
+        set xt [expr {$x+$bw+1.5}]
+    }
+    via via4 $xt [expr {$yt-0.6}]
+    riser $bot $xt [expr {$yt-0.6}]
+    lappend keepout [list {} [expr {$x-2.0}] $y [expr {$x+$bw+2.0}] [expr {$yt+3.1}]]
     return [list [expr {$bw + 2.5}] [expr {$bh + 3.0}] 2.5]
 }
 
@@ -225,44 +296,149 @@ proc res {name W L r1 r2 b x y} {
     return [list $bw $bh]
 }
 
+# Order of a channel's tracks, bottom to top: local nets that continue to the channel below
+# first (nearest first), ports and the rest, then local nets that continue to the channel above
+# (nearest last), so a jumper between two channels crosses as few tracks as it can; the rest in
+# the cell's track order, then by name.
+proc track_order {nets below above local order} {
+    set low {}
+    set high {}
+    foreach net $local {
+        if {[lsearch $nets $net] < 0} continue
+        if {[lsearch $above $net] >= 0} {
+            set high [linsert $high 0 $net]
+        } elseif {[lsearch $below $net] >= 0} {
+            lappend low $net
+        }
+    }
+    set mid {}
+    foreach net [concat $order $nets] {
+        if {$net eq "-"} {
+            lappend mid $net
+            continue
+        }
+        if {[lsearch $nets $net] < 0 || [lsearch [concat $low $mid $high] $net] >= 0} continue
+        lappend mid $net
+    }
+    return [concat $low $mid $high]
+}
+
+# A jumper's x between two tracks of one net: the point that lengthens the two tracks least, on
+# a 50 nm grid, where its metal4 keeps m4clear from every other net's metal4 and from the caps;
+# of equal ones the nearest the centre line xc, so mirrored nets get mirrored jumpers.
+proc jumper_x {net spanA spanB y0 y1 xc} {
+    global m4 keepout m4clear
+    set lo [expr {min([lindex $spanA 0], [lindex $spanB 0]) - 6.0}]
+    set hi [expr {max([lindex $spanA 1], [lindex $spanB 1]) + 6.0}]
+    set best {}
+    set bestcost 1e9
+    for {set i 0} {$lo + $i * 0.05 <= $hi} {incr i} {
+        set x [expr {round(($lo + $i * 0.05) * 20.0) / 20.0}]
+        set cost 0.0
+        foreach s [list $spanA $spanB] {
+            lassign $s a b
+            if {$x < $a} { set cost [expr {$cost + $a - $x}] }
+            if {$x > $b} { set cost [expr {$cost + $x - $b}] }
+        }
+        set cost [expr {$cost + 1e-4 * abs($x - $xc)}]
+        if {$cost >= $bestcost} continue
+        set clear 1
+        foreach r [concat $m4 $keepout] {
+            lassign $r n rx0 ry0 rx1 ry1
+            if {$n eq $net} continue
+            if {$ry1 + $m4clear <= $y0 - 0.15 || $ry0 - $m4clear >= $y1 + 0.15} continue
+            if {$rx1 + $m4clear <= $x - 0.1 || $rx0 - $m4clear >= $x + 0.1} continue
+            set clear 0
+            break
+        }
+        if {$clear} {
+            set best $x
+            set bestcost $cost
+        }
+    }
+    if {$best eq {}} { error "no clear place for a jumper of $net" }
+    return $best
+}
+
 # Draw one cell: rows from the bottom, each followed (caps, nmos) or preceded (pmos) by its channel.
-proc draw_cell {cell devices rows ports} {
-    global gap pitch chgap risers rowdir
+proc draw_cell {cell devices rows centre local order ports} {
+    global gap pitch chgap risers rowdir m4 keepout
     cellname create $cell
     load $cell
     foreach {n t W L nf a b c d} $devices { set dev($n) [list $t $W $L $nf $a $b $c $d] }
+    set m4 {}
+    set keepout {}
+    # each row's nets, and each row's start so that its centre device sits on one line
+    set xc 0.0
+    foreach {kind names} $rows {
+        set rnets($kind) [row_nets $names dev]
+        set off 0.0
+        set cdev($kind) {}
+        if {[dict exists $centre $kind]} {
+            set cdev($kind) [dict get $centre $kind]
+            foreach n $names {
+                set w [devwidth $n dev]
+                if {$n eq $cdev($kind)} {
+                    set off [expr {$off + $w / 2.0}]
+                    break
+                }
+                set off [expr {$off + $w + $gap}]
+            }
+        }
+        set coff($kind) $off
+        set xc [expr {max($xc, $off)}]
+    }
+    set kinds [dict keys $rows]
     set y 0.0
     set chan {}
     set xmax 0.0
+    set ki 0
     foreach {kind names} $rows {
         set risers {}
         set rowdir [expr {$kind eq "pmos" ? -1 : 1}]
+        set below {}
+        set above {}
+        if {$ki > 0} { set below $rnets([lindex $kinds [expr {$ki-1}]]) }
+        if {$ki < [llength $kinds] - 1} { set above $rnets([lindex $kinds [expr {$ki+1}]]) }
+        set nets [track_order $rnets($kind) $below $above $local \
+            [expr {[dict exists $order $kind] ? [dict get $order $kind] : {}}]]
         if {$rowdir < 0} {
             # the channel below a falling row: tracks first, the row above them
-            set nets [pmos_row_nets $names dev]
             set ych [expr {$y + $chgap}]
             set y [expr {$ych + [llength $nets] * $pitch + $chgap}]
         }
-        set x 0.0
+        set x [expr {$xc - $coff($kind)}]
+        # left of the centre device: risers and the cap's tab on the right, towards the centre
+        set before [expr {$cdev($kind) ne {}}]
+        set hang [expr {$rowdir > 0 && $cdev($kind) ne {}}]
+        set hrow [tcl::mathfunc::max {*}[lmap n $names {devheight $n dev}]]
+        set y0row $y
         set htop 0.0
         foreach n $names {
+            set y [expr {$hang ? $y0row + $hrow - [devheight $n dev] : $y0row}]
+            if {$n eq $cdev($kind)} { set before 0 }
+            set near [expr {$before ? 1 : ($n eq $cdev($kind) ? 2 : 0)}]
+            set mirror [expr {$cdev($kind) ne {} && !$before && $n ne $cdev($kind)}]
             if {$n eq "PAIR"} {
                 set r [pair $dev(XMP1) $dev(XMP2) $x $y]
             } else {
                 lassign $dev($n) t W L nf a b c d
                 switch $t {
-                    cap_cmim { set r [mim $n $W $L $a $b [expr {$x + 2.5}] $y] }
+                    cap_cmim {
+                        set r [mim $n $W $L $a $b [expr {$before ? $x : $x + 2.5}] $y [expr {$before ? 1 : -1}]]
+                    }
                     rppd     { set r [res $n $W $L $a $b $c $x $y] }
-                    default  { set r [mos $n $t $W $L $nf $a $b $c $d $x $y] }
+                    default  { set r [mos $n $t $W $L $nf $a $b $c $d $x $y 0 1 0 $near $mirror] }
                 }
             }
+            if {abs([lindex $r 1] - [devheight $n dev]) > 1e-6} { error "$n: height [lindex $r 1] drawn" }
             set x [expr {$x + [lindex $r 0] + $gap}]
             set htop [expr {max($htop, [lindex $r 1])}]
         }
+        set y $y0row
         set xmax [expr {max($xmax, $x)}]
         if {$rowdir > 0} {
             set ych [expr {$y + $htop + $chgap}]
-            set nets [lsort -unique [lmap r $risers {lindex $r 0}]]
             set y [expr {$ych + [llength $nets] * $pitch + $chgap}]
         }
         # tracks, one a net; each riser runs to its track
@@ -274,18 +450,60 @@ proc draw_cell {cell devices rows ports} {
         }
         foreach r $risers {
             lassign $r net xr yr
+            if {![info exists track($kind,$net)]} { error "$cell: $net has no track in $kind" }
             set yt $track($kind,$net)
-            rect metal4 [expr {$xr-0.1}] [expr {min($yr,$yt)-0.15}] [expr {$xr+0.1}] [expr {max($yr,$yt)+0.15}]
+            set y0 [expr {min($yr,$yt)-0.15}]
+            set y1 [expr {max($yr,$yt)+0.15}]
+            rect metal4 [expr {$xr-0.1}] $y0 [expr {$xr+0.1}] $y1
+            lappend m4 [list $net [expr {$xr-0.2}] $y0 [expr {$xr+0.2}] $y1]
             via via4 $xr $yt
             lappend span($kind,$net) $xr
         }
         lappend chan $kind
+        incr ki
+    }
+    # local nets: jumpers between the tracks of neighbouring channels, then the tracks themselves
+    foreach net $local {
+        set ks {}
+        foreach kind $chan {
+            if {[info exists span($kind,$net)]} { lappend ks $kind }
+        }
+        for {set j 1} {$j < [llength $ks]} {incr j} {
+            set ka [lindex $ks [expr {$j-1}]]
+            set kb [lindex $ks $j]
+            set ya $track($ka,$net)
+            set yb $track($kb,$net)
+            set sa [list [tcl::mathfunc::min {*}$span($ka,$net)] [tcl::mathfunc::max {*}$span($ka,$net)]]
+            set sb [list [tcl::mathfunc::min {*}$span($kb,$net)] [tcl::mathfunc::max {*}$span($kb,$net)]]
+            set xj [jumper_x $net $sa $sb $ya $yb $xc]
+            rect metal4 [expr {$xj-0.1}] [expr {$ya-0.15}] [expr {$xj+0.1}] [expr {$yb+0.15}]
+            lappend m4 [list $net [expr {$xj-0.1}] [expr {$ya-0.15}] [expr {$xj+0.1}] [expr {$yb+0.15}]]
+            via via4 $xj $ya
+            via via4 $xj $yb
+            lappend span($ka,$net) $xj
+            lappend span($kb,$net) $xj
+            puts "layout/ota.tcl: $cell $net jumper $ka-$kb at x [format %.2f $xj]"
+        }
+        foreach kind $ks {
+            set x0 [expr {[tcl::mathfunc::min {*}$span($kind,$net)] - 0.15}]
+            set x1 [expr {[tcl::mathfunc::max {*}$span($kind,$net)] + 0.15}]
+            if {$x1 - $x0 < 1.0} {
+                # the area rule: a track no shorter than 1 um
+                set xm [expr {($x0 + $x1) / 2.0}]
+                set x0 [expr {$xm - 0.5}]
+                set x1 [expr {$xm + 0.5}]
+            }
+            set yt $track($kind,$net)
+            rect metal5 $x0 [expr {$yt-0.15}] $x1 [expr {$yt+0.15}]
+            puts "layout/ota.tcl: $cell $net track in $kind [format %.1f [expr {$x1 - $x0}]] um"
+        }
     }
     # side connectors on the right join the tracks of one net; ports are labelled there
     set xs [expr {$xmax + 1.0}]
     set allnets [lsort -unique [concat $ports [lmap k [array names span] {lindex [split $k ,] 1}]]]
     set k 0
     foreach net $allnets {
+        if {[lsearch $local $net] >= 0} continue
         set ys {}
         set xc [expr {$xs + $k * $pitch}]
         foreach kind $chan {
@@ -309,14 +527,18 @@ proc draw_cell {cell devices rows ports} {
     }
 }
 
-# Nets of a falling row, known before it is drawn (its channel lies below it).
-proc pmos_row_nets {names devname} {
+# Nets of a row, known before it is drawn (a falling row's channel lies below it).
+proc row_nets {names devname} {
     upvar $devname dev
     set nets {}
     foreach n $names {
-        if {$n eq "PAIR"} { set n XMP1; lappend nets fp inn }
-        lassign $dev($n) t W L nf a b c d
-        lappend nets $a $b $c $d
+        set ds [expr {$n eq "PAIR" ? {XMP1 XMP2} : [list $n]}]
+        foreach m $ds {
+            lassign $dev($m) t W L nf a b c d
+            foreach net [list $a $b $c $d] {
+                if {$net ne "-"} { lappend nets $net }
+            }
+        }
     }
     return [lsort -unique $nets]
 }
@@ -358,7 +580,8 @@ if {[catch {
     file mkdir build/layout
     foreach cell {ota cmfb} {
         file delete -force build/layout/$cell.gds build/layout/$cell.mag
-        draw_cell $cell [set ${cell}_devices] [set ${cell}_rows] [set ${cell}_ports]
+        draw_cell $cell [set ${cell}_devices] [set ${cell}_rows] [set ${cell}_centre] \
+            [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_ports]
         select top cell
         drc catchup
         puts "magic drc $cell: [drc list count total]"
