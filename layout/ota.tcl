@@ -74,8 +74,10 @@ set ota_rows {
 set ota_centre {caps XMR nmos XMRF pmos PAIR}
 # Internal nets, wired where they are: a track a channel over their own devices only, channels
 # joined by metal4 jumpers, in this order from the channels' shared edges (x1n and x1p nearest).
-# Every other net runs to the side connectors on the right, where the ports are.
+# Every other net runs to the side connectors on the right, where the ports are; outp runs to its
+# own on the left, so that it mirrors outn.
 set ota_local {x1n x1p fn fp vcn vcp zn zp an ap tail ctail nb pb}
+set ota_left {outp}
 # The other tracks of each channel from the bottom up ('-' an empty track): rst beside vss, and
 # the outputs apart and off the bias lines, so each couples to supplies rather than to a signal.
 set ota_tracks {
@@ -90,6 +92,7 @@ set cmfb_rows {
 }
 set cmfb_centre {}
 set cmfb_local {}
+set cmfb_left {}
 set cmfb_tracks {}
 set ota_ports {inp inn outp outn cmc rst vbp vbn vdd vss}
 set cmfb_ports {outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss}
@@ -361,7 +364,7 @@ proc jumper_x {net spanA spanB y0 y1 xc} {
 }
 
 # Draw one cell: rows from the bottom, each followed (caps, nmos) or preceded (pmos) by its channel.
-proc draw_cell {cell devices rows centre local order ports} {
+proc draw_cell {cell devices rows centre local order left ports} {
     global gap pitch chgap risers rowdir m4 keepout
     cellname create $cell
     load $cell
@@ -392,6 +395,7 @@ proc draw_cell {cell devices rows centre local order ports} {
     set y 0.0
     set chan {}
     set xmax 0.0
+    set xmin 1e9
     set ki 0
     foreach {kind names} $rows {
         set risers {}
@@ -408,6 +412,7 @@ proc draw_cell {cell devices rows centre local order ports} {
             set y [expr {$ych + [llength $nets] * $pitch + $chgap}]
         }
         set x [expr {$xc - $coff($kind)}]
+        set xmin [expr {min($xmin, $x)}]
         # left of the centre device: risers and the cap's tab on the right, towards the centre
         set before [expr {$cdev($kind) ne {}}]
         set hang [expr {$rowdir > 0 && $cdev($kind) ne {}}]
@@ -498,19 +503,29 @@ proc draw_cell {cell devices rows centre local order ports} {
             puts "layout/ota.tcl: $cell $net track in $kind [format %.1f [expr {$x1 - $x0}]] um"
         }
     }
-    # side connectors on the right join the tracks of one net; ports are labelled there
+    # side connectors on the right (the left for the nets in left) join the tracks of one net;
+    # ports are labelled there
     set xs [expr {$xmax + 1.0}]
+    set xsl [expr {$xmin - 1.0}]
     set allnets [lsort -unique [concat $ports [lmap k [array names span] {lindex [split $k ,] 1}]]]
     set k 0
+    set kl 0
     foreach net $allnets {
         if {[lsearch $local $net] >= 0} continue
         set ys {}
-        set xc [expr {$xs + $k * $pitch}]
+        set onleft [expr {[lsearch $left $net] >= 0}]
+        set xc [expr {$onleft ? $xsl - $kl * $pitch : $xs + $k * $pitch}]
         foreach kind $chan {
             if {![info exists span($kind,$net)]} continue
             set yt $track($kind,$net)
-            set x0 [tcl::mathfunc::min {*}$span($kind,$net)]
-            rect metal5 [expr {$x0-0.15}] [expr {$yt-0.15}] [expr {$xc+0.15}] [expr {$yt+0.15}]
+            if {$onleft} {
+                set x0 $xc
+                set x1 [tcl::mathfunc::max {*}$span($kind,$net)]
+            } else {
+                set x0 [tcl::mathfunc::min {*}$span($kind,$net)]
+                set x1 $xc
+            }
+            rect metal5 [expr {$x0-0.15}] [expr {$yt-0.15}] [expr {$x1+0.15}] [expr {$yt+0.15}]
             via via4 $xc $yt
             lappend ys $yt
         }
@@ -523,7 +538,7 @@ proc draw_cell {cell devices rows centre local order ports} {
             label $net c metal4
             port make [expr {[lsearch $ports $net] + 1}]
         }
-        incr k
+        if {$onleft} { incr kl } else { incr k }
     }
 }
 
@@ -581,7 +596,7 @@ if {[catch {
     foreach cell {ota cmfb} {
         file delete -force build/layout/$cell.gds build/layout/$cell.mag
         draw_cell $cell [set ${cell}_devices] [set ${cell}_rows] [set ${cell}_centre] \
-            [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_ports]
+            [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_left] [set ${cell}_ports]
         select top cell
         drc catchup
         puts "magic drc $cell: [drc list count total]"
