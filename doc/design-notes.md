@@ -70,6 +70,21 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   drain-source nets) back into one instance with the summed width and junctions, drops tied
   dummies, and keeps every wiring capacitor; the channel configuration simulates that netlist
   (signoff's `extracted` key, checked against the schematic).
+- **132 and 88 fF of wiring on the first-stage outputs x1n and x1p.** Every net of the first
+  drawing ran from its leftmost device to connectors at the right edge, and x1n and x1p ran about
+  200 um side by side (42 fF between them): on the extraction pm_sh fell to 56.8 deg at ff_hot and
+  INT1's full-scale settling to 50.1 ns at ss_hot (64.9 deg, 39.5 ns on the schematic). Fix
+  (layout/ota.tcl): the first stage gathered and mirrored about a centre line through XMR, XMRF and
+  the input pair, internal nets wired over their own devices only with metal4 jumpers: x1n/x1p
+  24.9/24.0 fF, fn/fp 50 fF, 724 fF of wiring in all (1146 before); pm_sh 63.2 deg at ff_hot,
+  int1_fs 39.2 ns at ss_hot, every crossing met (dev runs of the redrawn OTA).
+- **x1n and x1p 13% apart after the first re-placement.** XMR sat at the bottom of the capacitor
+  row, its drain riser beside the vss riser of its own guard ring for about 30 um. Fix: devices in
+  the rising rows hang from the row's top (24.9 and 24.0 fF).
+- **outp carried 85 fF against outn's 44 fF, 24 fF of it beside vbn.** outp's devices are on the
+  left but it ran to the right-side connectors, and tracks were ordered alphabetically. Fix: outp
+  has its own connector on the left, and each channel orders its tracks with a supply or an empty
+  track between signals.
 
 ## Bootstrapped switch, sampler, int2_in, ffsum (cells/bootsw.spice, sampler.spice, ...)
 
@@ -152,10 +167,11 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   back to vcmi and restart its Miller state: the short never wins against a live OTA (R3-2).
 - **A constant -4 mV of v1 after every reset on the drawn OTA.** With every reset switch released
   together, the extracted OTA leaves about -4 mV after a reset of either sign (33 uV on the
-  schematic): the layout couples rst to outp (12 fF) and fp to inn (13 fF), and the wiring on the
-  first-stage outputs is unequal (132 and 88 fF). It is the same for every conversion (an offset,
+  schematic): the layout coupled rst to outp (12 fF) and fp to inn (13 fF), and the wiring on the
+  first-stage outputs was unequal (132 and 88 fF). It is the same for every conversion (an offset,
   not memory). With the output short released first (1.4 ns before the OTA and the summing nodes)
-  it is under 0.01 mV at every corner (reset deck, dev runs).
+  it is under 0.01 mV at every corner (reset deck, dev runs). The redrawn OTA has no rst-outp
+  coupling, 2.5 fF from fp to inn and equal first-stage outputs.
 - **The summing nodes' common mode rose 33 to 36 mV above vcmi in the first integration.**
   Measured at the end of the first p2 of step 1 (x = 0.3 Vref, tt and ss_cold) against DR-1's
   30 mV: the p1 switches' charge landed on summing nodes that the reset did not hold. With the
