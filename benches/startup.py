@@ -11,6 +11,9 @@ and clock come from the bench from the start; the transient starts from all node
   not_ready       count of blocks not settled by the end of the window
   cm_end_dev_mv   the largest common-mode error of the three OTAs over the window's last 0.5 us
                   (after 5 us of idle)
+  int1_end_mean_mv, int1_end_pp_mv (and int2_, resh_)
+                  each OTA's output common mode less vcm over that window: its mean and its peak
+                  to peak (a ripple at the clock rate shows here)
 """
 from __future__ import annotations
 
@@ -73,6 +76,11 @@ def main():
     print(f"ready_us = {ready * 1e6:.4f}")
     print(f"not_ready = {not_ready}")
     print(f"cm_end_dev_mv = {dev * 1e3:.3f}")
+    for i, k in enumerate(names, start=1):
+        if k in CM:
+            y = (data[end, i] - c.vcm) * 1e3
+            print(f"{k}_end_mean_mv = {y.mean():.3f}")
+            print(f"{k}_end_pp_mv = {y.max() - y.min():.3f}")
 
 
 if __name__ == "__main__":
