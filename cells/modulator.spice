@@ -23,8 +23,9 @@
 * charge over cmc and CS, and each q2 left cmc about 10 mV high; the CMFB cancelled that with the
 * output common mode 20 to 30 mV off vcm, which the OTAs' slow CM loops rode as a 16 to 20 mV
 * triangle at the clock rate (startup bench, ready 5.08 us at tt). With the order reversed the
-* output common modes sit flat within about 5 mV of vcm through the idle. The ports q1b and q2b
-* stay (the clock generator drives them) but nothing here uses them.
+* output common modes sit flat through the idle, 2 to 12 mV above vcm over the corners (5 mV at
+* tt; ready 0.66 to 0.76 us). The ports q1b and q2b stay (the clock generator drives them) but
+* nothing here uses them.
 .subckt modulator vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
 + p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb
 + trim0 trim1 trim2 trim3 d db vdd vddd vss
@@ -32,7 +33,7 @@
 XBP1 p1d p1db vcm p1h vdd vss boost cb=110f
 XBP2 p2d p2db vcm p2h vdd vss boost cb=105f
 XBRS rsti rstib vcm rsth vdd vss boost cb=150f
-* CMFB complements, one inverter after q1 and q2 (above): W/L 1.4u/0.13u (N), 2.8u/0.13u (P), the
+* CMFB complements, one inverter after q1 and q2 (above): W/L 1.4u/0.13u (N), 2.8u/0.13u (P), as the
 * clock generator's q1b/q2b drivers, for 36 um of PMOS gate and wire (about 80 fF), edges about 0.3 ns
 XQ1LN q1l q1 vss vss sg13_lv_nmos w=1.4u l=0.13u
 XQ1LP q1l q1 vddd vddd sg13_lv_pmos w=2.8u l=0.13u
