@@ -178,6 +178,17 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   reset reworked (summing nodes held at vcmi by the level through the window, the OTA's rst) it
   is 27.4 mV at tt (dev run), 26.8 mV at ss_cold and 30.1 mV at ss_hot (CI run): still over the
   30 mV bound at ss_hot (open, signoff/pending).
+- **The output common modes rode a triangle through the idle** (16 to 20 mV peak to peak at the
+  clock rate, 20 to 30 mV off vcm, ready 5.05 to 5.08 us at every corner, CI run). The clock
+  generator makes q1b and q2b one inverter before q1 and q2 (about 0.27 ns): in every CMFB
+  transmission gate the PMOS half opened while the NMOS half still conducted, and each q2 left cmc
+  about 10 mV high, which the CMFB cancelled with the output common mode off vcm; the slow CM loops
+  turned each step into ramps. The ripple on vbcm and vcmi pointed at the shared lines but only
+  followed the output common mode; the sub-nanosecond order at the q2 edge showed the source. Fix
+  (cells/modulator.spice): two local inverters make the CMFB complements from q1 and q2, so each
+  NMOS half opens first: ready 0.66 to 0.76 us, idle common mode +2 to +12 mV (startup bench, dev
+  runs). Left: +6.5 mV of the +11.6 mV at ff_hot comes from the drawn CMFB's phase lines, which
+  couple about 5 fF each onto the sampling capacitor's plate tn and 0.5 fF onto tp.
 - **The residue bench cut conversions short and restarted them.** Its first version ran its
   three inputs in one transient, aborting each conversion by rst_n after the flip; the reset
   residue above gave N1 = 103, 107, 113 where 103, 105, 105 belonged, and a fit of -190%. Fix:
