@@ -177,7 +177,9 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   30 mV: the p1 switches' charge landed on summing nodes that the reset did not hold. With the
   reset reworked (summing nodes held at vcmi by the level through the window, the OTA's rst) it
   is 27.4 mV at tt (dev run), 26.8 mV at ss_cold and 30.1 mV at ss_hot (CI run): still over the
-  30 mV bound at ss_hot (open, signoff/pending).
+  30 mV bound at ss_hot. Most of what was left came from the output common mode's triangle (next
+  entry): the summing nodes float in p1 and follow the output common mode through Ci. With the
+  CMFB complements in order it is 7.9 mV at ss_hot (channel bench, dev run on the redrawn OTA).
 - **The output common modes rode a triangle through the idle** (16 to 20 mV peak to peak at the
   clock rate, 20 to 30 mV off vcm, ready 5.05 to 5.08 us at every corner, CI run). The clock
   generator makes q1b and q2b one inverter before q1 and q2 (about 0.27 ns): in every CMFB
