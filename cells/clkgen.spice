@@ -1,5 +1,5 @@
 * clkgen: Klastep clock generator, on vddd. Own static CMOS gates from sg13_lv devices only
-* (102 transistors).
+* (94 transistors).
 *
 * Ports: clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc
 *        q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
@@ -24,13 +24,14 @@
 * Structure. A master non-overlap pair n1 (clk high) and n2 (clk low) from two cross-coupled NORs;
 * each NOR sees the other's output through two long-channel inverters (the gap). The phases are
 * the masters buffered (q1, q2: two inverters) or gated (p1 = NOR(q1b, run_ab), p2 = NOR(q2b,
-* run_bb): the same inverter + gate depth, so p and q have the same timing); each complement is
+* rbm): the same inverter + gate depth, so p and q have the same timing); each complement is
 * one inverter from its true output. p1d = p1 OR (p1 through one long-channel inverter), i.e.
 * NAND(p1b, p1dlb): it follows the gated p1, so it is gated with it and cannot glitch when run
 * moves. The middle tap of the chain, s1a (n1 low for one slow stage, about 0.9 ns), ANDed with
 * clk low gives pce, which opens the retiming latches and, gated by run_b, is pc.
-* Latches are transmission gate + inverter with a weak long-channel keeper (the gate overrides
-* the keeper); each level latch's inverter is the complement driver and one more inverter the
+* Latches are transmission gate + inverter; the A latch of run keeps its node with a weak
+* long-channel keeper, the others through a resistor from their true output (the gate overrides
+* either); each level latch's inverter is the complement driver and one more inverter the
 * true output.
 *
 * Timing (cycle k: rising clk edge R(k), falling edge F(k) = R(k) + 50 ns; the sequencer sets its
@@ -129,11 +130,11 @@ XMPB_p1d p1d p1b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 XMN_p1db p1db p1d vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMP_p1db p1db p1d vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1
 *
-* ---- p2 = NOR(q2b, run_bb) = n2 AND run_b: as p1
+* ---- p2 = NOR(q2b, rbm) = n2 AND run_b: as p1
 XMNA_p2 p2 q2b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XMNB_p2 p2 run_bb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMNB_p2 p2 rbm vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMPA_p2 p2 q2b p2_x vddd sg13_lv_pmos w=7u l=0.13u ng=1
-XMPB_p2 p2_x run_bb vddd vddd sg13_lv_pmos w=7u l=0.13u ng=1
+XMPB_p2 p2_x rbm vddd vddd sg13_lv_pmos w=7u l=0.13u ng=1
 * W/L 1.2u/2.4u: p2b 70 fF + p2d's NAND
 XMN_p2b p2b p2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMP_p2b p2b p2 vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
@@ -157,16 +158,16 @@ XMPB_pce pceb ckb vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * W/L 0.4u/0.8u: five gate NMOS
 XMN_pce pce pceb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1
 XMP_pce pce pceb vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1
-* ---- pc = NOR(pceb, run_bb) = pce AND run_b: 50 fF
+* ---- pc = NOR(pceb, rbm) = pce AND run_b: 50 fF
 * W/L 1u/0.13u NMOS (parallel), 4u/0.13u PMOS (series, pceb's next to the output)
 XMNA_pc pc pceb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XMNB_pc pc run_bb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMNB_pc pc rbm vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMPA_pc pc pceb pc_x vddd sg13_lv_pmos w=4u l=0.13u ng=1
-XMPB_pc pc_x run_bb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+XMPB_pc pc_x rbm vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
 *
 * ---- retiming latches. Transmission gate W 0.3u/0.3u at L 0.13u: passes the level into the
-* latch node (a few fF) within the clk-low half and overrides the keeper; keeper W/L 0.15u/1u
-* both devices: a few uA at most, holds the node while the gate is off.
+* latch node (a few fF; rbm about 20 fF) within its half and overrides the keeper or resistor;
+* keeper W/L 0.15u/1u both devices: a few uA at most, holds the node while the gate is off.
 * A latch run: ram = run (transparent while pce is high), run_ab = not ram
 XMN_ta_run ram pce run vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_run ram pceb run vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -176,47 +177,48 @@ XMP_run_ab run_ab ram vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
 * keeper
 XMN_ka_run ram run_ab vss vss sg13_lv_nmos w=0.15u l=1u ng=1
 XMP_ka_run ram run_ab vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
-* B latch run: rbm = run_ab (transparent while q1 is high), run_b = not rbm, run_bb = not run_b
+* B latch run: rbm = run_ab (transparent while q1 is high) drives p2's and pc's NORs itself
+* (about 20 fF of gate, charged by the transmission gate within q1); run_b = not rbm, run_bb =
+* not run_b holds rbm through a resistor as in the level latches below (no keeper inverter)
 XMN_tb_run rbm q1 run_ab vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_tb_run rbm q1b run_ab vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* W/L 0.3u/0.6u: run_b drives run_bb's inverter and the keeper
+* W/L 0.3u/0.6u: run_b drives run_bb's inverter
 XMN_run_b run_b rbm vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_run_b run_b rbm vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1
-* keeper
-XMN_kb_run rbm run_b vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMP_kb_run rbm run_b vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
-* W/L 0.5u/1u: run_bb drives p2's NOR and pc's NOR (about 15 fF)
+* W/L 0.5u/1u, as when it drove the NORs: now the resistor alone
 XMN_run_bb run_bb run_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP_run_bb run_bb run_b vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XRK_run rbm run_bb vss rhigh w=0.5u l=34u
 *
 * ---- level latches (A, transparent while pce is high): xm = X_in; Xb = not xm drives the
-* complement; X = not Xb drives the level; keeper from Xb back to xm
+* complement; X = not Xb drives the level and holds xm through a resistor (rhigh 0.5u x 34u, about
+* 100 kOhm), which saves each latch its keeper inverter: X is already xm's level, and the
+* transmission gate overrides the resistor. Length from a sweep at ss_cold (clkgen bench, 8u to
+* 136u): the level edges came 0.12 / 0.29 / 0.36 / 0.40 / 0.40 ns before q2 rises at 8u / 17u /
+* 24u / 34u / 68u (0.27 ns with the keeper inverters); 34u is the shortest at the full margin.
 * rsti: rstib 50 fF (W/L 0.8u/1.6u), rsti 60 fF (1u/2u)
 XMN_ta_rst rsm pce rsti_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_rst rsm pceb rsti_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_rstib rstib rsm vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMP_rstib rstib rsm vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1
-XMN_ka_rst rsm rstib vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMP_ka_rst rsm rstib vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
 XMN_rsti rsti rstib vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_rsti rsti rstib vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+XRK_rst rsm rsti vss rhigh w=0.5u l=34u
 * trk: trkb 90 fF (W/L 1.2u/2.4u), trk 60 fF (1u/2u)
 XMN_ta_trk trm pce trk_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_trk trm pceb trk_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_trkb trkb trm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 XMP_trkb trkb trm vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
-XMN_ka_trk trm trkb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMP_ka_trk trm trkb vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
 XMN_trk trk trkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_trk trk trkb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
+XRK_trk trm trk vss rhigh w=0.5u l=34u
 * hold: holdb 200 fF (W/L 2.5u/5u), hold 140 fF (2u/4u); hold also drives the step-2 select of
 * the sampler (the sequencer's sel_res equals hold in every window), so it has no latch of its own
 XMN_ta_hold hom pce hold_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_hold hom pceb hold_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_holdb holdb hom vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 XMP_holdb holdb hom vddd vddd sg13_lv_pmos w=5u l=0.13u ng=1
-XMN_ka_hold hom holdb vss vss sg13_lv_nmos w=0.15u l=1u ng=1
-XMP_ka_hold hom holdb vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
 XMN_hold hold holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMP_hold hold holdb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=1
+XRK_hold hom hold vss rhigh w=0.5u l=34u
 .ends clkgen
