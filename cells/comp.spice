@@ -8,10 +8,13 @@
 *   vddd vss  digital supply and ground (NMOS bulks to vss, PMOS bulks to vddd)
 *
 * StrongARM: NMOS input pair (m1, m2) on a clocked tail (m0), NMOS cross-coupled pair (m3, m4)
-* stacked on the input drains di1, di2, PMOS cross-coupled pair (m5, m6). On pc low four PMOS
-* precharge the outputs (om, op) and the input-pair drains (di1, di2) to vddd, so every decision
-* starts from the same symmetric state (no memory, no hysteresis) and the kickback is nearly all
-* common mode. inp > inn discharges om first: om low, op high.
+* stacked on the input drains di1, di2, PMOS cross-coupled pair (m5, m6). On pc low two PMOS
+* precharge the outputs (om, op) to vddd; the cross-coupled NMOS, their gates then high, pull the
+* input-pair drains di1, di2 up to vddd less a threshold, so every decision starts from the same
+* symmetric state (no memory, no hysteresis) and the kickback is nearly all common mode. The
+* drains have no precharge devices of their own: without them the hysteresis stays at the
+* bench's 0.1 mV resolution and the decision at 1 mV is 1.33 ns at ss_cold and 1.40 ns at ss_hot
+* (1.42 ns at ss_hot with them). inp > inn discharges om first: om low, op high.
 * Set/reset decoding: sb = NAND(INV(om), op) is low only when om is low AND op is high, rb the
 * mirror; the inverter trips low (0.43 to 0.48 V) and the NAND's op input high (0.58 to 0.80 V), so while
 * om and op fall together (common-mode discharge before regeneration, deepest for inputs near the
@@ -27,8 +30,8 @@
 * referred offset by 2.0 mV (NMOS m3, m4) and 0.9 mV (PMOS m5, m6): shares of 0.64 and 0.37 mV at
 * their sizes; 1.6 mV expected in all. Measured: 1.34 mV sigma (mean -1.39 mV, rms 1.88 mV) over 10
 * fixed seeds at tt (benches/comp.sp).
-* Decision at 1 mV: 0.89 ns tt, 1.36 ns ss_cold. Kickback on a floating 400 fF node (1 mV input,
-* tt): common mode falls about 84 mV during the compare (tail and drain swings through the pair's
+* Decision at 1 mV: 0.88 ns tt, 1.33 ns ss_cold. Kickback on a floating 400 fF node (1 mV input,
+* tt, measured with the drain precharge devices): common mode falls about 84 mV during the compare (tail and drain swings through the pair's
 * gate capacitance); the differential input shrinks from 1.0 to 0.78 mV before the decision (charge
 * sharing, no sign change) and is left within 0.2 mV of its value; the sum node is reset every p1.
 
@@ -56,10 +59,6 @@ XM6  op   om  vddd vddd sg13_lv_pmos w=3u   l=0.2u  ng=2
 XM7  om   pc  vddd vddd sg13_lv_pmos w=1u   l=0.13u ng=1
 * W/L 1u/0.13u: resets op, same as XM7
 XM8  op   pc  vddd vddd sg13_lv_pmos w=1u   l=0.13u ng=1
-* W/L 1u/0.13u: resets di1, clears the previous decision's charge
-XM9  di1  pc  vddd vddd sg13_lv_pmos w=1u   l=0.13u ng=1
-* W/L 1u/0.13u: resets di2, same as XM9
-XM10 di2  pc  vddd vddd sg13_lv_pmos w=1u   l=0.13u ng=1
 * set/reset decoding: sb = NAND(omb, op) with omb = INV(om), rb = NAND(opb, om) with opb = INV(op)
 * W/L 2u/0.13u NMOS, 0.3u/0.13u PMOS: low switching threshold (0.43 to 0.48 V over the corners): omb rises only when om is well down
 XM19 omb  om  vss  vss  sg13_lv_nmos w=2u   l=0.13u ng=1
