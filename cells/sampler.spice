@@ -21,19 +21,23 @@
 .subckt sampler vinp vinn shp shn vrefp vrefn vcmi vcm d db sel selb p1 p1b p1d p1db p2 p2b p2d p2db
 + xp xn outp outn vdd vss
 
-* ---- phase gating (shared by both sides); gates 0.5u/1u, inverters 1u/2u, all L 0.13u ----
-* gin = p1d & !sel (bootstrapped switches), ginb its complement
-XGIN1 gin p1db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGIN2 gin sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGIN3 gin_m p1db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XGIN4 gin sel gin_m vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* ---- phase gating (shared by both sides): sel steers p1d to one of two lines through a
+* transmission gate, the other line is held at vss, and each complement is one inverter.
+* The gate is sized from a sweep at ss_cold (p1d from a NAND-sized driver, transmission gate NMOS
+* 0.3u to 2u with the PMOS twice as wide): 0.5u/1u brings gin up 0.18 ns and down 0.16 ns after
+* p1d, the bootstrapped switch's gate 0.47 / 0.60 ns after (0.79 / 0.76 ns through the NOR gates
+* used before), and loads p1d with about 15 fF more. Hold devices 0.5u, inverters 1u/2u, all
+* L 0.13u; sel changes only while p1d is low, so the lines never glitch.
+* gin = p1d when sel is low (bootstrapped switches), else vss; ginb its complement
+XGIN1 gin selb p1d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XGIN2 gin sel p1d vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XGIN3 gin sel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGIN5 ginb gin vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGIN6 ginb gin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* gsh = p1d & sel (transmission gates from shp, shn), gshb its complement
-XGSH1 gsh p1db vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGSH2 gsh selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XGSH3 gsh_m p1db vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XGSH4 gsh selb gsh_m vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* gsh = p1d when sel is high (transmission gates from shp, shn), else vss; gshb its complement
+XGSH1 gsh sel p1d vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XGSH2 gsh selb p1d vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XGSH3 gsh selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XGSH5 gshb gsh vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XGSH6 gshb gsh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * boosted gsh for the mux NMOS: cb 115 fF against the two 6u gates (k about 0.8)
