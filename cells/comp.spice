@@ -31,9 +31,10 @@
 * their sizes; 1.6 mV expected in all. Measured: 1.34 mV sigma (mean -1.39 mV, rms 1.88 mV) over 10
 * fixed seeds at tt (benches/comp.sp).
 * Decision at 1 mV: 0.88 ns tt, 1.33 ns ss_cold. Kickback on a floating 400 fF node (1 mV input,
-* tt, measured with the drain precharge devices): common mode falls about 84 mV during the compare (tail and drain swings through the pair's
-* gate capacitance); the differential input shrinks from 1.0 to 0.78 mV before the decision (charge
-* sharing, no sign change) and is left within 0.2 mV of its value; the sum node is reset every p1.
+* tt, measured with the drains' precharge devices in place): common mode falls about 84 mV during
+* the compare (tail and drain swings through the pair's gate capacitance); the differential input
+* shrinks from 1.0 to 0.78 mV before the decision (charge sharing, no sign change) and is left
+* within 0.2 mV of its value; the sum node is reset every p1.
 
 .subckt comp inp inn pc q qb vddd vss
 * tail switch
