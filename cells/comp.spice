@@ -30,8 +30,9 @@
 * referred offset by 2.0 mV (NMOS m3, m4) and 0.9 mV (PMOS m5, m6): shares of 0.64 and 0.37 mV at
 * their sizes; 1.6 mV expected in all. Measured: 1.34 mV sigma (mean -1.39 mV, rms 1.88 mV) over 10
 * fixed seeds at tt (benches/comp.sp) with the drains' precharge devices; without them 1.71 mV
-* (mean -1.50 mV, rms 2.21 mV): the cross-coupled NMOS now set the drains' starting level, so their
-* threshold mismatch enters once more. A single PMOS equalising di1 and di2 in reset gave 1.93 mV.
+* (mean -1.50 mV, rms 2.21 mV), within DR-3's 2.5 mV; the drains now start a threshold of the
+* cross-coupled NMOS below vddd, which their mismatch moves. A single PMOS equalising di1 and di2
+* in reset gave 1.93 mV and was dropped.
 * Decision at 1 mV: 0.88 ns tt, 1.33 ns ss_cold. Kickback on a floating 400 fF node (1 mV input,
 * tt, measured with the drains' precharge devices in place): common mode falls about 84 mV during
 * the compare (tail and drain swings through the pair's gate capacitance); the differential input
