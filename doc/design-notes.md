@@ -139,6 +139,15 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
 - **Unequal gaps (0.16 ns at tt).** The pce NAND loaded one side of the loop only. Fix: a smaller
   NAND input and a narrower PMOS on the other side: within 0.05 to 0.09 ns.
 
+- **The CMFB phases straight from the masters moved the level edges onto q2.** To get the CMFB's
+  NMOS-before-PMOS order without the modulator's two complement inverters (4 transistors over the
+  plan's 450), a trial took q1 and q2 from the master NORs themselves (q1b one inverter later) and
+  widened the masters to drive them: the wider gates slowed the gap chain's second stage and the
+  gap grew to 2.8 to 4.5 ns (tt, ss_hot; limit 4); a shorter second stage (L 2.1 um) brought it
+  back to 2.28 to 3.66 ns but left the level edges only 0.04 ns before q2 rises at ss_cold (0.39 ns
+  before), since the latches open after the first stage. Not applied: the inverters stay in the
+  modulator (452 transistors; dev runs of the clock bench).
+
 ## Channel (cells/integrator.spice, modulator.spice, klastep.spice)
 
 - **The integrators' differential reset left the previous state behind.** With the outputs
