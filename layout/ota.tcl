@@ -85,15 +85,30 @@ set ota_tracks {
     nmos {outp vss rst - vbn nb outn}
     pmos {vss outp vdd vbn inp tail cmc ctail pb an ap vbp inn - outn}
 }
+# The CMFB is mirrored about a centre line between two devices of each row: the p side (tp, bp,
+# outp) left, the n side right. Each p-side net and its mirror on the n side share one track y, the
+# one ending left of the line and the other right of it, so each plate has the same neighbours as
+# its mirror. The plates are local nets, wired over their own side only; outp runs to its own
+# connector on the left. The phase tracks lie next to their rows, a supply or bias track away from
+# the outputs and the plates, which lie at the channels' shared edges.
 set cmfb_rows {
     caps {XCSP XCFP XCFN XCSN}
     nmos {XN1 XN2 XN5 XN6 XN8 XN7 XN4 XN3}
     pmos {XP1 XP2 XP5 XP6 XP8 XP7 XP4 XP3}
 }
-set cmfb_centre {}
-set cmfb_local {}
-set cmfb_left {}
-set cmfb_tracks {}
+set cmfb_centre {caps {XCFP XCFN} nmos {XN6 XN8} pmos {XP6 XP8}}
+set cmfb_local {tp tn bp bn}
+set cmfb_left {outp}
+set cmfb_tracks {
+    caps {outp - cmc}
+    nmos {q2 q1 vss outp vcm cmc vbcm}
+    pmos {vbcm cmc vcm outp vdd q1b q2b}
+}
+set cmfb_pairs {tp tn bp bn outp outn}
+# The right connectors from the rows outwards: outn where outp's mirror lies, cmc furthest from it.
+set cmfb_connectors {outn - vss vdd q1 q1b q2 q2b vbcm vcm cmc}
+set ota_pairs {}
+set ota_connectors {}
 set ota_ports {inp inn outp outn cmc rst vbp vbn vdd vss}
 set cmfb_ports {outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss}
 
@@ -181,7 +196,8 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0} {near 0} {mi
     set bh [expr {$wf + 1.18}]
     set ybar [expr {$y + $wf + 0.81}]
     if {$mirror} {
-        if {$nf == 1} { error "$name: a mirrored device needs two fingers or more" }
+        # a one-finger device mirrors by exchanging its drain and source (their columns swap sides)
+        if {$nf == 1} { lassign [list $S $D] D S }
         set gside -1
     }
     set scol 1
@@ -239,6 +255,10 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0} {near 0} {mi
             set xa [expr {$x + 0.51}]
             set xg [expr {$x - ($mirror ? 0.6 : 0.5)}]
             rect metal2 [expr {$xg-0.15}] [expr {$ybar-0.1}] $xa [expr {$ybar+0.1}]
+            if {$nf == 1} {
+                rect metal2 [expr {$xg-0.1}] [expr {$y+0.27}] $xa [expr {$y+0.47}]
+                rect metal2 [expr {$xg-0.1}] [expr {$y+0.27}] [expr {$xg+0.1}] [expr {$ybar}]
+            }
         }
         via via2 $xg $ybar
         rect metal3 [expr {$xg-0.2}] [expr {$ybar-0.2}] [expr {$xg+0.2}] [expr {$ybar+0.2}]
@@ -364,7 +384,7 @@ proc jumper_x {net spanA spanB y0 y1 xc} {
 }
 
 # Draw one cell: rows from the bottom, each followed (caps, nmos) or preceded (pmos) by its channel.
-proc draw_cell {cell devices rows centre local order left ports} {
+proc draw_cell {cell devices rows centre local order left ports {pairs {}} {connectors {}}} {
     global gap pitch chgap risers rowdir m4 keepout
     cellname create $cell
     load $cell
@@ -378,11 +398,16 @@ proc draw_cell {cell devices rows centre local order left ports} {
         set off 0.0
         set cdev($kind) {}
         if {[dict exists $centre $kind]} {
+            # a centre of two devices puts the line midway between them
             set cdev($kind) [dict get $centre $kind]
             foreach n $names {
                 set w [devwidth $n dev]
                 if {$n eq $cdev($kind)} {
                     set off [expr {$off + $w / 2.0}]
+                    break
+                }
+                if {[llength $cdev($kind)] == 2 && $n eq [lindex $cdev($kind) 0]} {
+                    set off [expr {$off + $w + $gap / 2.0}]
                     break
                 }
                 set off [expr {$off + $w + $gap}]
@@ -406,6 +431,14 @@ proc draw_cell {cell devices rows centre local order left ports} {
         if {$ki < [llength $kinds] - 1} { set above $rnets([lindex $kinds [expr {$ki+1}]]) }
         set nets [track_order $rnets($kind) $below $above $local \
             [expr {[dict exists $order $kind] ? [dict get $order $kind] : {}}]]
+        # the second net of a pair takes the first one's track
+        set shared {}
+        foreach {pa pb} $pairs {
+            if {[lsearch $nets $pa] >= 0 && [lsearch $nets $pb] >= 0} {
+                set nets [lsearch -all -inline -not -exact $nets $pb]
+                lappend shared $pa $pb
+            }
+        }
         if {$rowdir < 0} {
             # the channel below a falling row: tracks first, the row above them
             set ych [expr {$y + $chgap}]
@@ -421,7 +454,7 @@ proc draw_cell {cell devices rows centre local order left ports} {
         set htop 0.0
         foreach n $names {
             set y [expr {$hang ? $y0row + $hrow - [devheight $n dev] : $y0row}]
-            if {$n eq $cdev($kind)} { set before 0 }
+            if {$n eq [lindex $cdev($kind) end]} { set before 0 }
             set near [expr {$before ? 1 : ($n eq $cdev($kind) ? 2 : 0)}]
             set mirror [expr {$cdev($kind) ne {} && !$before && $n ne $cdev($kind)}]
             if {$n eq "PAIR"} {
@@ -453,6 +486,7 @@ proc draw_cell {cell devices rows centre local order left ports} {
             set track($kind,$net) $yt
             incr i
         }
+        foreach {pa pb} $shared { set track($kind,$pb) $track($kind,$pa) }
         foreach r $risers {
             lassign $r net xr yr
             if {![info exists track($kind,$net)]} { error "$cell: $net has no track in $kind" }
@@ -508,10 +542,20 @@ proc draw_cell {cell devices rows centre local order left ports} {
     set xs [expr {$xmax + 1.0}]
     set xsl [expr {$xmin - 1.0}]
     set allnets [lsort -unique [concat $ports [lmap k [array names span] {lindex [split $k ,] 1}]]]
+    # The right connectors in the cell's order where it gives one ('-' an empty place), then by
+    # name. In a cell of mirror pairs every track to the right that is not a pair's reaches as far
+    # left of the centre line as its connector lies right of it, so it crosses the risers and the
+    # output connectors of both sides alike.
+    set allnets [concat $connectors [lmap n $allnets {expr {[lsearch $connectors $n] >= 0 ? [continue] : $n}}]]
+    set xline $xc
     set k 0
     set kl 0
     foreach net $allnets {
         if {[lsearch $local $net] >= 0} continue
+        if {$net eq "-"} {
+            incr k
+            continue
+        }
         set ys {}
         set onleft [expr {[lsearch $left $net] >= 0}]
         set xc [expr {$onleft ? $xsl - $kl * $pitch : $xs + $k * $pitch}]
@@ -524,6 +568,7 @@ proc draw_cell {cell devices rows centre local order left ports} {
             } else {
                 set x0 [tcl::mathfunc::min {*}$span($kind,$net)]
                 set x1 $xc
+                if {[llength $pairs] && [lsearch $pairs $net] < 0} { set x0 [expr {min($x0, 2.0 * $xline - $xc)}] }
             }
             rect metal5 [expr {$x0-0.15}] [expr {$yt-0.15}] [expr {$x1+0.15}] [expr {$yt+0.15}]
             via via4 $xc $yt
@@ -596,7 +641,8 @@ if {[catch {
     foreach cell {ota cmfb} {
         file delete -force build/layout/$cell.gds build/layout/$cell.mag
         draw_cell $cell [set ${cell}_devices] [set ${cell}_rows] [set ${cell}_centre] \
-            [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_left] [set ${cell}_ports]
+            [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_left] [set ${cell}_ports] \
+            [set ${cell}_pairs] [set ${cell}_connectors]
         select top cell
         drc catchup
         puts "magic drc $cell: [drc list count total]"
