@@ -104,10 +104,10 @@ set cmfb_tracks {
     nmos {q2 q1 vss outp vcm cmc vbcm}
     pmos {vbcm cmc vcm outp vdd q1b q2b}
 }
-set cmfb_pairs {tp tn bp bn outp outn}
+set cmfb_mirrors {tp tn bp bn outp outn}
 # The right connectors from the rows outwards: outn where outp's mirror lies, cmc furthest from it.
 set cmfb_connectors {outn - vss vdd q1 q1b q2 q2b vbcm vcm cmc}
-set ota_pairs {}
+set ota_mirrors {}
 set ota_connectors {}
 set ota_ports {inp inn outp outn cmc rst vbp vbn vdd vss}
 set cmfb_ports {outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss}
@@ -256,6 +256,7 @@ proc mos {name type W L nf D G S B x y {dcol 0} {gside 1} {dummy 0} {near 0} {mi
             set xg [expr {$x - ($mirror ? 0.6 : 0.5)}]
             rect metal2 [expr {$xg-0.15}] [expr {$ybar-0.1}] $xa [expr {$ybar+0.1}]
             if {$nf == 1} {
+                # the bottom bar joined to the top one outside, as on the right
                 rect metal2 [expr {$xg-0.1}] [expr {$y+0.27}] $xa [expr {$y+0.47}]
                 rect metal2 [expr {$xg-0.1}] [expr {$y+0.27}] [expr {$xg+0.1}] [expr {$ybar}]
             }
@@ -384,7 +385,7 @@ proc jumper_x {net spanA spanB y0 y1 xc} {
 }
 
 # Draw one cell: rows from the bottom, each followed (caps, nmos) or preceded (pmos) by its channel.
-proc draw_cell {cell devices rows centre local order left ports {pairs {}} {connectors {}}} {
+proc draw_cell {cell devices rows centre local order left ports {mirrors {}} {connectors {}}} {
     global gap pitch chgap risers rowdir m4 keepout
     cellname create $cell
     load $cell
@@ -431,9 +432,9 @@ proc draw_cell {cell devices rows centre local order left ports {pairs {}} {conn
         if {$ki < [llength $kinds] - 1} { set above $rnets([lindex $kinds [expr {$ki+1}]]) }
         set nets [track_order $rnets($kind) $below $above $local \
             [expr {[dict exists $order $kind] ? [dict get $order $kind] : {}}]]
-        # the second net of a pair takes the first one's track
+        # the second net of a mirror pair takes the first one's track
         set shared {}
-        foreach {pa pb} $pairs {
+        foreach {pa pb} $mirrors {
             if {[lsearch $nets $pa] >= 0 && [lsearch $nets $pb] >= 0} {
                 set nets [lsearch -all -inline -not -exact $nets $pb]
                 lappend shared $pa $pb
@@ -568,7 +569,7 @@ proc draw_cell {cell devices rows centre local order left ports {pairs {}} {conn
             } else {
                 set x0 [tcl::mathfunc::min {*}$span($kind,$net)]
                 set x1 $xc
-                if {[llength $pairs] && [lsearch $pairs $net] < 0} { set x0 [expr {min($x0, 2.0 * $xline - $xc)}] }
+                if {[llength $mirrors] && [lsearch $mirrors $net] < 0} { set x0 [expr {min($x0, 2.0 * $xline - $xc)}] }
             }
             rect metal5 [expr {$x0-0.15}] [expr {$yt-0.15}] [expr {$x1+0.15}] [expr {$yt+0.15}]
             via via4 $xc $yt
@@ -642,7 +643,7 @@ if {[catch {
         file delete -force build/layout/$cell.gds build/layout/$cell.mag
         draw_cell $cell [set ${cell}_devices] [set ${cell}_rows] [set ${cell}_centre] \
             [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_left] [set ${cell}_ports] \
-            [set ${cell}_pairs] [set ${cell}_connectors]
+            [set ${cell}_mirrors] [set ${cell}_connectors]
         select top cell
         drc catchup
         puts "magic drc $cell: [drc list count total]"
