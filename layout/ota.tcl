@@ -107,8 +107,12 @@ set cmfb_tracks {
 set cmfb_mirrors {tp tn bp bn outp outn}
 # The right connectors from the rows outwards: outn where outp's mirror lies, cmc furthest from it.
 set cmfb_connectors {outn - vss vdd q1 q1b q2 q2b vbcm vcm cmc}
+# A plate's jumper keeps this far (um) from the phase lines' metal4: where it passed a gate riser at
+# the minimum spacing, q1 coupled twice as much onto bp as onto tp.
+set cmfb_apart {1.2 {tp tn bp bn} {q1 q1b q2 q2b}}
 set ota_mirrors {}
 set ota_connectors {}
+set ota_apart {}
 set ota_ports {inp inn outp outn cmc rst vbp vbn vdd vss}
 set cmfb_ports {outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss}
 
@@ -351,7 +355,7 @@ proc track_order {nets below above local order} {
 # a 50 nm grid, where its metal4 keeps m4clear from every other net's metal4 and from the caps;
 # of equal ones the nearest the centre line xc, so mirrored nets get mirrored jumpers.
 proc jumper_x {net spanA spanB y0 y1 xc} {
-    global m4 keepout m4clear
+    global m4 keepout m4clear apart
     set lo [expr {min([lindex $spanA 0], [lindex $spanB 0]) - 6.0}]
     set hi [expr {max([lindex $spanA 1], [lindex $spanB 1]) + 6.0}]
     set best {}
@@ -370,8 +374,12 @@ proc jumper_x {net spanA spanB y0 y1 xc} {
         foreach r [concat $m4 $keepout] {
             lassign $r n rx0 ry0 rx1 ry1
             if {$n eq $net} continue
-            if {$ry1 + $m4clear <= $y0 - 0.15 || $ry0 - $m4clear >= $y1 + 0.15} continue
-            if {$rx1 + $m4clear <= $x - 0.1 || $rx0 - $m4clear >= $x + 0.1} continue
+            set cl $m4clear
+            if {[llength $apart] && [lsearch [lindex $apart 1] $net] >= 0 && [lsearch [lindex $apart 2] $n] >= 0} {
+                set cl [lindex $apart 0]
+            }
+            if {$ry1 + $cl <= $y0 - 0.15 || $ry0 - $cl >= $y1 + 0.15} continue
+            if {$rx1 + $cl <= $x - 0.1 || $rx0 - $cl >= $x + 0.1} continue
             set clear 0
             break
         }
@@ -641,6 +649,7 @@ if {[catch {
     file mkdir build/layout
     foreach cell {ota cmfb} {
         file delete -force build/layout/$cell.gds build/layout/$cell.mag
+        set apart [set ${cell}_apart]
         draw_cell $cell [set ${cell}_devices] [set ${cell}_rows] [set ${cell}_centre] \
             [set ${cell}_local] [set ${cell}_tracks] [set ${cell}_left] [set ${cell}_ports] \
             [set ${cell}_mirrors] [set ${cell}_connectors]
