@@ -78,6 +78,16 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   the input pair, internal nets wired over their own devices only with metal4 jumpers: x1n/x1p
   24.9/24.0 fF, fn/fp 50 fF, 724 fF of wiring in all (1146 before); pm_sh 63.2 deg at ff_hot,
   int1_fs 39.2 ns at ss_hot, every crossing met (dev runs of the redrawn OTA).
+- **The drawn CMFB held the idle output common mode 6.5 mV further from vcm than its schematic
+  (ff_hot).** Its tracks ran in alphabetical order: q2 and q2b beside the plate tn (4.9 and 5.1
+  fF), outp beside q1 and q1b, cmc beside outn (14.5 fF). A first mirrored drawing made every
+  coupling equal on both sides and gained little (+11.6 to +9.6 mV at ff_hot): in a common-mode
+  loop equal coupling onto tp and tn adds, it does not cancel; each fF from a phase onto a plate
+  counts, the bottom plates bp/bn (which meet cmc in q2) most. Fix (layout/ota.tcl): the CMFB
+  mirrored about a centre line with local plates, ordered tracks (a supply between the phases and
+  the plates) and plate jumpers 1.2 um from the phase lines' metal4: about 0.2 fF a phase and
+  plate, idle common mode +5.6 mV at ff_hot and +2.6 mV at tt (startup bench, dev runs; +5.1 mV
+  with the schematic CMFB).
 - **x1n and x1p 13% apart after the first re-placement.** XMR sat at the bottom of the capacitor
   row, its drain riser beside the vss riser of its own guard ring for about 30 um. Fix: devices in
   the rising rows hang from the row's top (24.9 and 24.0 fF).
