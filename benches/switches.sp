@@ -892,24 +892,30 @@ let sv[37] = vecmax(abs(v(p2h) - v(xf.ivn)))
 let sv[38] = vecmax(abs(v(p2h) - v(vcm)))
 let sv[39] = vecmax(abs(v(p2h) - v(yn)))
 let vg_ffsum_v = vecmax(sv)
-* intrst: 8 devices, gate against each terminal
-let sv = vector(16)
+* intrst: 12 devices, gate against each terminal: each integrator's output short XNR1 on the
+* boosted line rsth; its summing-node switches XNR2/XNR3 and its OTA's XMR (x1n-x1p) and XMRF
+* (fn-fp) on the plain level rsti (the integrator's rstl)
+let sv = vector(20)
 let sv[0] = vecmax(abs(v(rsth) - v(n1op)))
 let sv[1] = vecmax(abs(v(rsth) - v(n1on)))
-let sv[2] = vecmax(abs(v(rsth) - v(n1sp)))
-let sv[3] = vecmax(abs(v(rsth) - v(vcmi)))
-let sv[4] = vecmax(abs(v(rsth) - v(n1sn)))
-let sv[5] = vecmax(abs(v(rsth) - v(vcmi)))
-let sv[6] = vecmax(abs(v(rsth) - v(xn1.xota.x1n)))
-let sv[7] = vecmax(abs(v(rsth) - v(xn1.xota.x1p)))
-let sv[8] = vecmax(abs(v(rsth) - v(n2op)))
-let sv[9] = vecmax(abs(v(rsth) - v(n2on)))
-let sv[10] = vecmax(abs(v(rsth) - v(n2sp)))
-let sv[11] = vecmax(abs(v(rsth) - v(vcmi)))
-let sv[12] = vecmax(abs(v(rsth) - v(n2sn)))
-let sv[13] = vecmax(abs(v(rsth) - v(vcmi)))
-let sv[14] = vecmax(abs(v(rsth) - v(xn2.xota.x1n)))
-let sv[15] = vecmax(abs(v(rsth) - v(xn2.xota.x1p)))
+let sv[2] = vecmax(abs(v(rsti) - v(n1sp)))
+let sv[3] = vecmax(abs(v(rsti) - v(vcmi)))
+let sv[4] = vecmax(abs(v(rsti) - v(n1sn)))
+let sv[5] = vecmax(abs(v(rsti) - v(xn1.xota.x1n)))
+let sv[6] = vecmax(abs(v(rsti) - v(xn1.xota.x1p)))
+let sv[7] = vecmax(abs(v(rsti) - v(xn1.xota.fn)))
+let sv[8] = vecmax(abs(v(rsti) - v(xn1.xota.fp)))
+let sv[9] = vecmax(abs(v(rsth) - v(n2op)))
+let sv[10] = vecmax(abs(v(rsth) - v(n2on)))
+let sv[11] = vecmax(abs(v(rsti) - v(n2sp)))
+let sv[12] = vecmax(abs(v(rsti) - v(vcmi)))
+let sv[13] = vecmax(abs(v(rsti) - v(n2sn)))
+let sv[14] = vecmax(abs(v(rsti) - v(xn2.xota.x1n)))
+let sv[15] = vecmax(abs(v(rsti) - v(xn2.xota.x1p)))
+let sv[16] = vecmax(abs(v(rsti) - v(xn2.xota.fn)))
+let sv[17] = vecmax(abs(v(rsti) - v(xn2.xota.fp)))
+let sv[18] = sv[0]
+let sv[19] = sv[9]
 let vg_intrst_v = vecmax(sv)
 * cmfb: 48 devices, gate against each terminal
 let sv = vector(96)

@@ -281,6 +281,13 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   never ran; and the operating point's failed gmin and source stepping warnings (before it was
   found another way, ss_cold) voided a run. Both in the clean-clone CI run. Fix: the retry looks
   at every line; those two warnings do not void a run.
+- **The switches deck paired the wrong gate with the reset devices.** It measured the summing-node
+  switches and the OTA's rst devices against the boosted reset line, but their gate is the plain
+  level (the integrator's rstl): the stress figure could name a device that never sees it, and
+  the folding-node short was missing. Fix: each device against its own gate (benches/switches.sp).
+  With it, the one crossing miss left is real: at ff, 1.08 V, 105 C the output short's gate
+  (1.295 V) faces an integrator output at 0.07 V after the deck's 1.1 V step, 1.227 V against
+  1.18 V (signoff/pending, crossings).
 - **Rows on the comparator and clock benches could not be judged.** Their decks feed the cells
   from {vddd} only, and signoff requires a deck to use {vdd} unless the row says why not (CI run).
   Fix: those rows state that the blocks run on vddd, which every corner sets equal to vdd.
