@@ -223,6 +223,15 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   phase (R3-3), and the bench read the S/H output rather than what step 2 samples (R3-4). Fix:
   boosted switches (below) and the residue read across Cs1. Residue bench at ss_cold after both:
   -0.343% before trim, -0.012% after (code 9) (CI run).
+- **The residue fit is poorly conditioned: about 1% of gain a mV.** The fit V_cs1 = c0 + c1 x +
+  c2 N1 takes c2 from the V_cs1 step where N1 changes by 2 (0.44 V) at inputs 0.002 to 0.004 Vref
+  apart, after removing c1 x, which is 0.2 to 0.4 V over that span: one mV on one sample moves the
+  gain figure by 0.7% (N1 = 103/105/105) or 1.4% (103/105/107, when the third input, 0.00007 Vref
+  below an ideal N1 jump, crosses it); the best three-input choice for offsets of +-0.002 Vref
+  still gives 0.9% a mV (ideal arithmetic, klastep/ideal.py). At ss_cold a clean-clone run of
+  commit 8fc8079 drew 103/105/107 and read +0.84% (-0.34% with 103/105/105 in the run before).
+  Open (signoff/pending): a measurement that takes c2 at one input across the jump, or more inputs
+  with least squares, is the next step, within the CI's time.
 - **The chooser refused the S/H's gains at tt and ff_hot.** The S/H gain sweep's first hold, at
   code 0, read 0.5% high while the S/H's boosted lines and common mode settled, so the gains did
   not rise with the code (CI run: residue and channel at tt and ff_hot, three seeds). Fix: a
