@@ -32,7 +32,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - high
      - Differential reset: outputs shorted, summing nodes at vcmi, each Ci keeps vcm - vcmi.
      - channel bench ``sum_cm_dev_mv`` (own row sum_node_cm, at most 30 mV) at every corner
-     - not met at ss_hot: 26.8 mV at ss_cold and 30.1 mV at ss_hot against 30 mV (CI run; tt and ff_hot gave no value there; 27.4 mV at tt in the dev run of commit e5edd87 named in README.md); open on signoff/pending (sum_node_cm)
+     - met: sum_cm_dev_mv 10.2 / 12.2 / 7.7 / 11.4 mV at tt / ss_cold / ss_hot / ff_hot (CI run); it was 30.1 mV at ss_hot until the CMFB phases were put in order (the summing nodes follow the output common mode through Ci, design notes)
    * - DR-2
      - ffsum had no step-2 input: v2 reached 1.5 Vref, DNL -1.0/+1.25.
      - high
@@ -45,7 +45,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Offset sigma at most 2.5 mV at the sum node (larger pair, longer latch); the model's DNL
        at 3 sigma.
      - comp bench ``offset_mv`` over 10 seeds at tt (own row comp_offset_sigma); the model's DNL
-     - met: comparator offset sigma 1.34 mV over 10 seeds at tt (CI run); the residue seeds carry the comparator's mismatch (seven of ten within +-0.07% after trim in the CI run); the model's 3-sigma DNL is not built yet (signoff/pending)
+     - met: comparator offset sigma 1.71 mV over 10 seeds at tt (CI run; 1.34 mV before the drains' precharge devices were cut for the device budget); the residue seeds carry the comparator's mismatch (all ten within -0.164 to +0.150% after trim, CI run); the model's 3-sigma DNL is not built yet (signoff/pending)
    * - DR-4
      - The trim procedure could not resolve one step from rounded codes.
      - high
@@ -59,39 +59,39 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - The S/H tracks through cycle 31 and flips in 32; margins specified in the three heaviest
        loops.
      - stability bench ``pm_int2_deg``, ``pm_sh_deg`` in exactly those loops (locked rows)
-     - pm_int2 61.1 to 83.4 deg and pm_sh 56.8 to 70.6 deg over the four corners on the drawn OTA (CI); pm_sh misses 60 at ff_hot (64.9 deg on the schematic): the layout's wiring on the first-stage outputs; open on signoff/pending
+     - met on the redrawn OTA: pm_int2 68.8 to 92.2 deg and pm_sh 63.6 to 78.2 deg over the four corners (CI run); pm_sh was 56.8 deg at ff_hot on the first drawing (132/88 fF on the first-stage outputs, now 25/24 fF)
    * - DR-6
      - CMFBs were clocked by gated phases: the common mode drifted through idle.
      - high
      - CMFB phases free-running; idle holds both integrators in reset.
      - startup bench (locked row startup, 5 us of idle)
-     - not met: the start-up bench holds 5 us of idle with free-running CMFB phases, and the common modes ride a 16 mV peak-to-peak triangle at the clock rate, 21 to 30 mV from vcm at its peaks (CI); open on signoff/pending (startup)
+     - met: ready 0.67 / 0.80 / 0.73 / 0.63 us at tt / ss_cold / ss_hot / ff_hot through 5 us of idle (CI run), after the CMFB complements were made to switch after their phases (the triangle of 16 to 20 mV at the clock rate, design notes)
    * - DR-7
      - Settling was budgeted for 0.3 V while INT1 takes 0.675 V steps.
      - medium
      - Slew sized for 0.675 V; the settling bench prints ``int1_fs_ns``.
      - settling bench ``int1_fs_ns`` (own row settle_int1_fs, at most 45 ns)
-     - int1_fs_ns 36.0 / 38.7 / 50.1 / 36.5 ns at tt / ss_cold / ss_hot / ff_hot on the drawn OTA (CI): missed at ss_hot (39.5 ns on the schematic); open on signoff/pending (settle_int1_fs)
+     - met: int1_fs_ns 32.3 / 40.8 / 39.2 / 33.2 ns at tt / ss_cold / ss_hot / ff_hot on the redrawn OTA (CI run); 50.1 ns at ss_hot on the first drawing
    * - DR-8
      - An open-loop residue bench read OTA offset as gain.
      - high
      - Closed loop with the real comparator and logic; a three-input fit; the S/H's gain at
        every code from one held input.
      - residue bench and its seeds (locked rows residue_gain_trimmed and _mismatch)
-     - met where measured: after trim +0.150% (tt, dev run after the S/H sweep's mend), -0.012% (ss_cold, CI), -0.575% (ss_hot, CI), -0.048% (ff_hot, dev run after the mend); seeds 2, 3, 5, 6, 7, 8, 10 at tt within -0.053 to +0.065% (CI); seeds 1, 4 and 9 gave no value in that run (the S/H sweep's first hold) and after the mend give -0.115, -0.044 and +0.163% (dev runs of the residue command on that run's seeded netlists)
+     - met at tt (+0.077%), ss_hot (-0.500%) and ff_hot (+0.015%) after trim and over the 10 seeds at tt (-0.164 to +0.150%); at ss_cold +0.843% against 0.8 (CI run), where the fit drew N1 = 103/105/107, on which one mV on one sample moves the figure by up to 1.4%: open on signoff/pending (residue_gain_trimmed), the fit's conditioning noted in the design notes
    * - DR-9
      - The CI run time did not add up.
      - medium
      - A tally in the plan; residue mismatch at tt with the cross product as a make target.
      - CI tally (doc/ci-tally.md); each command bench prints ``cpu_minutes``
-     - not met: the clean-clone .ci/run took 85 minutes on 8 cores (doc/ci-tally.md), against 70; open on signoff/pending (ci_time)
+     - within the plan: the clean-clone .ci/run took 65 minutes on 8 cores (doc/ci-tally.md) against 70; the aim of 30 is open on signoff/pending (ci_time)
    * - DR-10
      - The noise tally was wrong (ff_hot kT/C 32 uV, quantisation 23 uV) and the stretch rows
        out of reach.
      - medium
      - Cs1 1.5 pF, Cs2 0.4 pF: about 30 uV and 79.7 dB at ff_hot.
      - noise bench at every corner with its breakdown (stretch row noise_stretch)
-     - input noise 41.5 / 36.1 / 44.2 / 48.6 uV at tt / ss_cold / ss_hot / ff_hot with its breakdown (CI run); the stretch row (35 uV) is missed at every corner and R3-5's 40 uV at ff_hot too (signoff/pending)
+     - input noise 41.5 / 36.1 / 44.0 / 48.3 uV at tt / ss_cold / ss_hot / ff_hot with its breakdown (CI run); the stretch row (35 uV) is missed at every corner and R3-5's 40 uV at ff_hot too, after three recorded attempts (doc/attempts/noise.md; signoff/pending)
    * - R2-1
      - A two-point residue slope read the input path's gain as residue gain.
      - high
@@ -112,7 +112,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Maximum time step 2.5 ns; trimmed residue error from the S/H's own gain ratio (no second
        path measurement); channel conversions back to back; at most 450 PSP devices.
      - CI tally (doc/ci-tally.md); ``cpu_minutes`` of each command bench
-     - CI tally in doc/ci-tally.md from the clean-clone run: command benches 308 CPU-minutes over 92 transients; the whole run 85 minutes on 8 cores; each command bench prints cpu_minutes; not met against 70 minutes (signoff/pending, ci_time)
+     - CI tally in doc/ci-tally.md from the clean-clone run: command benches 409.5 CPU-minutes over 76 transients, 20 more read back from shared runs; the whole run 65 minutes on 8 cores, within 70; each command bench prints cpu_minutes; the channel holds 452 PSP transistors against 450 (signoff/pending, device_budget)
    * - R3-2
      - The integrators' reset kept 25 to 67% of their state: the live OTA drove about 60 uA into
        the output short.
@@ -121,14 +121,14 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
        output short conducts at ss_cold.
      - reset deck (own rows reset_v1_step1, reset_v2_step1, reset_v1_step2, reset_v2_step2) at
        every corner; channel bench ``memory_lsb``
-     - met: the reset deck leaves at most 0.7 uV of a 0.55 V state after W(63) and W(0) and 5 uV after W(32) at every corner (CI run); the channel bench's memory_lsb is 0.0025 (ss_cold) and 0.0020 (ss_hot) LSB back to back (CI run), 0.0019 LSB at tt (dev run)
+     - met: the reset deck leaves at most 0.4 uV of a 0.55 V state after every window at every corner, and the channel bench's memory_lsb is at most 0.0004 LSB back to back at every corner (CI run)
    * - R3-3
      - Transmission gates near vcm do not conduct at ss_cold (49 kOhm at 0.55 V): step-2 mux,
        S/H track and flip, v1 onto Cs2, ffsum, CMFB.
      - high
      - Bootstrapped or gate-boosted switches wherever a node between 0.3 and 0.8 V is switched.
      - switches deck (own rows) at every corner; residue rows at ss_cold
-     - met: switches deck at every corner: signal class at most 0.038% (ss_cold), common-mode class at most 0.38% (ss_cold, CMFB) (CI run); residue gain at ss_cold -0.34% before and -0.012% after trim (CI run), where it was -2.13% and -1.79%
+     - met: switches deck at every corner: signal class at most 0.014% and common-mode class at most 0.12% (ss_cold) (CI run); the residue rows at ss_cold: see DR-8
    * - R3-4
      - The residue bench read the S/H output, not what step 2 samples.
      - medium
@@ -140,32 +140,32 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - high
      - INT1's OTA noise down (pair gm, Cc); at most 40 uV at ff_hot.
      - noise bench at every corner; the model's SNDR
-     - not met: input noise 48.5 uV at ff_hot on the schematic after the OTA's second pass (41.8 / 36.3 / 44.2 uV at tt / ss_cold / ss_hot), against 40 uV; the model's SNDR is not built; open on signoff/pending (noise_40uv_ff_hot)
+     - not met: input noise 48.3 uV at ff_hot (CI run) against 40 uV; three attempts recorded (doc/attempts/noise.md: the second pass, applied; Cc alone, 45.0 uV with settling lost; Cc with the pair, 43.1 uV): about half of INT1's OTA noise power must go; the model's SNDR is not built; open on signoff/pending (noise_40uv_ff_hot)
    * - R3-6
      - The OTA's output common mode moved 23 to 45 mV from vcm with the corner.
      - high
      - vbcm from a replica of the OTA's balance; the replica loop's phase margin is printed.
      - startup bench (locked row startup); stability bench ``pm_rep_deg`` (own row)
-     - replica loop margin 89.7 to 95.7 deg (CI run); the output common mode rests within 8 mV of vcm but rides a 16 mV peak-to-peak triangle at the clock rate in idle, so the start-up row fails at every corner (CI run; signoff/pending, startup)
+     - met: replica loop margin 89.8 to 95.7 deg (CI run); the output common modes start within 0.63 to 0.80 us and sit 2 to 6 mV from vcm through the idle (startup bench, CI and dev runs)
    * - R3-7
      - The CI tally still did not close (4.4 CPU-minutes a transient at 450 devices; the channel
        converts 128 cycles a transient).
      - medium
      - Device cap of 450 including the new switches; P re-measured at the real count.
      - CI tally (doc/ci-tally.md); whole ``.ci/run`` within 70 minutes on 8 cores
-     - not met: 85 minutes on 8 cores (doc/ci-tally.md); the channel holds 460 PSP transistors against 450 (signoff/pending, ci_time and device_budget)
+     - CI within the plan: 65 minutes on 8 cores (doc/ci-tally.md); the channel holds 452 PSP transistors against 450: 460 were cut to 448, then the CMFB phase order took 4 (signoff/pending, device_budget)
    * - R3-8
      - One reset window could leave 0.56 LSB that no budget or model sees.
      - medium
      - The bound is taken from 0.55 V over W(63) and W(0); the model carries the fraction left.
      - reset deck (own row reset_v1_step1); the model bench
-     - reset deck: at most 2 uV of 0.55 V left after W(63) and W(0) at tt, ss_cold and ff_hot (dev runs; every corner in CI); the model that carries the fraction is not built yet (signoff/pending)
+     - reset deck: at most 0.13 uV of 0.55 V left after W(63) and W(0) at every corner (CI run); the model that carries the fraction is not built yet (signoff/pending)
    * - R3-9
      - memory_lsb from two rounded codes cannot resolve its bound.
      - low
      - Memory from the integrators' analog state at the end of the reset, 1.82 and 0.126 LSB a mV.
      - channel bench ``memory_lsb`` (own row channel_memory, at most 0.5 LSB)
-     - met: memory_lsb from the integrators' analog state, 0.0025 and 0.0020 LSB at ss_cold and ss_hot (CI run), 0.5 LSB allowed
+     - met: memory_lsb from the integrators' analog state, at most 0.0004 LSB at every corner (CI run), 0.5 LSB allowed
    * - R3-10
      - Bootstrapped switches can overstress their oxide while they close across terminals far
        apart.
@@ -173,4 +173,4 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - A fixed boosted gate of at most the lowest passed level + vdd + 0.1 V with a PMOS in
        parallel, or terminals equalised first.
      - switches deck ``vg_margin_v`` at every corner
-     - met: vg_margin_v at least +0.031 V at every corner, the tightest in the boost cells (switches deck, CI run)
+     - met at every corner: vg_margin_v at least +0.034 V (ss_cold), the tightest in the boost cells (switches deck, CI run); at the crossing ff, 1.08 V, 105 C the output short's gate stress misses by 0.047 V (doc/records/crossings.md; signoff/pending, crossings)

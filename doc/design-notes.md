@@ -228,8 +228,8 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   apart, after removing c1 x, which is 0.2 to 0.4 V over that span: one mV on one sample moves the
   gain figure by 0.7% (N1 = 103/105/105) or 1.4% (103/105/107, when the third input, 0.00007 Vref
   below an ideal N1 jump, crosses it); the best three-input choice for offsets of +-0.002 Vref
-  still gives 0.9% a mV (ideal arithmetic, klastep/ideal.py). At ss_cold a clean-clone run of
-  commit 8fc8079 drew 103/105/107 and read +0.84% (-0.34% with 103/105/105 in the run before).
+  still gives 0.9% a mV (ideal arithmetic, klastep/ideal.py). At ss_cold the clean-clone CI run
+  of commit 5f7c49d drew 103/105/107 and read +0.84% (-0.34% with 103/105/105 in the run before).
   Open (signoff/pending): a measurement that takes c2 at one input across the jump, or more inputs
   with least squares, is the next step, within the CI's time.
 - **The chooser refused the S/H's gains at tt and ff_hot.** The S/H gain sweep's first hold, at
