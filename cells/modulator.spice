@@ -23,9 +23,9 @@
 * charge over cmc and CS, and each q2 left cmc about 10 mV high; the CMFB cancelled that with the
 * output common mode 20 to 30 mV off vcm, which the OTAs' slow CM loops rode as a 16 to 20 mV
 * triangle at the clock rate (startup bench, ready 5.08 us at tt). With the order reversed the
-* output common modes sit flat through the idle, 2 to 12 mV above vcm over the corners (5 mV at
-* tt; ready 0.66 to 0.76 us). The ports q1b and q2b stay (the clock generator drives them) but
-* nothing here uses them.
+* output common modes sit flat through the idle, about 2.6 mV above vcm at tt and 5.6 mV at ff_hot
+* with the redrawn CMFB (ready 0.63 to 0.80 us over the corners). The ports q1b and q2b stay (the
+* clock generator drives them) but nothing here uses them.
 .subckt modulator vinp vinn vrefp vrefn vcm vcmi vbp vbn vbcm
 + p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb sel selb
 + trim0 trim1 trim2 trim3 d db vdd vddd vss
