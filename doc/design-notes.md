@@ -230,8 +230,12 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   below an ideal N1 jump, crosses it); the best three-input choice for offsets of +-0.002 Vref
   still gives 0.9% a mV (ideal arithmetic, klastep/ideal.py). At ss_cold the clean-clone CI run
   of commit 5f7c49d drew 103/105/107 and read +0.84% (-0.34% with 103/105/105 in the run before).
-  Open (signoff/pending): a measurement that takes c2 at one input across the jump, or more inputs
-  with least squares, is the next step, within the CI's time.
+  Three more inputs at ss_cold (x = 0.2365, 0.2415, 0.2460 Vref, N1 103, 105, 107; the residue
+  bench's path decks on that run's netlist, dev run) show why: the six samples scatter about the
+  fitted plane by up to 1.5 mV, the 20 three-input subsets give -1.8 to +7.7%, and all six by
+  least squares give +0.03%. Open (signoff/pending): the scatter's source (the step-2 mux at
+  ss_cold, whose settling depends on the last DAC level, is the first suspect) and a measurement
+  that does not amplify it, within the CI's time.
 - **The chooser refused the S/H's gains at tt and ff_hot.** The S/H gain sweep's first hold, at
   code 0, read 0.5% high while the S/H's boosted lines and common mode settled, so the gains did
   not rise with the code (CI run: residue and channel at tt and ff_hot, three seeds). Fix: a
