@@ -78,7 +78,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Closed loop with the real comparator and logic; a three-input fit; the S/H's gain at
        every code from one held input.
      - residue bench and its seeds (locked rows residue_gain_trimmed and _mismatch)
-     - met at tt (+0.077%), ss_hot (-0.500%) and ff_hot (+0.015%) after trim and over the 10 seeds at tt (-0.164 to +0.150%); at ss_cold +0.843% against 0.8 (CI run), where the fit drew N1 = 103/105/107, on which one mV on one sample moves the figure by up to 1.4%: open on signoff/pending (residue_gain_trimmed), the fit's conditioning noted in the design notes
+     - met at tt (+0.077%), ss_hot (-0.500%) and ff_hot (+0.015%) after trim and over the 10 seeds at tt (-0.164 to +0.150%); at ss_cold +0.843% against 0.8 (CI run), where the fit drew N1 = 103/105/107, on which one mV on one sample moves the figure by up to 1.4%; six inputs at ss_cold scatter by up to 1.5 mV about the fitted plane and give +0.03% by least squares (dev run, design notes): open on signoff/pending (residue_gain_trimmed) until the bench measures without amplifying that scatter
    * - DR-9
      - The CI run time did not add up.
      - medium
