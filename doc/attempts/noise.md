@@ -37,4 +37,4 @@ INT1's OTA noise power falls by about 0.8 for each 1.47x of Cc, with or without 
 the three OTAs and twice the pair's gate capacitance on the summing nodes, which lowers the loops'
 feedback factor), or a larger Cs1 (its kT/C is 26 uV of the 40) with the OTA current to drive it.
 Both are a third pass of the OTA, its replica and its drawing. Not done here; the row stays on
-signoff/pending with its best applied figure, 48.5 uV.
+signoff/pending with its best applied figure, 48.5 uV (48.3 uV in the CI run of commit 5f7c49d).
