@@ -256,6 +256,7 @@ FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$"
 
 
 SHARED = ROOT / "build" / "shared-runs"
+READ_BACK = "not run again"        # the words of a read-back run's log (doc/ci_tally.py counts them)
 
 
 def shared_key(c: Corner, deck: str) -> str:
@@ -302,7 +303,7 @@ def run_shared(c: Corner, name: str, deck: str, timeout_s: int = 3600) -> dict:
         if done.is_file():
             rec = json.loads(done.read_text())
             note = (f"{name}: the same deck ran in {rec['folder']} as {rec['name']} in this build; "
-                    "its figures are read back and the deck is not run again")
+                    f"its figures are read back and the deck is {READ_BACK}")
             (c.workdir / f"{name}.log").write_text(note + "\n")
             print(f"# {note}", file=sys.stderr)
             return {k: float(v) for k, v in rec["figures"].items()}

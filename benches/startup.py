@@ -72,15 +72,14 @@ def main():
             ready = T_END
         elif bad.any():
             ready = max(ready, t[np.nonzero(bad)[0][-1] + 1])
-    dev = max(np.abs(data[end, i] - c.vcm).max() for i, k in enumerate(names, 1) if k in CM)
+    # each OTA's output common mode less vcm over the window's last 0.5 us, in mV
+    tail = {k: (data[end, i] - c.vcm) * 1e3 for i, k in enumerate(names, 1) if k in CM}
     print(f"ready_us = {ready * 1e6:.4f}")
     print(f"not_ready = {not_ready}")
-    print(f"cm_end_dev_mv = {dev * 1e3:.3f}")
-    for i, k in enumerate(names, start=1):
-        if k in CM:
-            y = (data[end, i] - c.vcm) * 1e3
-            print(f"{k}_end_mean_mv = {y.mean():.3f}")
-            print(f"{k}_end_pp_mv = {y.max() - y.min():.3f}")
+    print(f"cm_end_dev_mv = {max(np.abs(y).max() for y in tail.values()):.3f}")
+    for k, y in tail.items():
+        print(f"{k}_end_mean_mv = {y.mean():.3f}")
+        print(f"{k}_end_pp_mv = {y.max() - y.min():.3f}")
 
 
 if __name__ == "__main__":

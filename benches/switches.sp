@@ -895,7 +895,7 @@ let vg_ffsum_v = vecmax(sv)
 * intrst: 12 devices, gate against each terminal: each integrator's output short XNR1 on the
 * boosted line rsth; its summing-node switches XNR2/XNR3 and its OTA's XMR (x1n-x1p) and XMRF
 * (fn-fp) on the plain level rsti (the integrator's rstl)
-let sv = vector(20)
+let sv = vector(18)
 let sv[0] = vecmax(abs(v(rsth) - v(n1op)))
 let sv[1] = vecmax(abs(v(rsth) - v(n1on)))
 let sv[2] = vecmax(abs(v(rsti) - v(n1sp)))
@@ -914,8 +914,6 @@ let sv[14] = vecmax(abs(v(rsti) - v(xn2.xota.x1n)))
 let sv[15] = vecmax(abs(v(rsti) - v(xn2.xota.x1p)))
 let sv[16] = vecmax(abs(v(rsti) - v(xn2.xota.fn)))
 let sv[17] = vecmax(abs(v(rsti) - v(xn2.xota.fp)))
-let sv[18] = sv[0]
-let sv[19] = sv[9]
 let vg_intrst_v = vecmax(sv)
 * cmfb: 48 devices, gate against each terminal
 let sv = vector(96)

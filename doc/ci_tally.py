@@ -14,10 +14,13 @@ from __future__ import annotations
 
 import argparse
 import re
+import sys
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from klastep_tb import READ_BACK  # noqa: E402
 TRAN = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.M | re.I)
 CPU = re.compile(r"^cpu_minutes\s*=\s*([0-9.eE+-]+)\s*$", re.M)
 
@@ -49,7 +52,7 @@ def main():
             r["cpu"] += float(m.group(1))
         else:
             r["nocpu"] += 1
-        r["shared"] += sum("not run again" in f.read_text(errors="replace")
+        r["shared"] += sum(READ_BACK in f.read_text(errors="replace")
                            for f in log.parent.glob("*.log") if f.name != "command.log")
         for deck in log.parent.glob("*.sp"):
             t = TRAN.search(deck.read_text(errors="replace"))
