@@ -4,6 +4,7 @@
 #   make sim BENCH=x CORNER=tt one bench at one corner while designing
 #   make residue-sweep         the residue path over 10 seeds at every corner (too long for CI)
 #   make crossings             each block's shortest bench at the crossing corners (doc/records/)
+#   make model                 the real-number model with the logic: Verilator binary, Icarus check
 SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON  ?= python3
@@ -16,9 +17,9 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl layout demo test signoff pytest pending sim residue-sweep crossings clean
+.PHONY: all rtl model layout demo test signoff pytest pending sim residue-sweep crossings clean
 
-all: rtl
+all: rtl model
 
 rtl: $(COSIM)
 
@@ -30,6 +31,23 @@ build/cosim/klastep_cosim: $(RTL) tb/klastep_cosim.sv
 build/cosim/klastep_cosim_counts: $(RTL) tb/klastep_cosim_counts.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL) tb/klastep_cosim_counts.sv
+
+# the real-number model around the logic (model/run.py runs the Verilator binary; the Icarus image
+# is the compile check the logic bench relies on); built aside and renamed into place under a lock,
+# so that two makes at once or a run of the old binary never meet a half-written file
+MODEL_SRC := $(RTL) model/klastep_model.sv model/klastep_sys.sv model/tb_model.sv
+VFLAGS    := --binary --timing -O3 -CFLAGS -O2 --build-jobs 2 -Wno-WIDTHEXPAND --top-module tb_model
+model: build/model/klastep_model build/model/tb_model.vvp
+
+build/model/klastep_model: $(MODEL_SRC)
+	@mkdir -p $(@D)
+	flock $(@D)/.verilator.lock sh -c 'verilator $(VFLAGS) -Mdir $(@D)/obj -o klastep_model \
+	  $(MODEL_SRC) >$(@D)/verilator.log 2>&1 || { cat $(@D)/verilator.log; exit 1; }; \
+	  cp $(@D)/obj/klastep_model $@.tmp && mv -f $@.tmp $@'
+
+build/model/tb_model.vvp: $(MODEL_SRC)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@.tmp $(MODEL_SRC) && mv -f $@.tmp $@
 
 # the drawn OTA and CMFB: Magic from the kit's generators, then the EXTBlock that Magic's GDS
 # lacks; the channel simulates their extraction with parallel fingers merged (layout/merge.py)
@@ -45,7 +63,7 @@ demo: rtl
 
 test: rtl signoff pytest pending
 
-signoff: rtl layout
+signoff: rtl model layout
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  start=$$(date +%s); \
@@ -53,7 +71,7 @@ signoff: rtl layout
 	  echo "== $$c took $$(( $$(date +%s) - start )) s"; \
 	done
 
-pytest: rtl
+pytest: rtl model
 	$(PYTHON) -m pytest -q tests
 
 pending:
