@@ -9,7 +9,7 @@
 module tb_model;
     localparam real VREF = 0.75;
     localparam real T_CYC = 100.0;                 // ns
-    localparam real T_CENTRE = 1083.333;           // ns from cycle 0 to step 1's weight centre
+    localparam real T_CENTRE = 1033.333;           // ns from cycle 0 to step 1's weight centre
 
     logic clk = 1'b0, rst_n = 1'b0, start = 1'b0;
     logic [3:0] trim = 4'd8;

@@ -1,0 +1,1 @@
+"""Klastep's real-number model: its runner (run.py) and its parameters (extract.py)."""
