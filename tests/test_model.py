@@ -4,16 +4,20 @@ say, and bad parameter files and garbled records fail with a clear error."""
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from klastep import ideal
-from model.extract import DESIGN
-from model.run import ModelError, convert, parse, ramp, sine
-
 ROOT = Path(__file__).resolve().parents[1]
+# The root goes first again: tests/test_benches.py puts benches/ first, where benches/model.py
+# would shadow the package `model`.
+sys.path.insert(0, str(ROOT))
+
+from klastep import ideal  # noqa: E402
+from model.extract import DESIGN  # noqa: E402
+from model.run import ModelError, convert, parse, ramp, sine  # noqa: E402
 GAINS = ["ota_gain_db_0mv", "ota_gain_db_200mv", "ota_gain_db_400mv", "ota_gain_db_600mv",
          "ota_gain_db_800mv"]
 RESETS = ["rst1_v1_left", "rst1_v2_left", "rst2_v1_left", "rst2_v2_left"]
