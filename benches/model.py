@@ -101,6 +101,10 @@ def main():
     lo, hi = dnl_limits(np.array([cv.code for cv in convs], dtype=np.int64))
     t3 = cpu_s()
 
+    figs = {"sndr": s, "dnl_max": hi, "dnl_min": lo, "residue gain error": e_corner}
+    bad = [name for name, v in figs.items() if not np.isfinite(v)]
+    if bad:
+        raise BenchError(f"not a finite figure: {', '.join(bad)}")
     print(f"# sine: {N_SINE} conversions at {k * FS / N_SINE:.1f} Hz (bin {k}); ramp: {n} levels",
           file=sys.stderr)
     print(f"sndr_db = {s:.3f}")
