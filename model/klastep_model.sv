@@ -14,7 +14,7 @@
 // window W(k), the p2 of cycle k and the p1 of cycle k + 1. At the end of a reset window v1 and
 // v2 keep the fraction the reset leaves: rst2_* after a single window (W(32), before step 2),
 // and rst1_* after two windows in a row (W(63) and W(0), before step 1); each further window in
-// a row keeps rst1/rst2 again, so a long idle clears them. The S/H takes v2 at the end of a trk
+// a row keeps rst1/rst2 again (at most all), so a long idle clears them. The S/H takes v2 at the end of a trk
 // window and gives sh_gain at trim_q times it from the p2 that opens the first hold window.
 // A start, a reset or a trim change mid conversion thus acts as on the macro.
 //
@@ -201,6 +201,9 @@ module klastep_model (
         if (vref <= 0 || tau1 <= 0 || tau2 <= 0 || sr1 <= 0 || sr2 <= 0 || tint <= 0 ||
             gclip <= 0)
             $fatal(1, "klastep_model: vref, slew rates, taus, t_int_ns and ota_clip_v must be > 0");
+        if (r1v1 < 0 || r1v1 > 1 || r1v2 < 0 || r1v2 > 1 || r2v1 < 0 || r2v1 > 1 ||
+            r2v2 < 0 || r2v2 > 1)
+            $fatal(1, "klastep_model: the reset's leftover fractions must lie in 0..1");
         for (int k = 0; k < 16; k++)
             if (shg[k] <= 0) $fatal(1, "klastep_model: sh_gain_%0d must be > 0", k);
         for (int k = 0; k < 5; k++)
@@ -249,13 +252,21 @@ module klastep_model (
     logic en = 1'b0;                   // p1 and p2 run in this cycle
     logic w_rst = 1'b0, w_trk = 1'b0, w_hold = 1'b0, w_sel = 1'b0;   // the open window's levels
     int   rst_run = 0;                 // reset windows closed in a row
+
+    // The fraction a reset window leaves: the first of a row r2, each further one r1 / r2
+    // (at most 1), so that two in a row leave r1.
+    function automatic real left(real r1, real r2);
+        if (rst_run == 0) return r2;
+        if (r2 <= 0 || r1 >= r2) return r2 <= 0 ? 0.0 : 1.0;
+        return r1 / r2;
+    endfunction
     initial d = 1'b0;
 
     // end of p1: the window W(k-1) closes, the samples and the decision, W(k) opens
     always @(negedge clk) begin
         if (w_rst) begin
-            v1 = v1 * (rst_run == 0 ? r2v1 : (r2v1 > 0 ? r1v1 / r2v1 : 0.0));
-            v2 = v2 * (rst_run == 0 ? r2v2 : (r2v2 > 0 ? r1v2 / r2v2 : 0.0));
+            v1 = v1 * left(r1v1, r2v1);
+            v2 = v2 * left(r1v2, r2v2);
             rst_run = rst_run + 1;
         end else rst_run = 0;
         if (w_trk) vtr = v2;
