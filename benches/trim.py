@@ -101,7 +101,10 @@ def model_backend(workdir: Path):
         from model.run import convert
     except ImportError as e:
         raise BenchError(f"the model is not there: {e}") from e
-    params = Path(trim_params(workdir))
+    try:
+        params = Path(trim_params(workdir))
+    except OSError as e:
+        raise BenchError(f"no model parameters for the seed: {e}") from e
     if not params.is_file():
         raise BenchError(f"model parameters {params} missing")
     return params, convert

@@ -10,6 +10,10 @@ every code, and returns the code whose predicted path error is smallest:
 where r(k) is the measured sample-and-hold gain at code k and e(k0) the path's error measured at
 the code k0 in use. Bad data (a missing or non-finite gain, a non-monotonic trim) is refused with
 a clear error rather than trimmed on.
+
+The tester procedure (DR-4, below) measures e(k0) from DC conversions at 1.2 V, 27 C: D = 128 n1
++ n2 from the read-out, D - 55680 x fitted on [1, x, n2], and the chooser applied with the design
+gains, since a tester cannot measure the S/H alone.
 """
 from __future__ import annotations
 
@@ -88,7 +92,8 @@ def choose(err_at_ref: float, sh_gains, ref_code: int = NOMINAL_CODE) -> Choice:
 # SCAN_POINTS levels around each of REGIONS places where the ideal arithmetic gives a large |n2|;
 # the fit of the scan gives the channel's offset and input gain, which place the levels of the
 # second pass where the ideal |v2| is largest; each of those is converted REPEATS times.
-# 64 + 16 x 12 = 256 conversions, 1.6 ms on a tester.
+# 64 + 16 x 24 = 448 conversions, 2.9 ms on a tester: with 36 uV of input noise, 16 x 12 left
+# the estimate's scatter at 0.16% (half a step is 0.17%), 16 x 24 at 0.11%.
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0
@@ -96,7 +101,7 @@ REGIONS = 8                  # spread over +-0.7 of full scale, so x and n2 are 
 SCAN_POINTS = 8
 SCAN_STEP = 6e-4             # Vref: 8 points span 0.0042, about one tooth of the step-1 residue
 PICK_HALF = 0.006            # Vref: the second pass's levels are looked for within this of a scan
-REPEATS = 12
+REPEATS = 24
 LEVEL_SPAN = 0.7
 N_SAT = 360                  # |n| of a saturated step: the RTL's overrange bound of N1
 N_READ = 512                 # the read-out is 10 bits, two's complement
