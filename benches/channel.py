@@ -29,6 +29,8 @@ from klastep_tb import (CONV_CYCLES, ROOT, T_CYCLE, T_FIRST, VREF, BenchError,  
 from klastep.ideal import LSB_V, convert  # noqa: E402
 from klastep.trim import NOMINAL_CODE  # noqa: E402
 from residue import search_jobs, search_result  # noqa: E402
+from model import extract  # noqa: E402
+from model.run import ModelError, convert as model_convert  # noqa: E402
 
 XS = (-0.56, 0.0, 0.56)
 DATA = [f"data_{b}" for b in range(13, -1, -1)]
@@ -128,6 +130,18 @@ def main():
     print(f"peak_v2_step2 = {max(r[2] for r in res):.4f}")
     print(f"sum_cm_dev_mv = {max(r[3] for r in res) * 1e3:.3f}")
     print(f"memory_lsb = {res[1][4]:.4f}")
+    # the model at this corner's block parameters, the same inputs, back to back as here
+    params = extract.corner_params(c.workdir)
+    seed = int(c.seed) if c.seed.strip() else 0
+    try:
+        mod = [m.code for xs in (XS[0:2], XS[2:3])
+               for m in model_convert(params, list(xs), trim=trim, seed=seed, noise=False,
+                                      workdir=c.workdir / "model")]
+    except ModelError as e:
+        raise BenchError(f"the model did not convert: {e}") from e
+    for name, m in zip(("m70", "0", "p70"), mod):
+        print(f"model_code_{name} = {m}")
+    print(f"model_diff_lsb = {max(abs(a - b) for a, b in zip(codes, mod))}")
 
 
 if __name__ == "__main__":

@@ -343,10 +343,13 @@ def _run_once(c: Corner, name: str, deck: str, timeout_s: int) -> dict:
     text = proc.stdout + proc.stderr
     (c.workdir / f"{name}.log").write_text(text)
     # gmin and source stepping that fail before the operating point is found another way are
-    # warnings; everything else that says error or failed voids the run
+    # warnings, as is what a deck's "* tolerate: REGEX" lines name (a block deck whose operating
+    # point signoff accepts by ngspice's fallback); everything else that says error or failed
+    # voids the run
+    ok = [r"\s*Warning: .*stepping failed"] + re.findall(r"^\* tolerate: (.+)$", deck, re.M)
     bad = [l for l in text.splitlines()
            if re.search(r"\berror\b|failed|singular|too small|aborted|unknown model type", l,
-                        re.I) and not re.match(r"\s*Warning: .*stepping failed", l)]
+                        re.I) and not any(re.match(r, l) for r in ok)]
     if proc.returncode != 0 or bad:
         small = [l for l in bad if "too small" in l.lower()]
         err = BenchError(f"{name}: ngspice failed (exit {proc.returncode}): "

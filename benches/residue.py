@@ -15,7 +15,9 @@ moved by the S/H's gain ratio between the chosen code and code 8, measured at th
 code moves only the S/H's trim capacitors; R3-1: no second path measurement).
 
 Prints: gain_err_pct gain_err_untrimmed_pct trim_code, gain_err_search_c8_pct (at 1.2 V, 27 C),
-sh_gain_c8 (the S/H alone, code 8), and the bench's time.
+sh_gain_c8 (the S/H alone, code 8), model_gain_err_c8_pct (the real-number model's residue gain
+error at code 8 from this corner's and seed's block runs, model.extract) and model_gain_diff_pct
+(its distance from gain_err_untrimmed_pct), and the bench's time.
 """
 from __future__ import annotations
 
@@ -32,11 +34,16 @@ from klastep_tb import (ROOT, T_FIRST, T_CYCLE, VREF, BenchError, Segment, conve
                         word_from)
 from klastep.ideal import G_IDEAL, WEIGHT_SUM  # noqa: E402
 from klastep.trim import CODES, NOMINAL_CODE, TrimError, choose  # noqa: E402
+from model import extract  # noqa: E402
+from model.run import ModelError, residue_gain_error  # noqa: E402
 
-# ideal N1 103, 105, 105: the jumps of N1 (every 0.0045 to 0.005 Vref) fall between the first
-# two inputs, and two inputs share an N1 even when offsets move the jumps by up to 0.002 Vref;
-# unequal spacing keeps (x, N1) from being collinear when two jumps fall inside the span
-XS = (0.2380, 0.2400, 0.2440)
+# ideal N1 103, 105, 105: N1 jumps by 2 between the first two inputs, and the other two share an
+# N1 even when offsets move the jumps by up to 0.002 Vref. Of the three-input sets near 0.24 Vref
+# that stay posed under such a move, this one least amplifies an error of one V_cs1 sample into
+# the residue gain: 0.55% a mV at worst (0.85% for the earlier 0.2380, 0.2400, 0.2440), since
+# the step-1 residue of a transient departs from the plane [1, x, N1] by up to about 1.5 mV at
+# ss_cold (design notes)
+XS = (0.2370, 0.2395, 0.2420)
 SEG_CYCLES = 34          # cycles 0..33: step 1, the S/H's track and flip, step 2's first p1
 N1_BITS = [f"n1_{b}" for b in range(9, -1, -1)]
 SH_VIN = 0.15            # held input of the S/H gain sweep, a side: 0.3 V differential
@@ -197,6 +204,16 @@ def main():
     print(f"gain_err_search_c8_pct = {e8 * 100:.4f}")
     print(f"gain_err_untrimmed_pct = {e_untrim * 100:.4f}")
     print(f"gain_err_pct = {e_trim * 100:.4f}")
+    # the model's residue gain at code 8 from this corner's block runs ("Model, trim and product
+    # code": built from its parts, never copied from here), against the transistors' figure
+    seed = int(c.seed) if c.seed.strip() else 0
+    try:
+        e_model = residue_gain_error(extract.corner_params(c.workdir), NOMINAL_CODE, seed,
+                                     c.workdir / "model")
+    except ModelError as e:
+        raise BenchError(f"the model did not convert: {e}") from e
+    print(f"model_gain_err_c8_pct = {e_model * 100:.4f}")
+    print(f"model_gain_diff_pct = {abs(e_model - e_untrim) * 100:.4f}")
 
 
 if __name__ == "__main__":

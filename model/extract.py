@@ -6,7 +6,7 @@ and leaf cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Decks that another bench of 
 also runs (the S/H's gain at every trim code, the residue bench's) go through the shared runs of
 benches/klastep_tb.py, so they are simulated once. The runs:
 
-  ota_swing  the OTA's differential DC gain at output swings 0, +-0.2, +-0.4, +-0.6 V
+  ota_swing  the OTA's differential DC gain at output swings 0, +-0.2, +-0.4, +-0.6, +-0.8 V
              (benches/ota_dc.sp's servo, one operating point and one AC point each)
   settling   benches/settling.sp: INT1 and INT2 settling of a 0.3 V step, INT1's full-scale
              0.675 V step and its time to 10 %; slew rate and linear time constant from them
@@ -43,11 +43,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 from klastep_tb import (BenchError, Corner, corner_from_env, run_parallel)  # noqa: E402
-import residue  # noqa: E402
 
-SWINGS = (0.0, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6)   # differential output, V
+SWINGS = (0.0, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8)   # differential output, V
 SETTLE_TOL = 5e-4                                  # the settling deck's 0.05 %
-T_PHASE_NS = 46.0                                  # the integrating phase (p2) the frame gives
+T_PHASE_NS = 45.0        # the integrating phase: p2 less the non-overlap gap and p2d (ns)
 
 
 def _tag(v: float) -> str:
@@ -176,9 +175,33 @@ def slew_tau(t_small_ns: float, v_small: float, t_fs_ns: float, t90_ns: float, v
     return sr, 0.5 * (lo + hi)
 
 
-def blocks(c: Corner) -> dict:
-    """Run the block decks at corner c (its vdd and temp) and return their figures."""
-    sh_name, sh_deck = residue.sh_job(c, c.vdd, c.temp, "model_sh")
+def at_condition(c: Corner, vdd: float, temp: float) -> Corner:
+    """Corner c moved to another supply and temperature: a copy of its header with the supply
+    parameters and .temp replaced, in c's folder."""
+    c.workdir.mkdir(parents=True, exist_ok=True)
+    text = c.header.read_text()
+    for name in ("vdd", "vddd"):
+        text, n = re.subn(rf"^\.param {name}=\S+$", f".param {name}={vdd}", text, flags=re.M)
+        if n != 1:
+            raise BenchError(f"extract: the corner's header sets {name} {n} times, not once")
+    text, n = re.subn(r"^\.temp \S+$", f".temp {temp}", text, flags=re.M)
+    if n != 1:
+        raise BenchError(f"extract: the corner's header sets .temp {n} times, not once")
+    header = c.workdir / "header_moved.spice"
+    header.write_text(text)
+    return replace(c, header=header, vdd=vdd, vddd=vdd, temp=temp)
+
+
+def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> dict:
+    """Run the block decks for corner c, at its own supply and temperature or at vdd and temp,
+    and return their figures. The S/H deck sets its own supply and temperature on c's header,
+    as the residue bench's does, so that the two are one shared run."""
+    import residue                      # here: the residue bench imports this module too
+    vdd = c.vdd if vdd is None else vdd
+    temp = c.temp if temp is None else temp
+    sh_name, sh_deck = residue.sh_job(c, vdd, temp, "model_sh")
+    if abs(vdd - c.vdd) > 1e-9 or abs(temp - c.temp) > 1e-9:
+        c = at_condition(c, vdd, temp)
     jobs = [("model_ota_swing", ota_swing_deck(c)), ("model_settling", block_deck(c, "settling")),
             ("model_reset", block_deck(c, "reset")), ("model_noise", block_deck(c, "noise")),
             ("model_caps", caps_deck(c)), (sh_name, sh_deck)]
@@ -194,9 +217,11 @@ def blocks(c: Corner) -> dict:
     out.update(int1_ns=f_set["int1_ns"], int2_ns=f_set["int2_ns"], int1_fs_ns=f_set["int1_fs_ns"],
                int1_slew_v_per_ns=sr1, int1_tau_ns=tau1,
                # INT2 has one step: its time is taken as linear settling alone (an upper bound
-               # on tau), with INT1's slew rate scaled by the load it drives (0.1 against 0.6 pF)
+               # on tau)
                int2_tau_ns=f_set["int2_ns"] / math.log(1 / SETTLE_TOL),
-               int2_slew_v_per_ns=sr1 * 0.6 / 0.1 * CI_PF["ci1"] / CI_PF["ci2"] / 3.75)
+               # INT2's OTA is INT1's: its slew is set inside the OTA (tail current into the
+               # Miller capacitors), so it is taken as INT1's
+               int2_slew_v_per_ns=sr1)
     for k in ("v1_left_step1_mv", "v2_left_step1_mv", "v1_left_step2_mv", "v2_left_step2_mv"):
         out[k.replace("_mv", "_frac")] = f_rst[k] / 550.0
     out.update(_noise_parts(c, f_noise))
@@ -209,8 +234,39 @@ def blocks(c: Corner) -> dict:
 
 
 def model_params(b: dict) -> dict:
-    """The model's parameters (model/design.params' names) from the block figures."""
-    raise NotImplementedError("mapped once the model's parameter names are fixed")
+    """The model's parameters (model/design.params' names) from the block figures. The
+    mismatch draw is in the figures themselves (the seed's capacitors and S/H), so the model
+    draws none of its own (every *_sigma_pct 0)."""
+    p = {"vref": 0.75}
+    # each ratio averaged over the two sides of the differential circuit
+    p["a1"] = 0.5 * (b["c_cs1_pf"] + b["c_cs1n_pf"]) / b["c_ci1_pf"]
+    p["a2"] = 0.5 * (b["c_cs2_pf"] + b["c_cs2n_pf"]) / b["c_ci2_pf"]
+    p["a1_sigma_pct"] = p["a2_sigma_pct"] = 0.0
+    ff = b["c_ffx_pf"] + b["c_ffa_pf"] + b["c_ffb_pf"] + b["c_ffv_pf"]
+    p["ff_x"] = b["c_ffx_pf"] / ff
+    p["ff_1"] = (b["c_ffa_pf"] + b["c_ffb_pf"]) / ff
+    p["ff_2"] = b["c_ffv_pf"] / ff
+    p["ff_sigma_pct"] = 0.0
+    p["comp_offset_mv"] = b["comp_offset_mv"]
+    for mv in (0, 200, 400, 600, 800):            # the lower of the two signs at each swing
+        t = _tag(mv / 1000)
+        p[f"ota_gain_db_{mv}mv"] = min(b[f"ota_gain_db_{t}"], b[f"ota_gain_db_{_tag(-mv / 1000)}"])
+    p["ota_clip_v"] = 1.0
+    p["int1_slew_v_per_us"] = 1e3 * b["int1_slew_v_per_ns"]
+    p["int1_tau_ns"] = b["int1_tau_ns"]
+    p["int2_slew_v_per_us"] = 1e3 * b["int2_slew_v_per_ns"]
+    p["int2_tau_ns"] = b["int2_tau_ns"]
+    p["t_int_ns"] = T_PHASE_NS
+    for k, g in enumerate(b["sh_gains"]):
+        p[f"sh_gain_{k}"] = g
+    p["sh_sigma_pct"] = 0.0
+    p["rst1_v1_left"] = b["v1_left_step1_frac"]
+    p["rst1_v2_left"] = b["v2_left_step1_frac"]
+    p["rst2_v1_left"] = b["v1_left_step2_frac"]
+    p["rst2_v2_left"] = b["v2_left_step2_frac"]
+    p["noise_ktc_uv"] = math.hypot(b["cs1_uv"], b["cs2_uv"])
+    p["noise_ota_uv"] = math.hypot(b["ota1_uv"], b["ota2_uv"])
+    return p
 
 
 def write_params(path: Path, params: dict, b: dict) -> Path:
@@ -226,7 +282,7 @@ def write_params(path: Path, params: dict, b: dict) -> Path:
 def corner_params(workdir: Path, c: Corner | None = None) -> Path:
     """Parameter file of signoff's corner and seed."""
     c = c or corner_from_env()
-    c = replace(c, workdir=Path(workdir))
+    c = replace(c, workdir=Path(workdir) / "blocks_corner")
     b = blocks(c)
     return write_params(Path(workdir) / "model_corner.params", model_params(b), b)
 
@@ -234,6 +290,6 @@ def corner_params(workdir: Path, c: Corner | None = None) -> Path:
 def trim_params(workdir: Path, c: Corner | None = None) -> Path:
     """Parameter file at 1.2 V, 27 C with the corner's process and seed (the tester trim)."""
     c = c or corner_from_env()
-    c = replace(c, workdir=Path(workdir), vdd=1.2, vddd=1.2, temp=27.0)
-    b = blocks(c)
+    c = replace(c, workdir=Path(workdir) / "blocks_trim")
+    b = blocks(c, 1.2, 27.0)
     return write_params(Path(workdir) / "model_trim.params", model_params(b), b)

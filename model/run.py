@@ -11,10 +11,16 @@ import math
 import os
 import subprocess
 import tempfile
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from klastep import ideal  # noqa: E402
 BINARY = ROOT / "build" / "model" / "klastep_model"
 SOURCES = ([ROOT / "model" / f for f in ("klastep_model.sv", "klastep_sys.sv", "tb_model.sv")]
            + sorted((ROOT / "rtl").glob("*.sv")))
@@ -156,3 +162,38 @@ def ramp(params: Path, *, x0: float, x1: float, n: int, trim: int = 8, seed: int
         raise ValueError(f"n must be a positive integer, got {n!r}")
     return _run(params, workdir, n, ["+mode=ramp", f"+n={n}", f"+x0={x0!r}", f"+x1={x1!r}"],
                 trim=trim, seed=seed, noise=noise)
+
+
+# ---- the model's residue gain error, measured on the model ---------------------------------------
+N_LEVELS = 1024                 # DC levels of the regression
+MIN_N2 = 150                    # |n2| of the ideal arithmetic at those levels
+
+
+def regression_levels() -> list[float]:
+    """N_LEVELS DC inputs spread over +-0.7 Vref where the ideal |n2| is at least MIN_N2."""
+    grid = np.linspace(-0.7, 0.7, 8001)
+    big = [float(x) for x in grid if abs(ideal.convert(float(x))["n2"]) >= MIN_N2]
+    pick = np.linspace(0, len(big) - 1, N_LEVELS).round().astype(int)
+    return [big[i] for i in pick]
+
+
+def n2_coefficient(xs, n1, n2) -> float:
+    """e from D - 55680 x = c0 + c1 x + c n2: c = e / (1 + e)."""
+    x = np.asarray(xs, float)
+    a = np.column_stack([np.ones_like(x), x, np.asarray(n2, float)])
+    y = 128 * np.asarray(n1, float) + np.asarray(n2, float) - ideal.D_FULL * x
+    c = np.linalg.lstsq(a, y, rcond=None)[0][2]
+    return c / (1 - c)
+
+
+def residue_gain_error(params: Path, trim: int, seed: int, workdir: Path) -> float:
+    """The model's residue gain error at a trim code: DC levels of large |n2| converted with
+    noise off, D - 55680 x regressed on [1, x, n2], less the same regression's coefficient on
+    the ideal arithmetic at those levels (its quantisation bias)."""
+    levels = regression_levels()
+    refs = [ideal.convert(x) for x in levels]
+    bias = n2_coefficient(levels, [r["n1"] for r in refs], [r["n2"] for r in refs])
+    convs = convert(params, levels, trim=trim, seed=seed, noise=False, workdir=workdir)
+    if any(c.ovr for c in convs):
+        raise ModelError(f"regression levels overrange at trim code {trim}")
+    return n2_coefficient(levels, [c.n1 for c in convs], [c.n2 for c in convs]) - bias

@@ -16,8 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from klastep import ideal  # noqa: E402
-from model.extract import DESIGN  # noqa: E402
 from model.run import ModelError, convert, parse, ramp, sine  # noqa: E402
+
+DESIGN = ROOT / "model" / "design.params"     # the design values, hand-written
 GAINS = ["ota_gain_db_0mv", "ota_gain_db_200mv", "ota_gain_db_400mv", "ota_gain_db_600mv",
          "ota_gain_db_800mv"]
 RESETS = ["rst1_v1_left", "rst1_v2_left", "rst2_v1_left", "rst2_v2_left"]
