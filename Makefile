@@ -1,5 +1,6 @@
 # Klastep: build, demo, tests and sign-off.
 #   make demo                  one conversion on the transistor channel at tt, printing the code
+#   make codes X="0.1 -0.3"    codes of a few inputs (Vref units) on the real-number model, in seconds
 #   make test                  what CI runs: build, signoff run on each configuration, pytest, pending
 #   make sim BENCH=x CORNER=tt one bench at one corner while designing
 #   make residue-sweep         the residue path over 10 seeds at every corner (too long for CI)
@@ -17,7 +18,7 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl model layout demo test signoff pytest pending sim residue-sweep crossings clean
+.PHONY: all rtl model layout demo codes test signoff pytest pending sim residue-sweep crossings clean
 
 all: rtl model
 
@@ -58,8 +59,12 @@ layout:
 	signoff extract signoff/ota.toml ota cmfb
 	$(PYTHON) layout/merge.py ota cmfb
 
-demo: rtl
+demo: rtl model
 	$(PYTHON) benches/channel.py --demo $(VIN)
+
+X ?= -0.5 0 0.25 0.5
+codes: model
+	$(PYTHON) model/codes.py $(X)
 
 test: rtl signoff pytest pending
 

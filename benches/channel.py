@@ -25,7 +25,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from klastep_tb import (CONV_CYCLES, ROOT, T_CYCLE, T_FIRST, VREF, BenchError,  # noqa: E402
                         Segment, conversion_deck, corner_from_env, demo_corner, main_guard,
-                        meas_bits, need, run_parallel, word_from)
+                        meas_bits, need, run_deck, run_parallel, word_from)
 from klastep.ideal import LSB_V, convert  # noqa: E402
 from klastep.trim import NOMINAL_CODE  # noqa: E402
 from residue import search_jobs, search_result  # noqa: E402
@@ -92,22 +92,51 @@ def read(figs, c, k):
     return code, power, peak, cm, memory
 
 
+# CPU seconds a cycle of the whole channel on one core (CI tally: 113.5 CPU-minutes for 848
+# cycles of the channel bench), for the demo's estimate
+CPU_S_PER_CYCLE = 8.0
+
+
+def demo(x: float) -> None:
+    """One conversion of x on the transistor channel at tt, its progress shown as it runs; the
+    model's code (parameters from the same corner's block runs, made on other cores meanwhile)
+    and the ideal arithmetic's beside it."""
+    import re
+    from concurrent.futures import ThreadPoolExecutor
+    if not -1.0 <= x <= 1.0:
+        raise BenchError(f"demo input {x} Vref is outside +-1 Vref")
+    c = demo_corner(ROOT / "build" / "demo")
+    trim = NOMINAL_CODE
+    name, deck = conversion([x], trim, "demo", c)
+    t_stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
+    minutes = t_stop / T_CYCLE * CPU_S_PER_CYCLE / 60
+    print(f"Klastep demo: one conversion of x = {x:+.4f} Vref ({x * VREF * 1e3:+.2f} mV "
+          f"differential) on the transistor channel at tt (typical models, 1.2 V, 27 C, the "
+          f"schematic cells), every analog block as transistors and the logic in d_cosim, trim "
+          f"code {trim}: a {t_stop * 1e6:.1f} us transient from power-up, about {minutes:.0f} "
+          "minutes on one core. The model's parameters are extracted from the block runs "
+          "beside it (about 3 CPU-minutes on other cores).", flush=True)
+    with ThreadPoolExecutor(max_workers=1) as ex:
+        fut = ex.submit(extract.corner_params, c.workdir / "model", c)
+        figs = run_deck(c, name, deck, progress=t_stop)
+        params = fut.result()
+    code, power, _, _, _ = read(figs, c, 0)
+    try:
+        [m] = model_convert(params, [x], trim=trim, seed=0, noise=False,
+                            workdir=c.workdir / "model")
+    except ModelError as e:
+        raise BenchError(f"the model did not convert: {e}") from e
+    print(f"code = {code}   (model: {m.code}; ideal arithmetic: {convert(x)['code']}; "
+          f"power {sum(power.values()) * 1e3:.3f} mW)")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--demo", type=float, metavar="X",
                     help="one conversion of x = X Vref at tt, outside signoff")
     args = ap.parse_args()
     if args.demo is not None:
-        if not -1.0 <= args.demo <= 1.0:
-            raise BenchError(f"demo input {args.demo} Vref is outside +-1 Vref")
-        c = demo_corner(ROOT / "build" / "demo")
-        trim = NOMINAL_CODE
-        [figs] = run_parallel(c, [conversion([args.demo], trim, "demo", c)])
-        code, power, _, _, _ = read(figs, c, 0)
-        print(f"input x = {args.demo:+.4f} Vref ({args.demo * VREF * 1e3:+.2f} mV differential), "
-              f"trim code {trim}")
-        print(f"code = {code}   (ideal arithmetic: {convert(args.demo)['code']}; "
-              f"power {sum(power.values()) * 1e3:.3f} mW)")
+        demo(args.demo)
         return
     c = corner_from_env()
     trim = search_result(c, run_parallel(c, search_jobs(c), shared=True))[2].code

@@ -318,28 +318,84 @@ def run_shared(c: Corner, name: str, deck: str, timeout_s: int = 3600) -> dict:
         return figs
 
 
-def run_deck(c: Corner, name: str, deck: str, timeout_s: int = 3600) -> dict:
+def run_deck(c: Corner, name: str, deck: str, timeout_s: int = 3600,
+             progress: float = 0.0) -> dict:
     """Run one deck in the corner's folder; return the `name = value` figures it printed.
-    A trap run that stops on a too small time step is run again with gear."""
+    A trap run that stops on a too small time step is run again with gear. progress: the
+    transient's length in seconds, to print its progress as it runs (the demo)."""
     try:
-        return _run_once(c, name, deck, timeout_s)
+        return _run_once(c, name, deck, timeout_s, progress)
     except BenchError as e:
         if "method=trap" not in deck or not getattr(e, "too_small", False):
             raise
         print(f"# {name}: trap stopped on a too small time step; again with gear", file=sys.stderr)
-        return _run_once(c, name, deck.replace("method=trap", "method=gear"), timeout_s)
+        return _run_once(c, name, deck.replace("method=trap", "method=gear"), timeout_s,
+                         progress)
 
 
-def _run_once(c: Corner, name: str, deck: str, timeout_s: int) -> dict:
+def _run_showing(c: Corner, path: Path, timeout_s: int, t_stop: float):
+    """ngspice on a deck of t_stop seconds of transient, printing its progress to the terminal
+    about every 15 s: ngspice's batch mode writes the time it has reached ("Reference value")
+    as it goes, which is read from its output while it runs."""
+    import threading
+    import time
+    proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=c.workdir, text=True,
+                            stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    out, err, now = [], [], [0.0]
+
+    def pump(stream, keep):
+        buf = ""
+        while True:
+            ch = stream.read(256)
+            if not ch:
+                break
+            buf += ch
+            parts = re.split(r"[\r\n]", buf)
+            buf = parts.pop()
+            for ln in parts:
+                m = re.match(r"\s*Reference value\s*:\s*([-+0-9.eE]+)", ln)
+                if m:
+                    now[0] = float(m.group(1))
+                else:
+                    keep.append(ln + "\n")
+        keep.append(buf)
+    threads = [threading.Thread(target=pump, args=(proc.stdout, out), daemon=True),
+               threading.Thread(target=pump, args=(proc.stderr, err), daemon=True)]
+    for t in threads:
+        t.start()
+    start = time.monotonic()
+    last = start
+    while proc.poll() is None:
+        time.sleep(0.5)
+        el = time.monotonic() - start
+        if el > timeout_s:
+            proc.kill()
+            raise BenchError(f"{path.stem}: ngspice did not finish within {timeout_s} s")
+        if time.monotonic() - last >= 15 and now[0] > 0:
+            last = time.monotonic()
+            frac = min(now[0] / t_stop, 1.0)
+            left = el * (1 - frac) / frac if frac > 0.02 else float("nan")
+            print(f"  transient at {now[0] * 1e6:6.2f} of {t_stop * 1e6:.2f} us "
+                  f"({frac * 100:3.0f}%), {el / 60:4.1f} min so far, about {left / 60:4.1f} min "
+                  "to go", flush=True)
+    for t in threads:
+        t.join()
+    return subprocess.CompletedProcess(proc.args, proc.returncode, "".join(out), "".join(err))
+
+
+def _run_once(c: Corner, name: str, deck: str, timeout_s: int, progress: float = 0.0) -> dict:
     c.workdir.mkdir(parents=True, exist_ok=True)
     write_spiceinit(c.workdir)
     path = c.workdir / f"{name}.sp"
     path.write_text(deck)
-    try:
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=c.workdir, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as e:
-        raise BenchError(f"{name}: ngspice did not finish within {timeout_s} s") from e
+    if progress:
+        proc = _run_showing(c, path, timeout_s, progress)
+    else:
+        try:
+            proc = subprocess.run(["ngspice", "-b", path.name], cwd=c.workdir,
+                                  capture_output=True, text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as e:
+            raise BenchError(f"{name}: ngspice did not finish within {timeout_s} s") from e
     text = proc.stdout + proc.stderr
     (c.workdir / f"{name}.log").write_text(text)
     # gmin and source stepping that fail before the operating point is found another way are

@@ -26,7 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from klastep_tb import BenchError, corner_from_env  # noqa: E402
 from klastep import ideal  # noqa: E402
-from klastep.dnl import dnl_limits  # noqa: E402
+from klastep.dnl import dnl, dnl_limits  # noqa: E402
 from klastep.sndr import coherent_bin, sndr_db  # noqa: E402
 from model import extract  # noqa: E402
 from klastep.trim import (NOMINAL_CODE, TrimError, pick_levels, repeat,  # noqa: E402
@@ -78,13 +78,22 @@ def main():
     k = coherent_bin(FIN, FS, N_SINE)
     convs = sine(p_corner, amp_dbfs=AMP_DBFS, fin_hz=k * FS / N_SINE, n=N_SINE, trim=code,
                  seed=seed, noise=True, workdir=work)
-    s = sndr_db([cv.code for cv in convs], k)
+    sine_codes = np.array([cv.code for cv in convs], dtype=np.int64)
+    s = sndr_db(sine_codes, k)
     t2 = cpu_s()
 
     n = RAMP_PER_CODE * (ideal.CODE_MAX + 1)
     convs = ramp(p_corner, x0=-0.8, x1=0.8, n=n, trim=code, seed=seed, noise=False,
                  workdir=work)
-    lo, hi = dnl_limits(np.array([cv.code for cv in convs], dtype=np.int64))
+    ramp_codes = np.array([cv.code for cv in convs], dtype=np.int64)
+    lo, hi = dnl_limits(ramp_codes)
+    # the records behind the datasheet's spectrum and DNL plots (doc/plots.py), in this run's
+    # folder only
+    np.savetxt(c.workdir / "sine_codes.txt", sine_codes, fmt="%d",
+               header=f"model sine record at {c.name}: bin {k} of {N_SINE}, trim code {code}")
+    dc, dv = dnl(ramp_codes)
+    np.savetxt(c.workdir / "dnl.txt", np.column_stack([dc, dv]), fmt=["%d", "%.4f"],
+               header=f"model DNL at {c.name} (code, LSB), trim code {code}, noise off")
     t3 = cpu_s()
 
     figs = {"sndr": s, "dnl_max": hi, "dnl_min": lo, "residue gain error": e_corner}

@@ -311,3 +311,38 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   step of at most 1 ns (was 0.1 ns), reltol 1e-3, a lean clock generator (640 to 494 devices),
   conversions and trim transients run side by side, and the start-up idle moved to its own
   bench. The CI time this leaves is recorded in the README's results.
+
+## The model, the tester trim and the residue fit
+
+- **The residue fit amplified a millivolt into most of a percent.** At ss_cold the three-input
+  fit on [1, x, N1] read +0.84% (CI run of 5f7c49d), while nine inputs by least squares on the
+  same netlists read +0.19% (dev runs, cells of 5f7c49d). Cause: each transient's step-1 residue
+  departs from the plane [1, x, N1] by up to 1.5 mV at ss_cold, in INT2's held v2 already
+  (INT2 settles a 0.3 V step in 36.8 ns there, the slowest but one), so it comes from step 1 and
+  not from the S/H or the step-2 mux; and x and N1 are nearly collinear over a narrow input
+  span, so three inputs near 0.24 Vref turn one mV into 0.85% of gain (0.2380, 0.2400, 0.2440).
+  Fix: among the three-input sets near 0.24 Vref that stay posed when offsets move N1's jumps
+  by up to 0.002 Vref, the least sensitive (0.2370, 0.2395, 0.2420: 0.55% a mV at worst; four
+  inputs would reach only 0.44%); +0.54% at ss_cold on the same netlists. The bench still reads
+  a residue with a mV of pattern-dependent error through a fit that amplifies it.
+- **The plan's reset bound nearly used up the DNL budget in the model.** With the design values'
+  leftover at R3-8's bound (0.25 mV of v1 from 0.55 V), the model's DNL at tt was +0.88 LSB
+  against 0.9. The reset deck measures about 0.1 uV left (0.00002%), and the model now takes the
+  measured fraction from the block runs (DNL +-0.53 to 0.59 LSB, dev runs at tt and ss_cold).
+- **The settling deck's operating point stopped the model's block runs.** ngspice warns of a
+  singular matrix at the OTA's Miller node before it finds the operating point by its transient
+  fallback; signoff accepts that for the settling bench, the block-run copy voided the run.
+  Fix: a deck may name the warnings it tolerates (`* tolerate:`); the block-run copies of the
+  settling, reset and noise decks tolerate that one.
+- **Model runs in Icarus read "\r" as r, refused inout arguments and took "1.5x" for 1.5.**
+  Fixes in the model's parameter reader: whitespace by character code, the random generator's
+  state in the module, a hand-written number check.
+- **The tester trim's levels lost their |n2| on a part with an offset.** Levels chosen from the
+  ideal arithmetic alone sit on spots of large |v2| only 0.1 to 0.5 mV wide, which a 0.5 to 2 mV
+  input offset moves off. Fix: a scan pass fits the offset and gain first and the levels are
+  placed on the ideal at that offset and gain. Least squares of D on n2 was biased by noise
+  (noise moves n2 and D alike): the mean n2 of a level's other conversions stands in for its own
+  (an instrumental variable). Step 2's quantisation left +0.15 to +0.28% of bias at those levels:
+  the same fit on the ideal arithmetic at the measured offset, gain and noise is subtracted.
+  With 12 repeats a level e scattered by 0.16% and 2 of 80 synthetic seeds were two steps off;
+  24 repeats give 0.11%. DR-4's half step in 95% of seeds is still not reached (about 89%).
