@@ -4,6 +4,7 @@
 #   make sim BENCH=x CORNER=tt one bench at one corner while designing
 #   make residue-sweep         the residue path over 10 seeds at every corner (too long for CI)
 #   make crossings             each block's shortest bench at the crossing corners (doc/records/)
+#   make flow                  klastep_ctrl through the stock OpenROAD flow, slack and power (build/flow/)
 SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON  ?= python3
@@ -16,7 +17,7 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl layout demo test signoff pytest pending sim residue-sweep crossings clean
+.PHONY: all rtl layout demo test signoff pytest pending sim residue-sweep crossings flow clean
 
 all: rtl
 
@@ -67,6 +68,17 @@ residue-sweep: rtl layout
 
 crossings: rtl layout
 	$(PYTHON) benches/sweep.py crossings
+
+# the logic's flow reruns when the RTL, the flow's files or the bench that gives its activity
+# change; a second caller waits on the lock and then finds the result up to date
+FLOW_IN := $(RTL) $(wildcard flow/*) $(wildcard model/*.sv) tb/tb_logic.sv tb/klastep_standin.sv \
+           benches/logic.py klastep/ideal.py
+flow:
+	@mkdir -p build
+	flock build/flow.lock $(MAKE) --no-print-directory build/flow/power.txt
+
+build/flow/power.txt: $(FLOW_IN)
+	bash flow/flow.sh
 
 clean:
 	rm -rf build
