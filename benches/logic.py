@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 from klastep.ideal import G_IDEAL, VREF, convert  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
-MODEL = [ROOT / "model" / "klastep_model.sv", ROOT / "model" / "klastep_sys.sv"]
+MODEL_FILES = ("klastep_model.sv", "klastep_sys.sv")
 STANDIN = ROOT / "tb" / "klastep_standin.sv"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 TRIM_STEP = 0.004                 # S/H gain a trim code: Ct = 145 fF + 4 fF x code on Ch = 1 pF
@@ -43,19 +43,37 @@ def sh_gain(code: int) -> float:
     return G_IDEAL + TRIM_STEP * (code - 8)
 
 
+MODEL_DIR = ROOT / "model"
+
+
 def model_sources() -> list[Path]:
     """The channel model's sources: the model's own where both files exist, else the stand-in."""
-    if all(p.is_file() for p in MODEL):
-        return MODEL
-    print(f"note: {MODEL[1].relative_to(ROOT)} is not there yet: the logic runs against the "
-          f"ideal stand-in {STANDIN.relative_to(ROOT)}")
+    files = [MODEL_DIR / f for f in MODEL_FILES]
+    if all(p.is_file() for p in files):
+        return files
+    print(f"note: model/klastep_sys.sv is not there: the logic runs against the ideal stand-in "
+          f"{STANDIN.relative_to(ROOT)}")
     return [STANDIN]
 
 
+# The model's parameters (names and units in model/design.params) for an ideal channel: exact
+# coefficients, no mismatch, offset, leakage, clip, slew, settling error, reset residue or noise.
+IDEAL = {
+    "vref": VREF, "a1": 0.5, "a2": 0.5, "a1_sigma_pct": 0, "a2_sigma_pct": 0,
+    "ff_x": 0.25, "ff_1": 0.5, "ff_2": 0.25, "ff_sigma_pct": 0, "comp_offset_mv": 0,
+    "ota_gain_db_0mv": 200, "ota_gain_db_200mv": 200, "ota_gain_db_400mv": 200,
+    "ota_gain_db_600mv": 200, "ota_gain_db_800mv": 200, "ota_clip_v": 1000,
+    "int1_slew_v_per_us": 1e9, "int1_tau_ns": 1e-6, "int2_slew_v_per_us": 1e9,
+    "int2_tau_ns": 1e-6, "t_int_ns": 45,
+    **{f"sh_gain_{c}": round(sh_gain(c), 9) for c in range(16)}, "sh_sigma_pct": 0,
+    "rst1_v1_left": 0, "rst1_v2_left": 0, "rst2_v1_left": 0, "rst2_v2_left": 0,
+    "noise_ktc_uv": 0, "noise_ota_uv": 0,
+}
+
+
 def write_ideal_params(path: Path) -> None:
-    """Writes the model's parameters of an ideal channel (no leakage, offset, noise or slew)."""
-    lines = ["# ideal channel for the logic bench", f"vref {VREF}"]
-    lines += [f"sh_gain_{c} {sh_gain(c):.9f}" for c in range(16)]
+    lines = ["# an ideal channel for the logic bench (benches/logic.py)"]
+    lines += [f"{k} {v}" for k, v in IDEAL.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -137,7 +155,7 @@ def logic_bench(work: Path, netlist: Path | None = None, vcd: Path | None = None
     write_ideal_params(params)
     run(["iverilog", "-g2012", "-o", str(vvp), *ctrl_sources(netlist),
          *map(str, model_sources()), str(ROOT / "tb" / "tb_logic.sv")], "compiling tb_logic")
-    args = ["vvp", "-n", str(vvp), f"+cases={cases}", f"+params={params}", "+seed=1", "+noise=0"]
+    args = ["vvp", "-n", str(vvp), f"+cases={cases}", f"+params={params}", "+seed=0", "+noise=0"]
     if vcd is not None:
         args += [f"+vcd={vcd}", f"+vcd_conv={vcd_conv}"]
     out = run(args, "tb_logic")
@@ -156,7 +174,7 @@ def reset_test(work: Path) -> int:
     write_ideal_params(params)
     run(["iverilog", "-g2012", "-o", str(vvp), *ctrl_sources(None), *map(str, model_sources()),
          str(ROOT / "tb" / "tb_reset.sv")], "compiling tb_reset")
-    out = run(["vvp", "-n", str(vvp), f"+params={params}", "+seed=1", "+noise=0"], "tb_reset")
+    out = run(["vvp", "-n", str(vvp), f"+params={params}", "+seed=0", "+noise=0"], "tb_reset")
     (work / "tb_reset.log").write_text(out)
     for line in out.splitlines():
         if line.startswith("UNKNOWN"):
@@ -175,7 +193,11 @@ def main() -> int:
     ap.add_argument("--netlist", type=Path, help="gate-level klastep_ctrl in place of rtl/")
     ap.add_argument("--vcd", type=Path, help="dump one conversion's activity here")
     ap.add_argument("--vcd-conv", type=int, default=1, help="the conversion to dump")
+    ap.add_argument("--model-dir", type=Path, help="the model's sources elsewhere than model/")
     a = ap.parse_args()
+    global MODEL_DIR
+    if a.model_dir is not None:
+        MODEL_DIR = a.model_dir
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     if a.netlist is not None:
         work = work / "gate"

@@ -6,8 +6,8 @@
 // (klastep_seq's header): in analog cycle c the comparator decides and the integrators integrate at
 // the falling clk edge (pc after p1, then p2), gated by run as registered at the start of cycle
 // c - 1; rst_int, trk and sel_res act in their windows W(c - 1) (p2 of c - 1 and p1 of c).
-// Parameters (+params=PATH, one `name value` a line, # comments): vref (V) and sh_gain_0 to
-// sh_gain_15 (the residue S/H's gain at each trim code); a missing or unknown name is fatal.
+// Parameters (+params=PATH, the model's file): it takes vref (V) and sh_gain_0 to sh_gain_15 (the
+// residue S/H's gain at each trim code), stops on a missing one, and passes over the other names.
 `timescale 1ns/1ps
 module klastep_model (
     input  logic       clk, run, rst_int, trk, hold, sel_res,
@@ -41,8 +41,9 @@ module klastep_model (
                         k = -1;
                         for (integer c = 0; c < 16; c = c + 1)
                             if (name == $sformatf("sh_gain_%0d", c)) k = c;
-                        if (k < 0) $fatal(1, "klastep_model: unknown parameter %s", name);
-                        sh_gain[k] = val; seen[k] = 1;
+                        if (k >= 0) begin
+                            sh_gain[k] = val; seen[k] = 1;
+                        end
                     end
                 end
             end
