@@ -71,7 +71,7 @@ crossings: rtl layout
 
 # the logic's flow reruns when the RTL, the flow's files or the bench that gives its activity
 # change; a second caller waits on the lock and then finds the result up to date
-FLOW_IN := $(RTL) $(wildcard flow/*) $(wildcard model/*.sv) tb/tb_logic.sv tb/klastep_standin.sv \
+FLOW_IN := $(RTL) $(wildcard flow/*) $(wildcard model/*.sv) $(wildcard tb/*.sv) \
            benches/logic.py klastep/ideal.py
 flow:
 	@mkdir -p build
