@@ -6,6 +6,7 @@
 #   make residue-sweep         the residue path over 10 seeds at every corner (too long for CI)
 #   make crossings             each block's shortest bench at the crossing corners (doc/records/)
 #   make model                 the real-number model with the logic: Verilator binary, Icarus check
+#   make flow                  klastep_ctrl through the stock OpenROAD flow, slack and power (build/flow/)
 SHELL   := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON  ?= python3
@@ -18,7 +19,7 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl model layout demo codes test signoff pytest pending sim residue-sweep crossings clean
+.PHONY: all rtl model layout demo codes test signoff pytest pending sim residue-sweep crossings flow clean
 
 all: rtl model
 
@@ -68,7 +69,10 @@ codes: model
 
 test: rtl signoff pytest pending
 
+# the logic's flow (about 9 minutes on two threads) runs beside the first configuration's
+# benches; its bench and the channel's power wait for it through the flow's lock
 signoff: rtl model layout
+	@mkdir -p build; ($(MAKE) --no-print-directory flow > build/flow.log 2>&1 &)
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  start=$$(date +%s); \
@@ -90,6 +94,17 @@ residue-sweep: rtl layout
 
 crossings: rtl layout
 	$(PYTHON) benches/sweep.py crossings
+
+# the logic's flow reruns when the RTL, the flow's files or the bench that gives its activity
+# change; a second caller waits on the lock and then finds the result up to date
+FLOW_IN := $(RTL) $(wildcard flow/*) $(wildcard model/*.sv) $(wildcard tb/*.sv) \
+           benches/logic.py klastep/ideal.py
+flow:
+	@mkdir -p build
+	flock build/flow.lock $(MAKE) --no-print-directory build/flow/power.txt
+
+build/flow/power.txt: $(FLOW_IN)
+	bash flow/flow.sh
 
 clean:
 	rm -rf build

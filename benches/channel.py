@@ -7,10 +7,13 @@ The trim code comes from the residue procedure at 1.2 V, 27 C with the corner's 
 (benches/residue.py) and is held here; the demo uses code 8.
 
 Prints offset_lsb (code at 0 less 8192), gain_err_pct (codes at +-70% against the ideal 0.84 V
-span), power_mw (every bench source, averaged over the three conversions; the logic runs as RTL
-and draws nothing here), memory_lsb (R3-9: 1.82 LSB a mV of v1 plus 0.126 LSB a mV of v2 left at
+span), power_mw (every bench source averaged over the three conversions, plus the logic's power
+from the stock flow at the typical Liberty corner with a conversion's activity: in these
+transients the logic runs as RTL and draws nothing, R2-2), memory_lsb (R3-9: 1.82 LSB a mV of v1 plus 0.126 LSB a mV of v2 left at
 the end of the reset before the 0 conversion's step 1), peak_v2_step2 (DR-2), sum_cm_dev_mv
-(DR-1), the codes, the trim code and the power's parts.
+(DR-1), the codes, the trim code and the power's parts; then the real-number model at this
+corner's block parameters (model.extract) converts the same inputs back to back with the same
+trim code, noise off: model_code_* and model_diff_lsb (the largest code difference).
 
 `python3 benches/channel.py --demo X` converts x = X Vref once at tt outside signoff.
 """
@@ -130,6 +133,23 @@ def demo(x: float) -> None:
           f"power {sum(power.values()) * 1e3:.3f} mW)")
 
 
+def logic_power_w() -> float:
+    """The logic's power from the stock flow (R2-2): `make flow` (under its lock; it does nothing
+    when the flow is up to date) and its build/flow/power.txt, at the typical Liberty corner
+    (1.2 V, 25 C) with one conversion's activity on the routed netlist."""
+    import re
+    import subprocess
+    p = subprocess.run(["make", "--no-print-directory", "flow"], cwd=ROOT, text=True,
+                       capture_output=True, timeout=3600)
+    if p.returncode:
+        raise BenchError(f"make flow failed (exit {p.returncode}): {p.stderr[-500:]}")
+    f = ROOT / "build" / "flow" / "power.txt"
+    m = re.search(r"^logic_power_mw = ([0-9.eE+-]+)$", f.read_text() if f.is_file() else "", re.M)
+    if not m:
+        raise BenchError("build/flow/power.txt holds no logic_power_mw")
+    return float(m.group(1)) * 1e-3
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--demo", type=float, metavar="X",
@@ -145,6 +165,7 @@ def main():
     res = [read(fa, c, 0), read(fa, c, 1), read(fb, c, 0)]
     codes = [r[0] for r in res]
     power = {s: sum(r[1][s] for r in res) / 3 for s in SOURCES}
+    power["logic"] = logic_power_w()
     span = (codes[2] - codes[0]) * LSB_V
     print(f"trim_code = {trim}")
     print(f"code_m70 = {codes[0]}")
@@ -156,6 +177,7 @@ def main():
     print(f"p_vdd_mw = {power['vdd'] * 1e3:.4f}")
     print(f"p_vddd_mw = {power['vddd'] * 1e3:.4f}")
     print(f"p_ref_cm_mw = {(power['vrefp'] + power['vrefn'] + power['vcm']) * 1e3:.4f}")
+    print(f"p_logic_mw = {power['logic'] * 1e3:.4f}")
     print(f"peak_v2_step2 = {max(r[2] for r in res):.4f}")
     print(f"sum_cm_dev_mv = {max(r[3] for r in res) * 1e3:.3f}")
     print(f"memory_lsb = {res[1][4]:.4f}")
