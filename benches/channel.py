@@ -159,6 +159,10 @@ def main():
         demo(args.demo)
         return
     c = corner_from_env()
+    # the model's block runs at this corner, beside the transistor runs
+    from concurrent.futures import ThreadPoolExecutor
+    ex = ThreadPoolExecutor(max_workers=1)
+    f_params = ex.submit(extract.corner_params, c.workdir, c)
     trim = search_result(c, run_parallel(c, search_jobs(c), shared=True))[2].code
     fa, fb = run_parallel(c, [conversion(XS[0:2], trim, "conv_m70_0", c),
                               conversion(XS[2:3], trim, "conv_p70", c)])
@@ -182,7 +186,8 @@ def main():
     print(f"sum_cm_dev_mv = {max(r[3] for r in res) * 1e3:.3f}")
     print(f"memory_lsb = {res[1][4]:.4f}")
     # the model at this corner's block parameters, the same inputs, back to back as here
-    params = extract.corner_params(c.workdir)
+    params = f_params.result()
+    ex.shutdown()
     seed = int(c.seed) if c.seed.strip() else 0
     try:
         mod = [m.code for xs in (XS[0:2], XS[2:3])

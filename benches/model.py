@@ -50,8 +50,12 @@ def main():
     c = corner_from_env()
     work = c.workdir / "model"
     seed = int(c.seed) if c.seed.strip() else 0      # no sample: nominal devices
-    p_corner = extract.corner_params(c.workdir)
-    p_trim = extract.trim_params(c.workdir)
+    # the two sets of block runs side by side (their decks shared where they are the same)
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        f_corner = ex.submit(extract.corner_params, c.workdir)
+        f_trim = ex.submit(extract.trim_params, c.workdir)
+        p_corner, p_trim = f_corner.result(), f_trim.result()
     print(f"# parameters: corner {p_corner}, trim {p_trim}, seed {seed}", file=sys.stderr)
 
     t0 = cpu_s()

@@ -1,9 +1,9 @@
 """Residue bench: the residue path's gain error before and after trim, on transistors.
 
-Closed loop with the real comparator and the conversion logic in d_cosim (DR-8). Three DC inputs,
-each in its own transient from power-up (run side by side), through step 1, the S/H's track and
-flip, and step 2's first p1. The residue is read where step 2 samples it (R3-4): the voltage
-across Cs1, (xp - rpp) - (xn - rpn), just before p1 falls in cycle 33. The fit
+Closed loop with the real comparator and the conversion logic in d_cosim (DR-8). Three DC inputs
+near 0.24 Vref, each in its own transient from power-up (run side by side), through step 1, the
+S/H's track and flip, and step 2's first p1. The residue is read where step 2 samples it (R3-4):
+the voltage across Cs1, (xp - rpp) - (xn - rpn), just before p1 falls in cycle 33. The fit
     V_cs1 = c0 + c1 x + c2 N1
 separates the offset and the input path's gain (c1) from the residue gain G = -c2 / (0.25 Vref)
 (R2-1); gain error e = G / 1.1770 - 1.
@@ -37,13 +37,13 @@ from klastep.trim import CODES, NOMINAL_CODE, TrimError, choose  # noqa: E402
 from model import extract  # noqa: E402
 from model.run import ModelError, residue_gain_error  # noqa: E402
 
-# ideal N1 103, 105, 105: N1 jumps by 2 between the first two inputs, and the other two share an
-# N1 even when offsets move the jumps by up to 0.002 Vref. Of the three-input sets near 0.24 Vref
-# that stay posed under such a move, this one least amplifies an error of one V_cs1 sample into
-# the residue gain: 0.55% a mV at worst (0.85% for the earlier 0.2380, 0.2400, 0.2440), since
-# the step-1 residue of a transient departs from the plane [1, x, N1] by up to about 1.5 mV at
-# ss_cold (design notes)
-XS = (0.2370, 0.2395, 0.2420)
+# ideal N1 103, 105, 105: the jumps of N1 (every 0.0045 to 0.005 Vref) fall between the first
+# two inputs, and two inputs share an N1 even when offsets move the jumps by up to 0.002 Vref;
+# unequal spacing keeps (x, N1) from being collinear when two jumps fall inside the span. Each
+# transient's step-1 residue departs from the plane [1, x, N1] by up to about 1.5 mV at the slow
+# corners, and over so narrow a span x and N1 are nearly collinear: these three inputs turn one
+# mV into up to 0.85% of residue gain (doc/attempts/residue.md)
+XS = (0.2380, 0.2400, 0.2440)
 SEG_CYCLES = 34          # cycles 0..33: step 1, the S/H's track and flip, step 2's first p1
 N1_BITS = [f"n1_{b}" for b in range(9, -1, -1)]
 SH_VIN = 0.15            # held input of the S/H gain sweep, a side: 0.3 V differential
@@ -94,12 +94,12 @@ def path_error(c, figs, name, vdd=None):
     return g / G_IDEAL - 1.0
 
 
-def sh_job(c, vdd, temp, name):
-    """Deck of the sample-and-hold's gain at codes 0..15 from one held differential input.
+def sh_job(c, vdd, temp, name, vin=SH_VIN):
+    """Deck of the sample-and-hold's gain at codes 0..15 from one held differential input (2 vin;
+    the model's block runs take it at -vin too, which sets the S/H's offset apart).
 
     A first track and hold at code 0 is not measured: the S/H's boosted lines (cells/boost.spice)
     and its common mode settle in it, and the first hold read 0.5% high at tt."""
-    vin = SH_VIN
     t_code = 400e-9                              # track 100 ns, hold 200 ns, reset 100 ns
     trk, hold = [(0, 0)], [(0, 0)]
     bits = [[(0, 0)] for _ in range(4)]
@@ -187,6 +187,10 @@ def main():
     if not nominal:
         jobs += path_jobs(c, NOMINAL_CODE, "corner_c8")
         jobs.append(sh_job(c, c.vdd, c.temp, "corner_sh"))
+    # the model's block runs for the comparison below, beside the transistor runs
+    from concurrent.futures import ThreadPoolExecutor
+    ex = ThreadPoolExecutor(max_workers=1)
+    f_params = ex.submit(extract.corner_params, c.workdir, c)
     figs = run_parallel(c, jobs, shared=True)
     e8, gains, ch = search_result(c, figs[0:4])
     (c.workdir / "trim_record.json").write_text(
@@ -208,10 +212,12 @@ def main():
     # code": built from its parts, never copied from here), against the transistors' figure
     seed = int(c.seed) if c.seed.strip() else 0
     try:
-        e_model = residue_gain_error(extract.corner_params(c.workdir), NOMINAL_CODE, seed,
+        e_model = residue_gain_error(f_params.result(), NOMINAL_CODE, seed,
                                      c.workdir / "model")
     except ModelError as e:
         raise BenchError(f"the model did not convert: {e}") from e
+    finally:
+        ex.shutdown()
     print(f"model_gain_err_c8_pct = {e_model * 100:.4f}")
     print(f"model_gain_diff_pct = {abs(e_model - e_untrim) * 100:.4f}")
 

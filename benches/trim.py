@@ -4,7 +4,9 @@ For the seed (SIGNOFF_SEED) the model's parameters come from model.extract.trim_
 procedure's two passes convert on the model through model.run.convert with noise on, at the
 tester's 1.2 V, 27 C and code 8; its code is compared with the exhaustive best, the code of least
 |e| when every code 0..15 converts EXH_LEVELS levels with noise off and the same fit measures e.
-Prints code_err_steps e_est_pct e_best_pct trim_code cpu_minutes and a few more figures; writes
+Prints code_err_steps e_est_pct e_best_pct trim_code cpu_minutes, e_within_half_step (1 when the
+estimate lies within half a design step of the exhaustive figure at code 8, DR-4) and a few more
+figures; writes
 the trim record to $SIGNOFF_DIR/trim_record.json.
 
 --synthetic runs the same on the ideal arithmetic with drawn errors in place of the model (a
@@ -29,6 +31,7 @@ from klastep import ideal  # noqa: E402
 from klastep.trim import (CODES, NOMINAL_CODE, REPEATS, TrimError, design_gain,  # noqa: E402
                           estimate, pick_levels, repeat, scan_levels, tester_trim, trim_record)
 
+TRIM_STEP_REL = design_gain(9) / design_gain(8) - 1     # one code step, relative (0.34%)
 EXH_LEVELS = 512         # levels of the exhaustive search, one conversion each at every code
 EXH_SPAN = 0.7
 
@@ -133,6 +136,9 @@ def run(convert, params, seed: int, workdir: Path, corner: str) -> dict:
     return {"trim_code": t.code, "best_code": best, "code_err_steps": abs(t.code - best),
             "e_est_pct": 100 * t.err_before, "e_ref_exhaustive_pct": 100 * errs[NOMINAL_CODE],
             "e_est_err_pct": 100 * (t.err_before - errs[NOMINAL_CODE]),
+            # DR-4: the estimate within half a design step of the exhaustive figure, 1 or 0
+            "e_within_half_step": int(abs(t.err_before - errs[NOMINAL_CODE])
+                                      <= 0.5 * TRIM_STEP_REL),
             "e_best_pct": 100 * errs[best], "e_trimmed_pct": 100 * errs[t.code],
             "e_predicted_pct": 100 * t.err_after, "noise_uv": 1e6 * ideal.VREF * t.estimate.noise,
             "leverage_counts": t.estimate.leverage, "conversions": len(scan) + len(reps),

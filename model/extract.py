@@ -10,16 +10,19 @@ benches/klastep_tb.py, so they are simulated once. The runs:
              (benches/ota_dc.sp's servo, one operating point and one AC point each)
   settling   benches/settling.sp: INT1 and INT2 settling of a 0.3 V step, INT1's full-scale
              0.675 V step and its time to 10 %; slew rate and linear time constant from them
-  reset      benches/reset.sp: the fraction of v1 and v2 that each reset leaves (R3-8)
+  reset      benches/reset.sp, from states of both signs: the fraction of v1 and v2 that each
+             reset leaves (R3-8), an offset held through it set apart
   noise      benches/noise.sp and its post script: the input-referred noise of a conversion
              split into kT/C (Cs1, Cs2) and OTA (INT1, INT2) parts; the integrator gains
-  sh         the residue bench's S/H deck: the S/H's gain at each of the 16 trim codes
+  sh         the residue bench's S/H deck, with its held input of each sign: the S/H's gain at
+             each of the 16 trim codes, its offset set apart
   caps       an AC deck of the channel's capacitor instances (sizes read from cells/), each
              with the seed's mismatch draw: the capacitor ratios a1, a2 and the feed-forward
              weights
-  comp       the comparator offset: 3 sigma of the comparator's offset row (DR-3), taken from
-             that row's bound in signoff/klastep.toml (2.5 mV), since a sigma needs the ten
-             seeds of that row and not one run
+  comp       the comparator offset: at a mismatch seed the seed's own, from benches/comp.sp;
+             without a seed 3 sigma of the comparator's offset row (DR-3), taken from that
+             row's bound in signoff/klastep.toml (2.5 mV), since a sigma needs the ten seeds of
+             that row and not one run
 
 `blocks(c)` runs them and returns their figures; `model_params(blocks)` turns them into the
 model's parameters (names of model/design.params); `corner_params(workdir)` and
@@ -112,6 +115,24 @@ def _modulator_ci() -> dict:
     return ci
 
 
+def reset_decks(c: Corner) -> list:
+    """The reset deck twice, its states of each sign, the leftovers printed with their sign: a
+    fraction of the state keeps the state's sign, an OTA offset held through the reset does not,
+    so the mean of the two (each scaled by its own state) is the fraction the model carries, and
+    an offset (a mismatch seed's) is left out of it."""
+    deck = block_deck(c, "reset")
+    signed = deck
+    for k in ("v1_a/v1_state", "v2_a/v2_state", "v1_b/v1_s2", "v2_b/v2_s2"):
+        if f"550*abs({k})" not in signed:
+            raise BenchError(f"extract: benches/reset.sp no longer prints 550*abs({k})")
+        signed = signed.replace(f"550*abs({k})", f"550*({k})")
+    flip = "Vd vd 0 pwl(0 0 1.2514u 0 1.2516u 1.1 1.9514u 1.1 1.9516u 0)"
+    if flip not in signed:
+        raise BenchError("extract: benches/reset.sp's input step is not the one expected")
+    neg = signed.replace(flip, flip.replace(" 1.1", " -1.1"))
+    return [("model_reset_pos", signed), ("model_reset_neg", neg)]
+
+
 def caps_deck(c: Corner) -> str:
     """Each capacitor instance alone from a 1 V AC source at 1 MHz: C = |I| / (2 pi f)."""
     lines = ["Klastep model extraction: capacitor instances with their mismatch draw",
@@ -200,12 +221,17 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
     vdd = c.vdd if vdd is None else vdd
     temp = c.temp if temp is None else temp
     sh_name, sh_deck = residue.sh_job(c, vdd, temp, "model_sh")
+    sh_neg = residue.sh_job(c, vdd, temp, "model_sh_neg", vin=-residue.SH_VIN)
     if abs(vdd - c.vdd) > 1e-9 or abs(temp - c.temp) > 1e-9:
         c = at_condition(c, vdd, temp)
     jobs = [("model_ota_swing", ota_swing_deck(c)), ("model_settling", block_deck(c, "settling")),
-            ("model_reset", block_deck(c, "reset")), ("model_noise", block_deck(c, "noise")),
-            ("model_caps", caps_deck(c)), (sh_name, sh_deck)]
-    f_ota, f_set, f_rst, f_noise, f_caps, f_sh = run_parallel(c, jobs, shared=True)
+            *reset_decks(c), ("model_noise", block_deck(c, "noise")),
+            ("model_caps", caps_deck(c)), (sh_name, sh_deck), sh_neg]
+    seeded = bool(c.seed.strip())
+    if seeded:                              # the seed's own comparator
+        jobs.append(("model_comp", block_deck(c, "comp")))
+    figs = run_parallel(c, jobs, shared=True)
+    f_ota, f_set, f_pos, f_neg, f_noise, f_caps, f_sh, f_shn = figs[:8]
     out = {"corner": c.name, "process": c.process, "seed": c.seed, "vdd": c.vdd, "temp": c.temp}
     for v in SWINGS:
         t = _tag(v)
@@ -223,13 +249,23 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
                # Miller capacitors), so it is taken as INT1's
                int2_slew_v_per_ns=sr1)
     for k in ("v1_left_step1_mv", "v2_left_step1_mv", "v1_left_step2_mv", "v2_left_step2_mv"):
-        out[k.replace("_mv", "_frac")] = f_rst[k] / 550.0
+        out[k.replace("_mv", "_frac")] = abs(f_pos[k] + f_neg[k]) / 2 / 550.0
+        # the part of opposite sign: an offset, in mV of the 0.55 V state's scale
+        out[k.replace("_mv", "_offset_mv")] = (f_pos[k] - f_neg[k]) / 2
     out.update(_noise_parts(c, f_noise))
     out["gain1"], out["gain2"] = f_noise["gain1"], f_noise["gain2"]
     for k in list(CAP_CELLS) + list(CI_PF):
         out[f"c_{k}_pf"] = f_caps[f"c_{k}_pf"]
-    out["sh_gains"] = residue.sh_gains(f_sh)
-    out["comp_offset_mv"] = comp_offset_3sigma_mv()
+    # the S/H's gain from held inputs of both signs: its offset (a seed's OTA mismatch, up to a
+    # few mV, about 1% of a one-sided gain) cancels
+    out["sh_gains"] = [(p - n) / 2 for p, n in zip(residue.sh_gains(f_sh),
+                                                    residue.sh_gains(f_shn))]
+    out["sh_offset_mv"] = 1e3 * residue.SH_VIN * (residue.sh_gains(f_sh)[8]
+                                                  + residue.sh_gains(f_shn)[8])
+    # at a mismatch seed the comparator's own offset (the comp deck's flip point, which the
+    # model's sum must exceed: its offset enters with the opposite sign); without a seed 3 sigma
+    # of the comparator's row, as DR-3 asks of the DNL
+    out["comp_offset_mv"] = -figs[8]["offset_mv"] if seeded else comp_offset_3sigma_mv()
     return out
 
 

@@ -113,13 +113,16 @@ channel bench spent 113.5 CPU-minutes on its 12 conversions (four corners) and t
 
 On a fresh machine with the tools below, from the repository's root:
 
-    make demo        # one conversion on the transistor channel at tt (VIN=0.25 Vref), prints the code
+    make demo        # the main job: one conversion on the transistor channel at tt (VIN=0.25 Vref)
     make test        # what CI runs (.ci/run): build, signoff run on each configuration, pytest, pending
 
-`make sim BENCH=channel CORNER=tt` runs one bench at one corner while designing;
+`make demo` says what it runs and about how long it takes (about 10 minutes on one core), shows
+the transient's progress, and prints the code beside the model's and the ideal arithmetic's.
+`make codes X="0.1 -0.3"` converts a few inputs (in Vref units) on the real-number model in
+seconds. `make sim BENCH=channel CORNER=tt` runs one bench at one corner while designing;
 `make residue-sweep` runs the residue path over 10 seeds at every corner and `make crossings`
 each block's shortest bench at the crossing corners (both too long for CI; their records are in
-doc/records/).
+doc/records/). `make flow` takes the logic through the stock OpenROAD flow (build/flow/).
 
 ## Tools the project needs
 
@@ -127,9 +130,11 @@ doc/records/).
   corner of the locked limits (signoff/klastep.limits.toml) and judges each figure. Its last line
   is the verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means every failure is listed in
   signoff/pending, which CI prints.
-- ngspice 45 with d_cosim and Icarus Verilog (the logic runs inside the transistor benches), Magic,
-  Netgen and KLayout (the drawn OTA), the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy and
-  pytest (.ci/run installs the Python packages).
+- ngspice 45 with d_cosim and Icarus Verilog (the logic runs inside the transistor benches),
+  Verilator (the real-number model), Magic, Netgen and KLayout (the drawn OTA), Yosys, OpenROAD
+  and OpenROAD-flow-scripts under $FLOW_HOME (the logic's flow), the IHP SG13G2 kit under
+  $PDK_ROOT, Python 3 with numpy and pytest (.ci/run installs the Python packages; matplotlib
+  only for doc/datasheet.py's curves).
 
 ## Layout of the repository
 
@@ -137,10 +142,12 @@ doc/records/).
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; leaves (ota, cmfb, bias, bootsw, boost, int2_in, ffsum, comp, clkgen) and levels above them (sampler, integrator, resh, modulator, klastep) |
 | layout/ | the OTA and CMFB drawing (ota.tcl), the EXTBlock step, the merge of parallel fingers in the extraction, the layout picture |
-| benches/ | ngspice decks (ota_dc, stability, settling, reset, switches, noise, comp, clkgen, bootsw) and the command benches (channel, residue, startup) with their library klastep_tb.py; sweep.py and crossings.toml for the long sweeps |
+| benches/ | ngspice decks (ota_dc, stability, settling, reset, switches, noise, comp, clkgen, bootsw) and the command benches (channel, residue, startup, model, trim, logic, flow) with their library klastep_tb.py; sweep.py and crossings.toml for the long sweeps |
 | rtl/ | SystemVerilog: klastep_seq (64-cycle frame), klastep_filter (counters, word), klastep_ctrl (top, trim register) |
-| tb/ | d_cosim wrappers of the logic, and an Icarus bench the tests drive |
-| klastep/ | product code: ideal arithmetic, trim chooser, SNDR, DNL |
+| tb/ | d_cosim wrappers of the logic, the self-checking logic bench and the reset test (Icarus, around the model), an Icarus bench the tests drive |
+| model/ | the real-number model (klastep_model.sv, with the RTL in klastep_sys.sv), its harness and runner, the design values, the parameter extraction from the block runs (extract.py), make codes |
+| flow/ | the logic's script on the stock OpenROAD flow (ihp-sg13g2, slow and fast corners, 5% derate) and its reports |
+| klastep/ | product code: ideal arithmetic, the tester trim procedure and the chooser, SNDR, DNL |
 | tests/ | pytest; cases/ (inputs written here), fixtures/ (files from elsewhere), faults/ (planted faults) |
 | signoff/ | klastep.limits.toml and ota.limits.toml (locked copies), klastep.toml and ota.toml (cells, layout keys, benches, own rows, faults), pending |
-| doc/ | design notes, the design review table (design_review.rst), the CI tally, records of long runs, attempts |
+| doc/ | the datasheet (datasheet.md, made by datasheet.py from datasheet.in.md and a run), design notes, the design review table (design_review.rst), the CI tally, records of long runs, attempts |

@@ -316,15 +316,21 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
 
 - **The residue fit amplified a millivolt into most of a percent.** At ss_cold the three-input
   fit on [1, x, N1] read +0.84% (CI run of 5f7c49d), while nine inputs by least squares on the
-  same netlists read +0.19% (dev runs, cells of 5f7c49d). Cause: each transient's step-1 residue
-  departs from the plane [1, x, N1] by up to 1.5 mV at ss_cold, in INT2's held v2 already
-  (INT2 settles a 0.3 V step in 36.8 ns there, the slowest but one), so it comes from step 1 and
-  not from the S/H or the step-2 mux; and x and N1 are nearly collinear over a narrow input
-  span, so three inputs near 0.24 Vref turn one mV into 0.85% of gain (0.2380, 0.2400, 0.2440).
-  Fix: among the three-input sets near 0.24 Vref that stay posed when offsets move N1's jumps
-  by up to 0.002 Vref, the least sensitive (0.2370, 0.2395, 0.2420: 0.55% a mV at worst; four
-  inputs would reach only 0.44%); +0.54% at ss_cold on the same netlists. The bench still reads
-  a residue with a mV of pattern-dependent error through a fit that amplifies it.
+  same netlists read +0.19% (dev runs). Cause: each transient's step-1 residue departs from the
+  plane [1, x, N1] by up to 1.5 mV at ss_cold, in INT2's held v2 already, so it comes from step 1
+  and not from the S/H or the step-2 mux; and x and N1 are nearly collinear over the inputs'
+  narrow span, so three inputs turn one mV into up to 0.85% of gain. A less sensitive set
+  (0.2370, 0.2395, 0.2420) read +0.87% at ss_cold after trim and was collinear at seed 2 (comparator
+  offsets move N1's jumps by far more than the 0.002 Vref it was chosen for); six inputs would
+  cost about 11 minutes of CI. Not fixed: three attempts in doc/attempts/residue.md; the row is
+  on signoff/pending.
+- **A mismatch seed's OTA offset read as reset memory.** The model's block runs took the reset
+  deck's leftover, scaled to the 0.55 V state, as the fraction the reset keeps; at a seed that
+  leftover is mostly the OTA's offset held through the reset (0.7 mV of v1, 0.13% of the state),
+  which is no memory of the last conversion. With it the model's conversions carried about a
+  code of false memory and the tester trim's estimate of e was 0.5% off at seed 8 (dev run).
+  Fix: the block runs take the reset deck with states of both signs, the leftovers signed; their
+  mean is the fraction (5e-6 at seed 8), their half difference the offset, set apart.
 - **The plan's reset bound nearly used up the DNL budget in the model.** With the design values'
   leftover at R3-8's bound (0.25 mV of v1 from 0.55 V), the model's DNL at tt was +0.88 LSB
   against 0.9. The reset deck measures about 0.1 uV left (0.00002%), and the model now takes the
