@@ -45,14 +45,16 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Offset sigma at most 2.5 mV at the sum node (larger pair, longer latch); the model's DNL
        at 3 sigma.
      - comp bench ``offset_mv`` over 10 seeds at tt (own row comp_offset_sigma); the model's DNL
-     - met: comparator offset sigma 1.71 mV over 10 seeds at tt (CI run; 1.34 mV before the drains' precharge devices were cut for the device budget); the residue seeds carry the comparator's mismatch (all ten within -0.164 to +0.150% after trim, CI run); the model's 3-sigma DNL is not built yet (signoff/pending)
+     - met: comparator offset sigma 1.71 mV over 10 seeds at tt (CI run; 1.34 mV before the drains' precharge devices were cut for the device budget); the residue seeds carry the comparator's mismatch (all ten within -0.164 to +0.150% after trim, CI run); the model's DNL with the offset at 3 sigma of the row's bound (7.5 mV at the sum node), after the tester trim: -0.76 to +0.71 LSB over the corners (CI run)
    * - DR-4
      - The trim procedure could not resolve one step from rounded codes.
      - high
      - D from the n1/n2 read-out, levels with large abs(n2), repeats, bias removed.
-     - the tester trim procedure and its row trim_choice on the model
-     - pending: the tester procedure and the model are not built yet (signoff/pending,
-       trim_choice); the residue bench's chooser is covered by tests/test_trim.py
+     - the tester trim procedure (klastep/trim.py, tests/test_trim.py) and the trim bench on the
+       model over 10 seeds: rows trim_choice and trim_estimate_yield
+     - the code is within one step of the model's exhaustive best at every seed: code_err_steps 0 to 1 over the 10 seeds
+       (CI run); the estimate of e is within half a step in 8 of 10 of the seeds against the 95% DR-4
+       asks: not met (signoff/pending, trim_estimate_yield)
    * - DR-5
      - The shared OTA was budgeted at INT1's load only; INT2 and the S/H loops fell to 33-58 deg.
      - high
@@ -78,13 +80,13 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Closed loop with the real comparator and logic; a three-input fit; the S/H's gain at
        every code from one held input.
      - residue bench and its seeds (locked rows residue_gain_trimmed and _mismatch)
-     - met at tt (+0.077%), ss_hot (-0.500%) and ff_hot (+0.015%) after trim and over the 10 seeds at tt (-0.164 to +0.150%); at ss_cold +0.843% against 0.8 (CI run), where the fit drew N1 = 103/105/107, on which one mV on one sample moves the figure by up to 1.4%; six inputs at ss_cold scatter by up to 1.5 mV about the fitted plane and give +0.03% by least squares (dev run, design notes): open on signoff/pending (residue_gain_trimmed) until the bench measures without amplifying that scatter
+     - met at tt (+0.077%), ss_hot (-0.500%) and ff_hot (+0.015%) after trim and over the 10 seeds at tt (-0.164 to +0.150%); at ss_cold +0.843% against 0.8 (CI run), where the fit drew N1 = 103/105/107, on which one mV on one sample moves the figure by up to 1.4%; nine inputs at ss_cold scatter by up to 1.5 mV about the fitted plane and give +0.19% before trim by least squares (dev runs, design notes): not met after three recorded attempts (doc/attempts/residue.md; signoff/pending, residue_gain_trimmed); the same decks ran in the CI run of the submitted commit: tt +0.077, ss_cold +0.843, ss_hot -0.500, ff_hot +0.015%
    * - DR-9
      - The CI run time did not add up.
      - medium
      - A tally in the plan; residue mismatch at tt with the cross product as a make target.
      - CI tally (doc/ci-tally.md); each command bench prints ``cpu_minutes``
-     - within the plan: the clean-clone .ci/run took 65 minutes on 8 cores (doc/ci-tally.md) against 70; the aim of 30 is open on signoff/pending (ci_time)
+     - over the plan: the clean-clone .ci/run of commit 1882ffe took 92 minutes on 8 cores against 85 (70 without the model, logic and flow; doc/ci-tally.md); open on signoff/pending (ci_time)
    * - DR-10
      - The noise tally was wrong (ff_hot kT/C 32 uV, quantisation 23 uV) and the stretch rows
        out of reach.
@@ -103,8 +105,9 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - medium
      - The flow reports the logic's power at 1.2 V, 27 C with a conversion's activity; the
        channel bench adds it.
-     - flow (not built yet)
-     - pending: the logic's flow is not built (signoff/pending, logic_power)
+     - flow/ (stock OpenROAD flow; activity of one conversion on the routed netlist, typical
+       Liberty 1.2 V, 25 C); channel bench ``p_logic_mw``, added to ``power_mw``
+     - fixed: the logic draws 0.111 mW; the power row reads 1.710 mW at tt with it (CI run)
    * - R3-1
      - The sign-off run did not fit CI: one residue transient cost 6 CPU-minutes (trtol = 1
        forced by the XSPICE devices) and CI took 99 of its 120 minutes.
@@ -112,7 +115,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Maximum time step 2.5 ns; trimmed residue error from the S/H's own gain ratio (no second
        path measurement); channel conversions back to back; at most 450 PSP devices.
      - CI tally (doc/ci-tally.md); ``cpu_minutes`` of each command bench
-     - CI tally in doc/ci-tally.md from the clean-clone run: command benches 409.5 CPU-minutes over 76 transients, 20 more read back from shared runs; the whole run 65 minutes on 8 cores, within 70; each command bench prints cpu_minutes; the channel holds 452 PSP transistors against 450 (signoff/pending, device_budget)
+     - CI tally in doc/ci-tally.md from the clean-clone run of .ci/run on commit 1882ffe (2026-12-21, 16:38 to 18:10, 92 minutes on 8 cores): the whole run 92 minutes on 8 cores, over the plan's 85; each command bench prints cpu_minutes; the channel holds 452 PSP transistors against 450 (signoff/pending, device_budget)
    * - R3-2
      - The integrators' reset kept 25 to 67% of their state: the live OTA drove about 60 uA into
        the output short.
@@ -153,13 +156,13 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - medium
      - Device cap of 450 including the new switches; P re-measured at the real count.
      - CI tally (doc/ci-tally.md); whole ``.ci/run`` within 70 minutes on 8 cores
-     - CI within the plan: 65 minutes on 8 cores (doc/ci-tally.md); the channel holds 452 PSP transistors against 450: 460 were cut to 448, then the CMFB phase order took 4 (signoff/pending, device_budget)
+     - over the plan: the clean-clone .ci/run of commit 1882ffe took 92 minutes on 8 cores against 85 (70 without the model, logic and flow; doc/ci-tally.md); open on signoff/pending (ci_time); the channel holds 452 PSP transistors against 450: 460 were cut to 448, then the CMFB phase order took 4 (signoff/pending, device_budget)
    * - R3-8
      - One reset window could leave 0.56 LSB that no budget or model sees.
      - medium
      - The bound is taken from 0.55 V over W(63) and W(0); the model carries the fraction left.
      - reset deck (own row reset_v1_step1); the model bench
-     - reset deck: at most 0.13 uV of 0.55 V left after W(63) and W(0) at every corner (CI run); the model that carries the fraction is not built yet (signoff/pending)
+     - reset deck: at most 0.13 uV of 0.55 V left after W(63) and W(0) at every corner (CI run); the model carries the fraction from the reset deck run at the corner and seed with states of both signs (a seed's OTA offset held through the reset is set apart, design notes)
    * - R3-9
      - memory_lsb from two rounded codes cannot resolve its bound.
      - low

@@ -352,3 +352,28 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   the same fit on the ideal arithmetic at the measured offset, gain and noise is subtracted.
   With 12 repeats a level e scattered by 0.16% and 2 of 80 synthetic seeds were two steps off;
   24 repeats give 0.11%. DR-4's half step in 95% of seeds is still not reached (about 89%).
+- **A seed's S/H offset read as S/H gain.** The S/H's gain at each code came from one held input
+  of 0.3 V; at a mismatch seed the S/H's OTA offset (up to 3.4 mV, dev runs) moved that one-sided
+  gain by up to 1%, so the model's seeds spread over best codes 3 to 11 where the transistor
+  residue bench's seeds sit within -0.36 to +0.15% before trim. The trim bench then missed by 2
+  to 3 steps at four seeds (dev run). Fix: the model's block runs take the S/H with held inputs
+  of both signs and the half difference; with that and the seed's own comparator offset (the
+  comp deck at the seed, not the 3-sigma bound that DR-3 asks of the DNL) every seed's code is
+  within one step (dev run). The residue bench's chooser keeps the one-sided deck: it uses only
+  ratios of gains, in which the offset nearly cancels.
+- **The flow took 18 minutes against the 15 it has with the logic bench.** Detailed routing alone
+  took 12 minutes from 1,087 violations at 35% utilisation. Fix: ABC's area script (the clock is
+  slow) and 50% utilisation: 18,129 um2, the whole flow 8.6 to 9.2 minutes alone (25 minutes
+  beside a whole signoff run, which it shares the cores with).
+- **The flow's reports read zero.** sta's worst-slack call returns seconds (the reports printed
+  0.0000 ns), OpenROAD 26Q2 has no cmd_corner for the power, and bash's `times` in a pipeline runs
+  in a subshell (CPU 0). Fixes: the slack converted to the user's unit, the power from
+  report_power's Total row, `times` in the script's own shell.
+- **Icarus refused string methods on substr() results and "\r" in names.** Fixes: a local string
+  first; whitespace by character code.
+- **The whole run grew to 96 minutes against the plan's 85 (dev run).** The channel's conversions
+  (single transients of 14 to 30 CPU-minutes) start only after the residue bench's 14 runs leave
+  the pool, so they end the run; the planted model fault repeats every block run at four
+  corners (16 minutes). Mends: the model's block runs now run beside each bench's transistor
+  runs, and the corner and trim sets side by side; the CI run of the submitted commit measures
+  the result (doc/ci-tally.md; signoff/pending, ci_time).
