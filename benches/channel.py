@@ -9,9 +9,9 @@ The trim code comes from the residue procedure at 1.2 V, 27 C with the corner's 
 Prints offset_lsb (code at 0 less 8192), gain_err_pct (codes at +-70% against the ideal 0.84 V
 span), power_mw (every bench source averaged over the three conversions, plus the logic's power
 from the stock flow at the typical Liberty corner with a conversion's activity: in these
-transients the logic runs as RTL and draws nothing, R2-2), memory_lsb (R3-9: 1.82 LSB a mV of v1 plus 0.126 LSB a mV of v2 left at
-the end of the reset before the 0 conversion's step 1), peak_v2_step2 (DR-2), sum_cm_dev_mv
-(DR-1), the codes, the trim code and the power's parts; then the real-number model at this
+transients the logic runs as RTL and draws nothing, R2-2), memory_lsb (R3-9: 1.82 LSB a mV of
+v1 plus 0.126 LSB a mV of v2 left at the end of the reset before the 0 conversion's step 1),
+peak_v2_step2 (DR-2), sum_cm_dev_mv (DR-1), the codes, the trim code and the power's parts; then the real-number model at this
 corner's block parameters (model.extract) converts the same inputs back to back with the same
 trim code, noise off: model_code_* and model_diff_lsb (the largest code difference).
 
@@ -20,6 +20,7 @@ trim code, noise off: model_code_* and model_diff_lsb (the largest code differen
 from __future__ import annotations
 
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,6 +33,7 @@ from klastep_tb import (CONV_CYCLES, ROOT, T_CYCLE, T_FIRST, VREF, BenchError,  
 from klastep.ideal import LSB_V, convert  # noqa: E402
 from klastep.trim import NOMINAL_CODE  # noqa: E402
 from residue import search_jobs, search_result  # noqa: E402
+from flow import ReportError, logic_power_mw, make_flow  # noqa: E402
 from model import extract  # noqa: E402
 from model.run import ModelError, convert as model_convert  # noqa: E402
 
@@ -134,20 +136,15 @@ def demo(x: float) -> None:
 
 
 def logic_power_w() -> float:
-    """The logic's power from the stock flow (R2-2): `make flow` (under its lock; it does nothing
-    when the flow is up to date) and its build/flow/power.txt, at the typical Liberty corner
-    (1.2 V, 25 C) with one conversion's activity on the routed netlist."""
-    import re
-    import subprocess
-    p = subprocess.run(["make", "--no-print-directory", "flow"], cwd=ROOT, text=True,
-                       capture_output=True, timeout=3600)
-    if p.returncode:
-        raise BenchError(f"make flow failed (exit {p.returncode}): {p.stderr[-500:]}")
-    f = ROOT / "build" / "flow" / "power.txt"
-    m = re.search(r"^logic_power_mw = ([0-9.eE+-]+)$", f.read_text() if f.is_file() else "", re.M)
-    if not m:
-        raise BenchError("build/flow/power.txt holds no logic_power_mw")
-    return float(m.group(1)) * 1e-3
+    """The logic's power from the stock flow (R2-2), through the flow bench's own readers: `make
+    flow` (under its lock; it does nothing when the flow is up to date) and build/flow/power.txt,
+    at the typical Liberty corner (1.2 V, 25 C) with one conversion's activity on the routed
+    netlist. The flow may still be running beside signoff's benches, hence the long wait."""
+    try:
+        make_flow(timeout_s=3600)
+        return logic_power_mw() * 1e-3
+    except (ReportError, subprocess.TimeoutExpired) as e:
+        raise BenchError(f"the logic's power: {e}") from e
 
 
 def main():

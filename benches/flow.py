@@ -46,16 +46,27 @@ def route_violations() -> int:
     return int(metrics[key])
 
 
+def make_flow(timeout_s: int = FLOW_TIMEOUT_S) -> None:
+    """`make flow`: the flow under its lock, or nothing when build/flow is up to date."""
+    p = subprocess.run(["make", "--no-print-directory", "flow"], cwd=ROOT, text=True,
+                       capture_output=True, timeout=timeout_s)
+    if p.returncode != 0:
+        raise ReportError(f"make flow failed (exit {p.returncode}):\n{p.stdout[-3000:]}"
+                          f"{p.stderr[-3000:]}")
+
+
+def logic_power_mw() -> float:
+    """The logic's power at the typical Liberty corner with a conversion's activity."""
+    return one_number(OUT / "power.txt", "logic_power_mw")
+
+
 def main() -> int:
     try:
-        p = subprocess.run(["make", "--no-print-directory", "flow"], cwd=ROOT, text=True,
-                           capture_output=True, timeout=FLOW_TIMEOUT_S)
-        if p.returncode != 0:
-            raise ReportError(f"make flow failed (exit {p.returncode}):\n{p.stdout[-3000:]}{p.stderr[-3000:]}")
+        make_flow()
         slack = {c: (one_number(OUT / f"timing_{c}.txt", "setup_slack_ns"),
                      one_number(OUT / f"timing_{c}.txt", "hold_slack_ns")) for c in ("slow", "fast")}
         violations = route_violations()
-        power = one_number(OUT / "power.txt", "logic_power_mw")
+        power = logic_power_mw()
         flow_cpu = one_number(OUT / "time.txt", "flow_cpu_minutes")
     except (ReportError, subprocess.TimeoutExpired, json.JSONDecodeError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -94,7 +94,6 @@ CAP_CELLS = {                   # instance: (cell file, instance name, what it i
     "ffx": ("ffsum", "XCXP"), "ffa": ("ffsum", "XCAP"), "ffb": ("ffsum", "XCBP"),
     "ffv": ("ffsum", "XCVP"),
 }
-CI_PF = {"ci1": 3.0, "ci2": 0.8}  # the integrators' Ci, set by the modulator's instances
 
 
 def _cap_size(cell: str, inst: str) -> tuple[str, str]:
@@ -254,7 +253,7 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
         out[k.replace("_mv", "_offset_mv")] = (f_pos[k] - f_neg[k]) / 2
     out.update(_noise_parts(c, f_noise))
     out["gain1"], out["gain2"] = f_noise["gain1"], f_noise["gain2"]
-    for k in list(CAP_CELLS) + list(CI_PF):
+    for k in list(CAP_CELLS) + list(_modulator_ci()):
         out[f"c_{k}_pf"] = f_caps[f"c_{k}_pf"]
     # the S/H's gain from held inputs of both signs: its offset (a seed's OTA mismatch, up to a
     # few mV, about 1% of a one-sided gain) cancels
