@@ -80,7 +80,13 @@ def _run(params: Path, workdir: Path, n: int, args: list, *, trim, seed, noise) 
     try:
         cmd = [str(exe), f"+params={params}", f"+out={out}", f"+trim={trim}", f"+seed={seed}",
                f"+noise={1 if noise else 0}", *args]
-        p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
+        # a model run takes about a millisecond a conversion; the bound only ends a hung run
+        try:
+            p = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
+                               timeout=120 + 0.05 * n)
+        except subprocess.TimeoutExpired as e:
+            raise ModelError(f"model run of {n} conversions did not finish in "
+                             f"{e.timeout:.0f} s") from e
         if p.returncode != 0:
             lines = (p.stdout + p.stderr).strip().splitlines()
             fatal = [ln for ln in lines if "fatal" in ln.lower()]

@@ -7,6 +7,8 @@ from klastep.ideal import G_IDEAL, VREF, convert, count, ideal_code, run_step, w
 
 
 def test_residue_identity_and_range():
+    """Over the full scale the step-1 residue equals 0.25 (435 x - N1) and stays within the
+    plan's range."""
     worst_v2, worst_x2 = 0.0, 0.0
     for x in np.linspace(-0.8, 0.8, 4001):
         s = run_step(float(x))
@@ -18,6 +20,7 @@ def test_residue_identity_and_range():
 
 
 def test_error_within_plan():
+    """Every ideal code lies within the plan's 0.36 LSB of the input over 20,001 inputs."""
     errs = []
     for x in np.linspace(-0.8, 0.8, 20001):
         r = convert(float(x))
@@ -27,6 +30,7 @@ def test_error_within_plan():
 
 
 def test_counter_weights():
+    """A single +1 bit at position i is counted with weight 29 - i by the cascaded counters."""
     # a single +1 at position i counts 29 - i (the -1s elsewhere subtract theirs)
     for i in range(30):
         bits = [0] * 30
@@ -35,6 +39,7 @@ def test_counter_weights():
 
 
 def test_word_clamps_and_flags():
+    """The word clamps at the code range's ends and raises ovr there."""
     assert word(0, 0) == (8192, False)
     code, ovr = word(435, 435)
     assert code == 16383 and ovr
@@ -44,5 +49,6 @@ def test_word_clamps_and_flags():
 
 
 def test_ideal_code_scale():
+    """The ideal quantiser maps +0.6 V to full scale and -70% to its code."""
     assert ideal_code(0.6) == pytest.approx(8192 + 8192)
     assert ideal_code(-0.56 * VREF) == pytest.approx(8192 - 0.56 * 10240)

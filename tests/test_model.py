@@ -32,7 +32,7 @@ def model_built():
     for tool in ("make", "verilator", "iverilog"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True)
+    subprocess.run(["make", "-s", "model"], cwd=ROOT, check=True, timeout=600)
 
 
 def params_with(tmp_path, **values) -> Path:
@@ -63,6 +63,7 @@ def reference(x, a1=0.5):
 
 
 def test_design_values_give_ideal_codes(tmp_path):
+    """The model at the design values converts like the ideal arithmetic."""
     xs = [float(x) for x in np.linspace(-0.8, 0.8, 161)] + [0.0, 1e-4, -1e-4, 0.2401, -0.6127]
     for seed in (0, 1):
         convs = convert(DESIGN, xs, seed=seed, noise=False, workdir=tmp_path)
@@ -72,6 +73,7 @@ def test_design_values_give_ideal_codes(tmp_path):
 
 
 def test_ideal_parameters_give_the_equations_counts(tmp_path):
+    """With ideal parameters the model's counts are the difference equations'."""
     xs = [float(x) for x in np.linspace(-0.79, 0.79, 41)]
     convs = convert(params_with(tmp_path, **IDEAL), xs, seed=0, workdir=tmp_path)
     for c, x in zip(convs, xs):
@@ -81,6 +83,7 @@ def test_ideal_parameters_give_the_equations_counts(tmp_path):
 
 
 def test_a1_low_moves_the_code_as_the_equations_say(tmp_path):
+    """A 5% low a1 moves D as the difference equations predict."""
     # a1 5% low makes the step-1 residue 5% small: D - 55680 x = -0.05 * 128 (435 x - N1).
     # At x = 0.5 N1 moves from 217 to 219, so D rises by about 0.05 * 128 * 1.5 = 9.6.
     p = params_with(tmp_path, **IDEAL, a1=0.475)
@@ -103,6 +106,7 @@ def test_a1_low_moves_the_code_as_the_equations_say(tmp_path):
 
 
 def test_sine_and_ramp_records(tmp_path):
+    """The ramp and sine modes give records of the asked length and inputs."""
     convs = ramp(DESIGN, x0=-0.5, x1=0.5, n=11, workdir=tmp_path)
     assert [round(c.x, 6) for c in convs] == [round(-0.5 + 0.1 * k, 6) for k in range(11)]
     assert all(abs(c.code - ideal.convert(c.x)["code"]) <= 1 for c in convs)
@@ -115,6 +119,7 @@ def test_sine_and_ramp_records(tmp_path):
 
 
 def test_noise_is_seeded(tmp_path):
+    """Noise with one seed repeats exactly, and another seed differs."""
     xs = [0.1234] * 64
     a = convert(DESIGN, xs, seed=3, noise=True, workdir=tmp_path)
     b = convert(DESIGN, xs, seed=3, noise=True, workdir=tmp_path)
@@ -125,6 +130,7 @@ def test_noise_is_seeded(tmp_path):
 
 
 def test_missing_params_file_fails(tmp_path):
+    """A missing parameter file is an error, not a default."""
     with pytest.raises(ModelError, match="does not exist"):
         convert(tmp_path / "none.params", [0.1], workdir=tmp_path)
 
@@ -137,6 +143,8 @@ def test_missing_params_file_fails(tmp_path):
     (lambda t: t + "vref 0.75 0.8\n", "need `name value`"),
 ])
 def test_garbled_params_file_fails(tmp_path, edit, message):
+    """A parameter file with a bad, missing, unknown or repeated entry stops the model with its
+    message."""
     p = tmp_path / "bad.params"
     p.write_text(edit(DESIGN.read_text()))
     with pytest.raises(ModelError, match=re.escape(message)):
@@ -152,17 +160,19 @@ def test_garbled_params_file_fails(tmp_path, edit, message):
     "CONV 0 0.1 43 -12 9216 0\nDONE 1\n",                            # fewer than asked for
 ])
 def test_run_refuses_garbled_record(text):
+    """A record with a garbled, short or out-of-range line is refused."""
     with pytest.raises(ModelError):
         parse(text, 2)
 
 
 def test_run_reads_a_good_record():
+    """A well-formed record is read back field by field."""
     convs = parse("CONV 0 0.1 43 -12 9216 0\nCONV 1 0.2 87 3 9728 1\nDONE 2\n", 2)
     assert [(c.n1, c.n2, c.code, c.ovr) for c in convs] == [(43, -12, 9216, 0), (87, 3, 9728, 1)]
 
 
 def test_icarus_runs_the_same_model(tmp_path):
-    # The Icarus image (the logic bench's simulator) gives the Verilator build's record.
+    """The Icarus image (the logic bench's simulator) gives the Verilator build's record."""
     (tmp_path / "l.txt").write_text("0.5\n-0.3\n0.01\n")
     recs = []
     for cmd in (["vvp", "-n", str(ROOT / "build/model/tb_model.vvp")],
@@ -170,6 +180,22 @@ def test_icarus_runs_the_same_model(tmp_path):
         out = tmp_path / "o.txt"
         subprocess.run(cmd + [f"+params={DESIGN}", "+mode=list", "+in=l.txt", f"+out={out}",
                               "+noise=1", "+seed=2"], cwd=tmp_path, check=True,
-                       capture_output=True)
+                       capture_output=True, timeout=120)
         recs.append(out.read_text())
     assert recs[0] == recs[1] and "DONE 3" in recs[0]
+
+
+def test_codes_gives_each_input_its_line(capsys):
+    """`make codes` converts each input on its own line: beyond full scale with ovr, and a NaN,
+    a word or an input beyond the pins' +-1.4 Vref refused on its line with exit status 2."""
+    from model import codes
+    rc = codes.main(["0.25", "nan", "1.2", "abc", "-1.5", "-0.5"])
+    out = capsys.readouterr().out.splitlines()
+    rows = out[2:]
+    assert rc == 2 and len(rows) == 6
+    assert rows[0].split()[2:5] == ["10752", "10752", "0"]
+    assert "not a number" in rows[1] and "not a number" in rows[3]
+    assert rows[2].split()[-1] == "1"
+    assert "beyond" in rows[4]
+    assert rows[5].split()[-1] == "0"
+    assert codes.main(["0.1", "-0.1"]) == 0

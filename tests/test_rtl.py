@@ -15,6 +15,7 @@ RTL = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
 
 
 def test_reciprocal_division_is_exact():
+    """The filter's multiply-and-shift division by 174 equals floor division over every D."""
     # the filter divides by 174 as (u * 12341861) >> 31 on u = 32 D + 87 + 174 * 16384
     m = 12341861
     d = np.arange(-56200, 56201, dtype=object)   # |D| <= 128 * 435 + 435 = 56115
@@ -24,6 +25,8 @@ def test_reciprocal_division_is_exact():
 
 
 def test_words_match_ideal(tmp_path):
+    """The RTL, fed the ideal comparator bits in Icarus, gives the ideal arithmetic's counts,
+    code and ovr."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
     xs = list(np.linspace(-0.85, 0.85, 69)) + [0.0, 1e-4, -1e-4, 0.5, -0.5]
@@ -32,9 +35,9 @@ def test_words_match_ideal(tmp_path):
     bits.write_text("".join("".join(map(str, r["bits1"] + r["bits2"])) + "\n" for r in ref))
     vvp = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *RTL,
-                    str(ROOT / "tb" / "tb_ctrl_bits.sv")], check=True)
+                    str(ROOT / "tb" / "tb_ctrl_bits.sv")], check=True, timeout=120)
     out = subprocess.run(["vvp", "-n", str(vvp), f"+bits={bits}"], check=True,
-                         capture_output=True, text=True).stdout
+                         capture_output=True, text=True, timeout=120).stdout
     words = [line.split()[1:] for line in out.splitlines() if line.startswith("WORD")]
     assert len(words) == len(ref)
     for r, w in zip(ref, words):

@@ -9,11 +9,13 @@ from klastep.sndr import coherent_bin, sndr_db
 
 
 def test_coherent_bin_is_odd_and_near():
+    """The coherent bin for 61 kHz is odd and within one bin of 61 kHz."""
     k = coherent_bin(61e3, 156.25e3, 4096)
     assert k % 2 == 1 and abs(k - 61e3 / 156.25e3 * 4096) <= 1
 
 
 def test_sndr_of_ideal_14_bit_sine():
+    """A rounded 14-bit sine at -1 dBFS reads the quantisation-limited SNDR."""
     n, k = 4096, coherent_bin(61e3, 156.25e3, 4096)
     amp = 8191 * 10 ** (-1 / 20)
     t = np.arange(n)
@@ -23,6 +25,7 @@ def test_sndr_of_ideal_14_bit_sine():
 
 
 def test_sndr_with_noise():
+    """Added Gaussian noise of a known rms lowers the SNDR by the expected amount."""
     rng = np.random.default_rng(7)
     n, k = 4096, 1599
     amp = 8191 * 10 ** (-1 / 20)
@@ -32,6 +35,7 @@ def test_sndr_with_noise():
 
 
 def test_sndr_refuses_clipped_or_short():
+    """A clipped record or one too short for the bin is refused."""
     with pytest.raises(ValueError):
         sndr_db(np.full(4096, 16383.0), 5)
     with pytest.raises(ValueError):
@@ -39,12 +43,14 @@ def test_sndr_refuses_clipped_or_short():
 
 
 def test_dnl_of_ideal_ramp_is_zero():
+    """A ramp with equal counts on every code has zero DNL."""
     codes = np.repeat(np.arange(100, 200), 20)
     lo, hi = dnl_limits(codes)
     assert lo == pytest.approx(0) and hi == pytest.approx(0)
 
 
 def test_dnl_sees_a_wide_and_a_missing_code():
+    """A code with half again the counts reads +0.5 LSB, a missing one -1 LSB."""
     counts = np.full(100, 20)
     counts[40] = 30          # wide code
     counts[60] = 0           # missing code
@@ -56,5 +62,6 @@ def test_dnl_sees_a_wide_and_a_missing_code():
 
 
 def test_dnl_refuses_coarse_ramp():
+    """A ramp of fewer than 16 points a code is refused."""
     with pytest.raises(ValueError):
         dnl(np.repeat(np.arange(100, 200), 4))
