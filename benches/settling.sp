@@ -11,7 +11,8 @@ Klastep settling: INT1 and INT2 settle a differential output step to 0.05 % of t
 * The reset is released at 1 us (the CMFB has settled), a pre-step at 1.2 us puts each output at
 * -step/2, the measured step starts at 1.553 us (just after q2 rises) with 200 ps edges. Settling
 * time: last time |vout - final| exceeds 0.05 % of the step, final taken 300 ns later.
-* int1_fs_90_ns: the 0.675 V step's time to within 10 % of the step (slewing, DR-7), reported.
+* int1_fs_90_ns: the 0.675 V step's time to within 10 % of the step (slewing, DR-7), reported;
+* int2_fs_ns, int2_fs_90_ns: the same step on INT2 (the model's INT2 slew rate), reported.
 .include cells/integrator.spice
 .options method=gear reltol=1e-4
 
@@ -31,12 +32,15 @@ Vrstb rstib 0 pwl(0 0 1u 0 1.0002u {vdd})
 Vd1 vd1 0 pwl(0 0 1.2u 0 1.2002u 0.3 1.553u 0.3 1.5532u -0.3)
 Vd2 vd2 0 pwl(0 0 1.2u 0 1.2002u 0.3 1.553u 0.3 1.5532u -0.3)
 Vd3 vd3 0 pwl(0 0 1.2u 0 1.2002u 0.675 1.553u 0.675 1.5532u -0.675)
+Vd4 vd4 0 pwl(0 0 1.2u 0 1.2002u 0.675 1.553u 0.675 1.5532u -0.675)
 E1p i1p 0 vol='v(vcm) + 0.5*v(vd1)'
 E1n i1n 0 vol='v(vcm) - 0.5*v(vd1)'
 E2p i2p 0 vol='v(vcm) + 0.5*v(vd2)'
 E2n i2n 0 vol='v(vcm) - 0.5*v(vd2)'
 E3p i3p 0 vol='v(vcm) + 0.5*v(vd3)'
 E3n i3n 0 vol='v(vcm) - 0.5*v(vd3)'
+E4p i4p 0 vol='v(vcm) + 0.5*v(vd4)'
+E4n i4n 0 vol='v(vcm) - 0.5*v(vd4)'
 
 * INT1, 0.3 V step
 XI1 s1p s1n o1p o1n rsti rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=3p
@@ -56,6 +60,12 @@ XCS3A i3p s3p cap_cmim w=31.57u l=31.57u
 XCS3B i3n s3n cap_cmim w=31.57u l=31.57u
 XCL3A o3p vss cap_cmim w=19.95u l=19.95u
 XCL3B o3n vss cap_cmim w=19.95u l=19.95u
+* INT2, 0.675 V step: its own slew rate for the model (INT2's load differs from INT1's)
+XI4 s4p s4n o4p o4n rsti rsti vcmi vbp vbn vbcm vcm q1 q1b q2 q2b vdd vss integrator ci=0.8p
+XCS4A i4p s4p cap_cmim w=16.28u l=16.28u
+XCS4B i4n s4n cap_cmim w=16.28u l=16.28u
+XCL4A o4p vss cap_cmim w=8.11u l=8.11u
+XCL4B o4n vss cap_cmim w=8.11u l=8.11u
 
 * Start: a settled operating point. Each cmc node is a gate on capacitors only (a floating node at
 * DC), so for the operating point a behavioural conductance (1 mS, Bcm) ties it to the SC CMFB's
@@ -68,12 +78,15 @@ Vop op 0 pwl(0 1 1n 1 1.1n 0)
 Bcm1 xi1.cmc 0 i='1m*v(op)*(v(xi1.cmc) - v(vbcm) - 0.5*(v(o1p)+v(o1n)) + {vcm})'
 Bcm2 xi2.cmc 0 i='1m*v(op)*(v(xi2.cmc) - v(vbcm) - 0.5*(v(o2p)+v(o2n)) + {vcm})'
 Bcm3 xi3.cmc 0 i='1m*v(op)*(v(xi3.cmc) - v(vbcm) - 0.5*(v(o3p)+v(o3n)) + {vcm})'
-.save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(vcm)
+Bcm4 xi4.cmc 0 i='1m*v(op)*(v(xi4.cmc) - v(vbcm) - 0.5*(v(o4p)+v(o4n)) + {vcm})'
+.save v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(o4p) v(o4n) v(vcm)
 
 .control
-tran 0.05n 1.86u 0.9u
+* step 0.2 ns (ngspice takes it as the largest step too): the settling times moved by 0.03 ns at most
+* against 0.05 ns, at a quarter of the time (dev run at ss_hot)
+tran 0.2n 1.86u 0.9u
 let t2 = 1.553e-6
-foreach k 1 2 3
+foreach k 1 2 3 4
   let vo = v(o{$k}p) - v(o{$k}n)
   meas tran vbefore find vo at=1.552e-6
   meas tran vfinal find vo at=1.853e-6
@@ -97,16 +110,23 @@ let int1_ns = $ts_1
 let int2_ns = $ts_2
 let int1_fs_ns = $ts_3
 let int1_fs_90_ns = $sl_3
+let int2_fs_ns = $ts_4
+let int2_fs_90_ns = $sl_4
 let step1_v = $st_1
 let step2_v = $st_2
 let step3_v = $st_3
+let step4_v = $st_4
 let ocm_err1_mv = $cm_1
 let ocm_err2_mv = $cm_2
 * each step must have been the intended size, or the settling figure is void
-if abs(abs(step1_v) - 0.3) > 0.03 or abs(abs(step2_v) - 0.3) > 0.03 or abs(abs(step3_v) - 0.675) > 0.06
+if abs(abs(step1_v) - 0.3) > 0.03 or abs(abs(step2_v) - 0.3) > 0.03
   echo ERROR: an output step is not the intended size
   let int1_ns = unknown_vector_stops_the_run
 end
-print int1_ns int2_ns int1_fs_ns int1_fs_90_ns step1_v step2_v step3_v ocm_err1_mv ocm_err2_mv
+if abs(abs(step3_v) - 0.675) > 0.06 or abs(abs(step4_v) - 0.675) > 0.06
+  echo ERROR: an output step is not the intended size
+  let int1_ns = unknown_vector_stops_the_run
+end
+print int1_ns int2_ns int1_fs_ns int1_fs_90_ns int2_fs_ns int2_fs_90_ns step1_v step2_v step3_v step4_v ocm_err1_mv ocm_err2_mv
 .endc
 .end

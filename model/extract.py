@@ -7,9 +7,11 @@ also runs (the S/H's gain at every trim code, the residue bench's) go through th
 benches/klastep_tb.py, so they are simulated once. The runs:
 
   ota_swing  the OTA's differential DC gain at output swings 0, +-0.2, +-0.4, +-0.6, +-0.8 V
-             (benches/ota_dc.sp's servo, one operating point and one AC point each)
-  settling   benches/settling.sp: INT1 and INT2 settling of a 0.3 V step, INT1's full-scale
-             0.675 V step and its time to 10 %; slew rate and linear time constant from them
+             (benches/ota_dc.sp's servo, one operating point and one AC point each), and its clip
+             (the output the servo reaches when asked for +-1.6 V)
+  settling   benches/settling.sp: INT1 and INT2 settling of a 0.3 V step, and of the full-scale
+             0.675 V step with its time to 10 %; each integrator's slew rate and linear time
+             constant from them
   reset      benches/reset.sp, from states of both signs: the fraction of v1 and v2 that each
              reset leaves (R3-8), an offset held through it set apart
   noise      benches/noise.sp and its post script: the input-referred noise of a conversion
@@ -48,6 +50,7 @@ sys.path.insert(0, str(ROOT))
 from klastep_tb import (BenchError, Corner, corner_from_env, run_parallel)  # noqa: E402
 
 SWINGS = (0.0, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8)   # differential output, V
+CLIP_TARGET = 1.6        # a servo target beyond the OTA's reach: the output it reaches is its clip
 SETTLE_TOL = 5e-4                                  # the settling deck's 0.05 %
 T_PHASE_NS = 45.0        # the integrating phase: p2 less the non-overlap gap and p2d (ns)
 
@@ -66,9 +69,14 @@ def ota_swing_deck(c: Corner) -> str:
         ctl += [f"alter vtgt dc={v}", "op", f"let vd_{t} = v(outp) - v(outn)",
                 f"set vd_{t} = \"$&vd_{t}\"", "ac lin 1 10 10",
                 f"let g_{t} = db(v(outp) - v(outn))", f"set g_{t} = \"$&g_{t}\""]
+    # the clip: the servo asks for more than the OTA can give, the output stops at its clip
+    for sign, t in ((1, "hi"), (-1, "lo")):
+        ctl += [f"alter vtgt dc={sign * CLIP_TARGET}", "op", f"let vc_{t} = v(outp) - v(outn)",
+                f"set vc_{t} = \"$&vc_{t}\""]
     for v in SWINGS:
         t = _tag(v)
         ctl += [f"let gain_db_{t} = $g_{t}", f"let vd_{t} = $vd_{t}", f"print gain_db_{t} vd_{t}"]
+    ctl += ["let clip_hi_v = $vc_hi", "let clip_lo_v = $vc_lo", "print clip_hi_v clip_lo_v"]
     return ("Klastep model extraction: OTA gain against output swing\n"
             f".include {c.header}\n.include {c.netlist}\n{body}"
             ".control\n" + "\n".join(ctl) + "\n.endc\n.end\n")
@@ -237,16 +245,18 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
         if abs(f_ota[f"vd_{t}"] - v) > 0.01:
             raise BenchError(f"extract: the OTA servo missed the {v:+.1f} V swing")
         out[f"ota_gain_db_{t}"] = f_ota[f"gain_db_{t}"]
+    clip = min(f_ota["clip_hi_v"], -f_ota["clip_lo_v"])
+    if not 0.6 < clip < CLIP_TARGET - 0.05:
+        raise BenchError(f"extract: the OTA's clip reads {clip:.3f} V, not between the largest "
+                         "swing and the servo's target")
+    out["ota_clip_v"] = clip
     sr1, tau1 = slew_tau(f_set["int1_ns"], 0.3, f_set["int1_fs_ns"], f_set["int1_fs_90_ns"],
                          0.675)
+    sr2, tau2 = slew_tau(f_set["int2_ns"], 0.3, f_set["int2_fs_ns"], f_set["int2_fs_90_ns"],
+                         0.675)
     out.update(int1_ns=f_set["int1_ns"], int2_ns=f_set["int2_ns"], int1_fs_ns=f_set["int1_fs_ns"],
-               int1_slew_v_per_ns=sr1, int1_tau_ns=tau1,
-               # INT2 has one step: its time is taken as linear settling alone (an upper bound
-               # on tau)
-               int2_tau_ns=f_set["int2_ns"] / math.log(1 / SETTLE_TOL),
-               # INT2's OTA is INT1's: its slew is set inside the OTA (tail current into the
-               # Miller capacitors), so it is taken as INT1's
-               int2_slew_v_per_ns=sr1)
+               int2_fs_ns=f_set["int2_fs_ns"], int1_slew_v_per_ns=sr1, int1_tau_ns=tau1,
+               int2_slew_v_per_ns=sr2, int2_tau_ns=tau2)
     for k in ("v1_left_step1_mv", "v2_left_step1_mv", "v1_left_step2_mv", "v2_left_step2_mv"):
         out[k.replace("_mv", "_frac")] = abs(f_pos[k] + f_neg[k]) / 2 / 550.0
         # the part of opposite sign: an offset, in mV of the 0.55 V state's scale
@@ -286,7 +296,7 @@ def model_params(b: dict) -> dict:
     for mv in (0, 200, 400, 600, 800):            # the lower of the two signs at each swing
         t = _tag(mv / 1000)
         p[f"ota_gain_db_{mv}mv"] = min(b[f"ota_gain_db_{t}"], b[f"ota_gain_db_{_tag(-mv / 1000)}"])
-    p["ota_clip_v"] = 1.0
+    p["ota_clip_v"] = b["ota_clip_v"]
     p["int1_slew_v_per_us"] = 1e3 * b["int1_slew_v_per_ns"]
     p["int1_tau_ns"] = b["int1_tau_ns"]
     p["int2_slew_v_per_us"] = 1e3 * b["int2_slew_v_per_ns"]
