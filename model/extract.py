@@ -18,9 +18,9 @@ benches/klastep_tb.py, so they are simulated once. The runs:
              split into kT/C (Cs1, Cs2) and OTA (INT1, INT2) parts; the integrator gains
   sh         the residue bench's S/H deck, with its held input of each sign: the S/H's gain at
              each of the 16 trim codes, its offset set apart
-  caps       an AC deck of the channel's capacitor instances (sizes read from cells/), each
-             with the seed's mismatch draw: the capacitor ratios a1, a2 and the feed-forward
-             weights
+  ratios     benches/ratios.sp: a1, a2 and the feed-forward weights from charge transfers
+             through the sampler, int2_in and ffsum cells into the integrators and the
+             comparator's input (the deck's own mismatch draw at a seed)
   comp       the comparator offset: at a mismatch seed the seed's own, from benches/comp.sp;
              without a seed 3 sigma of the comparator's offset row (DR-3), taken from that
              row's bound in signoff/klastep.toml (2.5 mV), since a sigma needs the ten seeds of
@@ -96,32 +96,6 @@ def block_deck(c: Corner, bench: str) -> str:
     return "\n".join(out) + "\n"
 
 
-CAP_CELLS = {                   # instance: (cell file, instance name, what it is)
-    "cs1": ("sampler", "XCSP"), "cs1n": ("sampler", "XCSN"),
-    "cs2": ("int2_in", "XCSP"), "cs2n": ("int2_in", "XCSN"),
-    "ffx": ("ffsum", "XCXP"), "ffa": ("ffsum", "XCAP"), "ffb": ("ffsum", "XCBP"),
-    "ffv": ("ffsum", "XCVP"),
-}
-
-
-def _cap_size(cell: str, inst: str) -> tuple[str, str]:
-    text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    m = re.search(rf"^{inst}\s+\S+\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", text, re.M)
-    if not m:
-        raise BenchError(f"extract: no cap_cmim {inst} in cells/{cell}.spice")
-    return m.group(1), m.group(2)
-
-
-def _modulator_ci() -> dict:
-    """Ci of INT1 and INT2 from the modulator's integrator instances (ci=...)."""
-    text = (ROOT / "cells" / "modulator.spice").read_text()
-    found = re.findall(r"^XINT(\d)\s.*\bci=(\S+)", text, re.M | re.I)
-    ci = {f"ci{k}": float(v.rstrip("pP")) for k, v in found if v.lower().endswith("p")}
-    if set(ci) != {"ci1", "ci2"}:
-        raise BenchError("extract: the modulator's XINT1/XINT2 ci= values are not found")
-    return ci
-
-
 def reset_decks(c: Corner) -> list:
     """The reset deck twice, its states of each sign, the leftovers printed with their sign: a
     fraction of the state keeps the state's sign, an OTA offset held through the reset does not,
@@ -138,25 +112,6 @@ def reset_decks(c: Corner) -> list:
         raise BenchError("extract: benches/reset.sp's input step is not the one expected")
     neg = signed.replace(flip, flip.replace(" 1.1", " -1.1"))
     return [("model_reset_pos", signed), ("model_reset_neg", neg)]
-
-
-def caps_deck(c: Corner) -> str:
-    """Each capacitor instance alone from a 1 V AC source at 1 MHz: C = |I| / (2 pi f)."""
-    lines = ["Klastep model extraction: capacitor instances with their mismatch draw",
-             f".include {c.header}"]
-    names = []
-    for key, (cell, inst) in CAP_CELLS.items():
-        w, l = _cap_size(cell, inst)
-        lines += [f"V{key} n{key} 0 dc 0 ac 1", f"X{key} n{key} 0 cap_cmim w={w} l={l}"]
-        names.append(key)
-    for key, pf in _modulator_ci().items():
-        side = f"{{sqrt({pf}e-12/1.5e-3)}}"          # as cells/integrator.spice sizes Ci
-        lines += [f"V{key} n{key} 0 dc 0 ac 1", f"X{key} n{key} 0 cap_cmim w={side} l={side}"]
-        names.append(key)
-    ctl = ["ac lin 1 1meg 1meg"]
-    for k in names:
-        ctl += [f"let c_{k}_pf = abs(i(V{k}))/(2*pi*1e6)*1e12", f"print c_{k}_pf"]
-    return "\n".join(lines) + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
 def _noise_parts(c: Corner, figs: dict) -> dict:
@@ -233,12 +188,12 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
         c = at_condition(c, vdd, temp)
     jobs = [("model_ota_swing", ota_swing_deck(c)), ("model_settling", block_deck(c, "settling")),
             *reset_decks(c), ("model_noise", block_deck(c, "noise")),
-            ("model_caps", caps_deck(c)), (sh_name, sh_deck), sh_neg]
+            ("model_ratios", block_deck(c, "ratios")), (sh_name, sh_deck), sh_neg]
     seeded = bool(c.seed.strip())
     if seeded:                              # the seed's own comparator
         jobs.append(("model_comp", block_deck(c, "comp")))
     figs = run_parallel(c, jobs, shared=True)
-    f_ota, f_set, f_pos, f_neg, f_noise, f_caps, f_sh, f_shn = figs[:8]
+    f_ota, f_set, f_pos, f_neg, f_noise, f_rat, f_sh, f_shn = figs[:8]
     out = {"corner": c.name, "process": c.process, "seed": c.seed, "vdd": c.vdd, "temp": c.temp}
     for v in SWINGS:
         t = _tag(v)
@@ -263,8 +218,8 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
         out[k.replace("_mv", "_offset_mv")] = (f_pos[k] - f_neg[k]) / 2
     out.update(_noise_parts(c, f_noise))
     out["gain1"], out["gain2"] = f_noise["gain1"], f_noise["gain2"]
-    for k in list(CAP_CELLS) + list(_modulator_ci()):
-        out[f"c_{k}_pf"] = f_caps[f"c_{k}_pf"]
+    for k in ("a1", "a2", "ff_x", "ff_1", "ff_2"):
+        out[k] = f_rat[k]
     # the S/H's gain from held inputs of both signs: its offset (a seed's OTA mismatch, up to a
     # few mV, about 1% of a one-sided gain) cancels
     out["sh_gains"] = [(p - n) / 2 for p, n in zip(residue.sh_gains(f_sh),
@@ -283,15 +238,11 @@ def model_params(b: dict) -> dict:
     mismatch draw is in the figures themselves (the seed's capacitors and S/H), so the model
     draws none of its own (every *_sigma_pct 0)."""
     p = {"vref": 0.75}
-    # each ratio averaged over the two sides of the differential circuit
-    p["a1"] = 0.5 * (b["c_cs1_pf"] + b["c_cs1n_pf"]) / b["c_ci1_pf"]
-    p["a2"] = 0.5 * (b["c_cs2_pf"] + b["c_cs2n_pf"]) / b["c_ci2_pf"]
-    p["a1_sigma_pct"] = p["a2_sigma_pct"] = 0.0
-    ff = b["c_ffx_pf"] + b["c_ffa_pf"] + b["c_ffb_pf"] + b["c_ffv_pf"]
-    p["ff_x"] = b["c_ffx_pf"] / ff
-    p["ff_1"] = (b["c_ffa_pf"] + b["c_ffb_pf"]) / ff
-    p["ff_2"] = b["c_ffv_pf"] / ff
-    p["ff_sigma_pct"] = 0.0
+    # the ratios as the charge transfers through the input cells gave them (differential); the
+    # feed-forward weights carry the sum node's own and the comparator's capacitance
+    for k in ("a1", "a2", "ff_x", "ff_1", "ff_2"):
+        p[k] = b[k]
+    p["a1_sigma_pct"] = p["a2_sigma_pct"] = p["ff_sigma_pct"] = 0.0
     p["comp_offset_mv"] = b["comp_offset_mv"]
     for mv in (0, 200, 400, 600, 800):            # the lower of the two signs at each swing
         t = _tag(mv / 1000)
