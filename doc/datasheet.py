@@ -13,59 +13,52 @@ from __future__ import annotations
 import argparse
 import csv
 import json
-import tomllib
-from collections import defaultdict
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-# where each bench's figures come from (the datasheet's source column)
-SOURCE = {"model": "M", "trim": "M", "logic": "RTL", "flow": "flow", "comp": "S", "clkgen": "S",
-          "bootsw": "S"}
+sys.path.insert(0, str(ROOT / "doc"))
 
-
-def rows_of(paths):
-    rows = []
-    for p in paths:
-        rows += tomllib.loads((ROOT / p).read_text()).get("spec", [])
-    return rows
-
-
-def limit_text(r) -> str:
-    parts = []
-    if "min" in r:
-        parts.append(f">= {r['min']:g}")
-    if "max" in r:
-        parts.append(f"<= {r['max']:g}")
-    return ", ".join(parts) or "reported"
+from results import channel_rows, limit_text, ota_table  # noqa: E402
 
 
 def table(run: Path) -> str:
-    vals = defaultdict(list)
-    with (run / "spec" / "values.csv").open() as f:
-        for v in csv.DictReader(f):
-            vals[v["row"]].append((v["where"], float(v["value"]), v["unit"]))
-    report = json.loads((run / "report.json").read_text())
-    status = {i["name"]: i["status"] for i in report["checks"]["spec"]["items"]}
-    out = ["| row | limit | min | typ | max | unit | source | status |",
+    """Each row's limit, least, typical (tt) and greatest value, its view and status."""
+    out = ["| row | limit | min | typ | max | unit | view | status |",
            "|---|---|---|---|---|---|---|---|"]
-    for r in rows_of(["signoff/klastep.limits.toml", "signoff/klastep.toml"]):
-        name, bench = r["name"], r["figure"].split(".")[0]
-        v = vals.get(name, [])
-        nums = [x for _, x, _ in v]
-        typ = [x for w, x, _ in v if w == "tt"]
-        unit = r.get("unit", v[0][2] if v else "")
+    for x in channel_rows(run):
+        r, v = x["row"], x["values"]
+        nums = [n for _, n, _ in v]
+        typ = [n for w, n, _ in v if w == "tt"]
         cells = ([f"{min(nums):.4g}", f"{typ[0]:.4g}" if len(typ) == 1 else "-",
                   f"{max(nums):.4g}"] if nums else ["not measured"] * 3)
-        st = "stretch" if r.get("stretch") else status.get(name, "not run")
-        about = r.get("about", name).replace("|", "/")
-        src = "M against E" if name in ("model_agreement", "model_residue_agreement") \
-            else SOURCE.get(bench, "E")
+        about = r.get("about", r["name"]).replace("|", "/")
         out.append(f"| {about} | {limit_text(r)} | " + " | ".join(cells)
-                   + f" | {unit} | {src} | {st} |")
+                   + f" | {x['unit']} | {x['view']} | {x['status']} |")
     return "\n".join(out)
+
+
+def power_by_corner(run: Path) -> str:
+    """The channel bench's power at every corner (the power row judges tt alone)."""
+    lines = ["| corner | power (mW) | of which the logic (mW) |", "|---|---|---|"]
+    with (run / "spec" / "values.csv").open() as f:
+        vals = {v["where"]: float(v["value"]) for v in csv.DictReader(f) if v["row"] == "power"}
+    for c in CORNERS:
+        figs = run / "spec" / "channel" / c / "command.log"
+        p = vals.get(c)
+        logic = "-"
+        if figs.is_file():
+            for line in figs.read_text().splitlines():
+                k, _, val = line.partition("=")
+                if k.strip() == "power_mw" and p is None:
+                    p = float(val)
+                if k.strip() == "p_logic_mw":
+                    logic = f"{float(val):.3f}"
+        lines.append(f"| {c} | {p:.3f} | {logic} |" if p is not None else f"| {c} | not run | - |")
+    return "\n".join(lines)
 
 
 def plots(run: Path) -> list[str]:
@@ -135,6 +128,7 @@ def plots(run: Path) -> list[str]:
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("run_dir", nargs="?", default="build/signoff/klastep")
+    ap.add_argument("--ota", default="build/signoff/ota", help="the drawn OTA's run folder")
     ap.add_argument("--run", required=True, help="the run that made the figures")
     args = ap.parse_args()
     run = ROOT / args.run_dir
@@ -147,7 +141,9 @@ def main():
     if missing:
         head += " Not drawn: " + "; ".join(missing) + "."
     text = (ROOT / "doc" / "datasheet.in.md").read_text()
-    text = text.replace("{{RUN}}", head).replace("{{ROWS}}", table(run))
+    text = (text.replace("{{RUN}}", head).replace("{{ROWS}}", table(run))
+            .replace("{{POWER}}", power_by_corner(run))
+            .replace("{{OTA}}", ota_table(ROOT / args.ota)))
     (ROOT / "doc" / "datasheet.md").write_text(text)
 
 

@@ -28,6 +28,16 @@ procedure below.
 | ovr | out | logic | over-range: \|N1\| >= 360 (input beyond about 0.83 Vref) or a clamped code |
 | n1[9:0], n2[9:0] | out | logic | the two steps' counts, two's complement; n1 from cycle 32, n2 with valid; the trim procedure reads them |
 
+## Integration
+
+| what | value |
+|---|---|
+| input's sampling load | Cs1, 1.5 pF a side, plus the feed-forward sum's x plate (0.1 pF), switched at 10 MHz: in each p1 (45 ns) the pin charges it from the DAC level the plate held (vrefp or vrefn), up to 1.6 pF x 0.75 V a cycle; about 67 kOhm a side as an average resistance, with kickback at each p1 edge. The 500 ohm source and the bootstrapped switch settle it to 16 bits in p1. |
+| reference's load | the same Cs1 from the other side: in each p2 the DAC connects each plate to vrefp or vrefn, up to 1.5 pF x 0.75 V a cycle (about 11 uA average a pin at most), settling within p2 |
+| supplies | vdd feeds the OTAs, the bias, the boost and bootstrap cells and every analog switch; vddd feeds the clock generator, the comparator's latch and the conversion logic (the standard cells, whose power the flow reports at 1.2 V); both are 1.08 to 1.32 V and equal at every corner of the benches |
+| drawn area | the OTA 197.4 um x 102.4 um (0.0202 mm2) and the CMFB 77.1 um x 48.9 um (0.0038 mm2), three of each in the channel (0.072 mm2); the rest of the channel (sampler, S/H core, comparator, clock generator, bias) is not yet drawn, so the macro's area is not known |
+| status words | met: the limit holds at every corner and seed run; missed: it does not somewhere; reported: a figure with no limit |
+
 ## Timing and the conversion frame
 
 One cycle is 100 ns. The logic changes its levels just after a rising clk; the clock generator
@@ -79,6 +89,15 @@ blocks from their schematics; S, schematic only; M, the real-number model with i
 from the same corner's block runs; RTL, the logic in Icarus; flow, the stock OpenROAD flow.
 
 {{ROWS}}
+
+Power at each corner (the channel bench, its three conversions averaged, with the logic's share
+from the flow at 1.2 V; the power row judges tt alone):
+
+{{POWER}}
+
+The drawn OTA and CMFB on their own (signoff/ota.toml, the same run):
+
+{{OTA}}
 
 ## Curves
 
