@@ -1,4 +1,4 @@
-Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed levels
+Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating, retimed levels and the late trk
 
 * clk 10 MHz, 200 ps edges, rising edges R(k) at 10 ns + k x 100 ns. The sequencer's levels change
 * 3 ns after R(k) (200 ps edges). run L(k) for k = 0..13: 0 1 1 1 0 1 0 0 1 1 0 0 0 0, so p1 and p2
@@ -7,7 +7,7 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed
 * Loads: the gates each output drives in the channel (cells/*.spice) at 1.3 fF/um of gate width
 * (sg13_lv, L = 0.13 um), times 1.5, plus 30 fF of wire, rounded up: p1 p2 100 fF, p1b 60, p2b 70,
 * p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60, rsti 60, rstib 50, trk 60, trkb 90,
-* hold 140, holdb 200 fF (hold also selects step 2's input).
+* hold 140, holdb 200 fF (hold also selects step 2's input), trk 60, trkb 40, trkd 40, trkdb 90 fF.
 * The retiming latches start defined (.ic, uic) at 0: no reset port.
 * Prints (all edges at vddd/2):
 *   gap_min_ns, gap_max_ns  non-overlap p1 fall -> p2 rise and p2 fall -> p1 rise, over all pairs
@@ -17,6 +17,7 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating and retimed
 *   dgap_min_ns             p1d fall -> p2 rise and p2d fall -> p1 rise (least; > 0: no overlap)
 *   cut_pulses              p1, p2, p1d, p2d, pc pulses shorter than 40 ns (must be 0)
 *   count_err               |pulses - 6| summed over p1, p2, p1d, p2d, pc (must be 0)
+*   trkd_delay_ns           trk fall -> trkd fall; trkd_rise_ns: trkd rise less trk rise
 *   lvl_after_p1_ns         least time from the last q1 fall to a level edge (rsti trk hold)
 *   lvl_before_p2_ns        least time from a level edge to the next q2 rise
 *   edge_max_ns             slowest 10-90 % edge of p1, p2 (rise and fall, first pulse)
@@ -31,7 +32,7 @@ Vtrk  trk_in  0 PWL(0n 0 113n 0 113.2n {vddd} 513n {vddd} 513.2n 0)
 Vhold hold_in 0 PWL(0n 0 513n 0 513.2n {vddd} 813n {vddd} 813.2n 0)
 
 Xdut clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b
-+ rsti rstib trk trkb hold holdb vddd vss clkgen
++ rsti rstib trk trkb hold holdb trkd trkdb vddd vss clkgen
 
 C1  p1    0 100f
 C2  p1b   0 60f
@@ -49,9 +50,11 @@ C13 q2b   0 60f
 C14 rsti  0 60f
 C15 rstib 0 50f
 C16 trk   0 60f
-C17 trkb  0 90f
+C17 trkb  0 40f
 C18 hold  0 140f
 C19 holdb 0 200f
+C20 trkd  0 40f
+C21 trkdb 0 90f
 
 * defined start of the retiming latches (all levels 0, run 0)
 .ic v(xdut.ram)=0 v(xdut.run_ab)={vddd} v(xdut.rbm)={vddd} v(xdut.run_b)=0 v(xdut.run_bb)={vddd}
@@ -59,7 +62,7 @@ C19 holdb 0 200f
 + v(xdut.hom)=0 v(holdb)={vddd} v(hold)=0
 
 .options method=gear reltol=1e-4
-.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk) v(hold)
+.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk) v(hold) v(trkd)
 
 .control
 set num_threads=1
@@ -70,7 +73,7 @@ let vh = v(vddd)[0] / 2
 let n = length(time)
 let tt = time
 * ---- edges of each signal at vh, interpolated: r_SIG, f_SIG (up to 40), nr_SIG, nf_SIG
-foreach sig p1 p2 pc p1d p2d q1 q2 rsti trk hold
+foreach sig p1 p2 pc p1d p2d q1 q2 rsti trk hold trkd
   let x = v($sig)
   let rr = vector(40) * 0
   let ff = vector(40) * 0
@@ -113,10 +116,10 @@ end
 * ---- for each b edge, b less the latest a edge before it (pairs closer than 20 ns): dmin, dmax in ns
 * 1: p1 fall -> p2 rise, 2: p2 fall -> p1 rise, 3: q1 fall -> q2 rise, 4: q2 fall -> q1 rise,
 * 5: p1 fall -> pc rise, 6: p1 fall -> p1d fall, 7: p2 fall -> p2d fall, 8: p1d fall -> p2 rise,
-* 9: p2d fall -> p1 rise, 10: pc fall -> p1 rise
-let dmin = vector(11) * 0 + 1e3
-let dmax = vector(11) * 0 - 1
-foreach code 1 2 3 4 5 6 7 8 9 10
+* 9: p2d fall -> p1 rise, 10: pc fall -> p1 rise, 11: trk fall -> trkd fall
+let dmin = vector(12) * 0 + 1e3
+let dmax = vector(12) * 0 - 1
+foreach code 1 2 3 4 5 6 7 8 9 10 11
   if $code = 1
     let a = f_p1
     let na = nf_p1
@@ -177,6 +180,12 @@ foreach code 1 2 3 4 5 6 7 8 9 10
     let b = r_p1
     let nb = nr_p1
   end
+  if $code = 11
+    let a = f_trk
+    let na = nf_trk
+    let b = f_trkd
+    let nb = nf_trkd
+  end
   let j = 0
   while j < nb
     let best = 1
@@ -226,12 +235,20 @@ if dmin[9] < dgap_min_ns
   let dgap_min_ns = dmin[9]
 end
 let pc_to_p1_ns = dmin[10]
+let trkd_delay_ns = dmin[11]
 let dmiss = 0
-foreach code 1 2 3 4 5 6 7 8 9 10
+foreach code 1 2 3 4 5 6 7 8 9 10 11
   if dmax[$code] < 0
     let dmiss = dmiss + 1
   end
 end
+* trkd rises with trk (either may lead by a gate): one pulse each
+if (nr_trk <> 1) or (nr_trkd <> 1) or (nf_trkd <> 1)
+  let dmiss = dmiss + 1
+end
+let rtrk = r_trk
+let rtrkd = r_trkd
+let trkd_rise_ns = 1e9 * (rtrkd[0] - rtrk[0])
 * ---- level edges: time from the latest q1 fall before, and to the next q2 rise after
 let lvl_after_p1_ns = 1e3
 let lvl_before_p2_ns = 1e3
@@ -318,6 +335,8 @@ print p1d_delay_min_ns
 print p1d_delay_max_ns
 print p2d_delay_min_ns
 print p2d_delay_max_ns
+print trkd_delay_ns
+print trkd_rise_ns
 print dgap_min_ns
 print cut_pulses
 print count_err

@@ -28,7 +28,7 @@ from klastep.ideal import G_IDEAL, VREF, convert  # noqa: E402
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 MODEL_FILES = ("klastep_model.sv", "klastep_sys.sv")
 STDCELL = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-TRIM_STEP = 0.004                 # S/H gain a trim code: Ct = 145 fF + 4 fF x code on Ch = 1 pF
+TRIM_STEP = 0.00471               # S/H gain a trim code: Ct = 139.0 fF + 4.71 fF x code on Ch = 1 pF
 SIM_TIMEOUT_S = 600
 
 

@@ -31,7 +31,7 @@ from klastep import ideal  # noqa: E402
 from klastep.trim import (CODES, NOMINAL_CODE, REPEATS, TrimError, design_gain,  # noqa: E402
                           estimate, pick_levels, repeat, scan_levels, tester_trim, trim_record)
 
-TRIM_STEP_REL = design_gain(9) / design_gain(8) - 1     # one code step, relative (0.34%)
+TRIM_STEP_REL = design_gain(9) / design_gain(8) - 1     # one code step, relative (0.40%)
 EXH_LEVELS = 512         # levels of the exhaustive search, one conversion each at every code
 EXH_SPAN = 0.7
 

@@ -1,61 +1,5 @@
-* clkgen: Klastep clock generator, on vddd. Own static CMOS gates from sg13_lv devices only
-* (94 transistors).
-*
-* Ports: clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc
-*        q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
-*   clk          10 MHz, 50 % duty: clk high = p1 (sample), clk low = p2 (integrate)
-*   run, rsti_in, trk_in, hold_in
-*                the sequencer's levels; they change a few ns after a rising clk edge
-*   p1, p2       non-overlapping phases (gap 2 to 4 ns), each with its complement (b)
-*   p1d, p2d     rise with p1, p2 and fall about 1 ns after them (bottom-plate sampling)
-*   pc           comparator clock: rises about 1.1 ns after p1 falls (before p2 rises), falls at
-*                the rising clk edge together with p2, well before p1 rises again
-*   q1, q2       free-running non-overlapping CMFB phases, the same timing as p1, p2, never gated (DR-6)
-*   rsti, rstib  the reset level, retimed, and its complement
-*   trk, hold (and complements)
-*                the levels, retimed; hold also selects step 2's input (the sequencer's
-*                sel_res equals hold in every window)
-*   vddd vss     digital supply and ground (NMOS bulks to vss, PMOS bulks to vddd)
-* Loads assumed (benches/clkgen.sp): the gates each output drives in the channel at 1.3 fF/um of
-* gate width (sg13_lv at L = 0.13 um, measured), times 1.5, plus 30 fF of wire, rounded up:
-* p1 p2 100 fF, p1b 60, p2b 70, p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60,
-* rsti 60, rstib 50, trk 60, trkb 90, hold 140, holdb 200 fF. Edges about 0.3 ns.
-*
-* Structure. A master non-overlap pair n1 (clk high) and n2 (clk low) from two cross-coupled NORs;
-* each NOR sees the other's output through two long-channel inverters (the gap). The phases are
-* the masters buffered (q1, q2: two inverters) or gated (p1 = NOR(q1b, run_ab), p2 = NOR(q2b,
-* rbm): the same inverter + gate depth, so p and q have the same timing); each complement is
-* one inverter from its true output. p1d = p1 OR (p1 through one long-channel inverter), i.e.
-* NAND(p1b, p1dlb): it follows the gated p1, so it is gated with it and cannot glitch when run
-* moves. The middle tap of the chain, s1a (n1 low for one slow stage, about 0.9 ns), ANDed with
-* clk low gives pce, which opens the retiming latches and, gated by run_b, is pc.
-* Latches are transmission gate + inverter; the A latch of run keeps its node with a weak
-* long-channel keeper, the others through a resistor from their true output (the gate overrides
-* either); each level latch's inverter is the complement driver and one more inverter the
-* true output.
-*
-* Timing (cycle k: rising clk edge R(k), falling edge F(k) = R(k) + 50 ns; the sequencer sets its
-* levels L(k) a few ns after R(k)):
-*   A latches (run -> run_ab, rsti, trk, hold) are transparent while pce is high, i.e. from
-*   about 1 ns after p1 falls at F(k) to R(k+1): they take L(k) there and hold it while clk is
-*   high. The B latch (run_ab -> run_b) is transparent while q1 is high (clk high of cycle k+1,
-*   from after p2d of cycle k has fallen) and holds while clk is low.
-*   p1, p1d of cycle k+1 (clk high from R(k+1)) are gated by run_ab = not L(k);
-*   p2, p2d, pc of cycle k+1 (clk low from F(k+1) to R(k+2)) are gated by run_b = L(k).
-*   So p1 and p2 of cycle k+1 both follow the run level set just after R(k); a phase is either
-*   whole or absent: run_ab changes only while q1 and p1 are low (p1d follows p1 and needs no
-*   further care), run_b only while q2, p2 and pc are low and after p2d has fallen.
-*   rsti, trk, hold change about 1.4 ns (tt; 1.25 to 2.15 ns over the corners) after p1 of
-*   cycle k falls, after p1d has fallen (by 0.3 ns or more) and 0.3 ns or more before p2 rises,
-*   i.e. between phases while clk is low; then they hold a whole cycle: L(k)
-*   is in force from F(k) + 1.4 ns to F(k+1) + 1.4 ns, i.e. through p2 of cycle k and p1 of cycle
-*   k+1 (p2 of cycle k+1 already sees L(k+1)). The timing is the brief's (captured at the falling
-*   edge of cycle k).
-*   Start-up: the latches have no reset (no reset port). With run low, run_ab is high after the
-*   first clk-low half and run_b low after the following clk-high half; from then on every gated
-*   phase is low. Benches start the latches defined: .ic on their nodes with tran ... uic.
-
-.subckt clkgen clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb vddd vss
+* clkgen: Klastep clock generator on vddd, own static CMOS gates from sg13_lv devices
+.subckt clkgen clk run rsti_in trk_in hold_in p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb hold holdb trkd trkdb vddd vss
 *
 * ---- clock input: clk itself drives n2's NOR; ckb = not clk
 * W/L 0.5u/0.13u, 1u/0.13u: drives n1's NOR and the pce NAND (about 5 fF)
@@ -212,6 +156,20 @@ XMP_trkb trkb trm vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMN_trk trk trkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_trk trk trkb vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 XRK_trk trm trk vss rhigh w=0.5u l=34u
+* ---- trkd = trk OR trk delayed = NAND(trkb, trkdlb): rises with trk, falls about 1 ns after it,
+* so resh's track switches open after its OTA-side clamp (bottom-plate sampling), as p1d follows p1
+* W/L 0.15u/1u NMOS, 0.15u/1u PMOS: trkdlb = trk delayed and inverted, as p1dlb
+XMN_trkdl trkdlb trk vss vss sg13_lv_nmos w=0.15u l=1u ng=1
+XMP_trkdl trkdlb trk vddd vddd sg13_lv_pmos w=0.15u l=1u ng=1
+* W/L 1.2u/0.13u NMOS (series, trkdlb's next to the output), 1u/0.13u PMOS (parallel): trkd 40 fF
+* (the boost cell's input and trkdb's inverter)
+XMNA_trkd trkd trkdlb trkd_x vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMNB_trkd trkd_x trkb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMPA_trkd trkd trkdlb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+XMPB_trkd trkd trkb vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1
+* W/L 1.2u/2.4u: trkdb 90 fF (the track PMOS gates and the boost cell's phb)
+XMN_trkdb trkdb trkd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMP_trkdb trkdb trkd vddd vddd sg13_lv_pmos w=2.4u l=0.13u ng=1
 * hold: holdb 200 fF (W/L 2.5u/5u), hold 140 fF (2u/4u); hold also drives the step-2 select of
 * the sampler (the sequencer's sel_res equals hold in every window), so it has no latch of its own
 XMN_ta_hold hom pce hold_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1

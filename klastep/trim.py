@@ -1,7 +1,8 @@
 """Residue gain trim of Klastep: the chooser of the 4-bit code.
 
-The residue sample-and-hold has gain 1 + Ct / Ch with Ct = 145 fF + code x 4 fF and Ch = 1 pF
-(architecture, "Blocks"): code 8 gives the ideal 1.177, one step is about 0.34% of it. The chooser
+The residue sample-and-hold has gain 1 + Ct / Ch with Ct = 139.0 fF + code x 4.71 fF and Ch = 1 pF
+(architecture, "Blocks"): code 8 gives 1.1767 by the capacitors and 1.1770 as the resh deck
+measures it at tt, the ideal 1.177; one step is 0.4% of it. The chooser
 takes the residue path's gain error measured at one code and the sample-and-hold's own gain at
 every code, and returns the code whose predicted path error is smallest:
 
@@ -28,8 +29,8 @@ from klastep import ideal
 CODES = 16
 NOMINAL_CODE = 8
 CH_FF = 1000.0
-CT0_FF = 145.0
-CT_STEP_FF = 4.0
+CT0_FF = 139.0
+CT_STEP_FF = 4.71
 
 
 class TrimError(ValueError):
@@ -93,7 +94,7 @@ def choose(err_at_ref: float, sh_gains, ref_code: int = NOMINAL_CODE) -> Choice:
 # the fit of the scan gives the channel's offset and input gain, which place the levels of the
 # second pass where the ideal |v2| is largest; each of those is converted REPEATS times.
 # 64 + 16 x 24 = 448 conversions, 2.9 ms on a tester: with 36 uV of input noise, 16 x 12 left
-# the estimate's scatter at 0.16% (half a step is 0.17%), 16 x 24 at 0.11%.
+# the estimate's scatter at 0.16% (half of the first design's 0.34% step), 16 x 24 at 0.11%.
 
 TESTER_VDD = 1.2
 TESTER_TEMP = 27.0

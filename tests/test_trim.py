@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from klastep.trim import CODES, TrimError, choose, design_gain
+from klastep.trim import CH_FF, CODES, CT_STEP_FF, TrimError, choose, design_gain
 
 
 def gains(scale=1.0):
@@ -19,7 +19,7 @@ def test_ideal_gains_keep_nominal_code():
 @pytest.mark.parametrize("err", [-0.015, -0.006, -0.002, 0.0023, 0.009, 0.014])
 def test_choice_is_within_half_a_step(err):
     c = choose(err, gains())
-    step = 4e-3 / design_gain(8)
+    step = CT_STEP_FF / CH_FF / design_gain(8)
     assert abs(c.predicted_err) <= step / 2 + 1e-12
     # the chosen code's prediction is the smallest of all codes
     assert all(abs(c.predicted_err) <= abs(p) for p in c.predicted)
@@ -103,10 +103,10 @@ def procedure(convert):
                                        (design_gain(8) / design_gain(10) - 1, 10), (0.0, 8)])
 def test_procedure_gives_e_back_and_the_code(err, code):
     t = procedure(part(err, offset=0.0011, gain=0.002, comp=0.006))
-    # one step is 0.34%: a factor of 2 or a swapped sign misses by 0.8% or more
+    # one step is 0.4%: a factor of 2 or a swapped sign misses by 0.8% or more
     assert abs(t.err_before - err) < 0.0025
     assert t.code == code
-    assert abs(t.err_after) <= 4e-3 / design_gain(8) / 2 + 1e-12
+    assert abs(t.err_after) <= CT_STEP_FF / CH_FF / design_gain(8) / 2 + 1e-12
 
 
 def test_noise_free_fit_on_many_levels_is_tight():
@@ -134,7 +134,7 @@ def test_picked_levels_have_large_residue_of_both_signs():
 
 def test_chooser_picks_least_magnitude_in_both_orders():
     # e between two codes, nearer the upper one (+) or the lower (-): unequal, both orders
-    step = 4e-3 / design_gain(8)
+    step = CT_STEP_FF / CH_FF / design_gain(8)
     for err, code in ((-0.3 * step, 8), (-0.7 * step, 9), (0.3 * step, 8), (0.7 * step, 7)):
         assert choose(err, gains()).code == code
 

@@ -60,7 +60,7 @@ the design review):
    of a level's other conversions standing in for its own (noise moves n2 and D alike); the same
    fit on the ideal arithmetic at the measured offset, gain and noise gives the method's own
    bias, which is removed. The n2 coefficient gives the residue gain error e at code 8.
-4. The code whose design gain (0.34% a step) best cancels e; a JSON trim record is written:
+4. The code whose design gain (0.4% a step) best cancels e; a JSON trim record is written:
    corner, seed, conditions, the levels, the code, e before and predicted after.
 
 Refused with a clear error (TrimError), nothing written: fewer than 8 levels or 4 repeats, a

@@ -117,6 +117,37 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
 
 ## Comparator and clock generator (cells/comp.spice, clkgen.spice)
 
+How the clock generator works. A master non-overlap pair n1 (clk high) and n2 (clk low) comes
+from two cross-coupled NORs, each seeing the other's output through two long-channel inverters
+(the gap). The phases are the masters buffered (q1, q2: two inverters) or gated (p1 = NOR(q1b,
+run_ab), p2 = NOR(q2b, rbm)), with the same depth, so p and q have the same timing; each
+complement is one inverter from its true output. p1d is p1 OR p1 through one long-channel
+inverter (NAND(p1b, p1dlb)), so it follows the gated p1 and cannot glitch when run moves; p2d
+the same; trkd is made from trk the same way, so resh's track switches open about 1 ns after its
+OTA-side clamp (1.03 ns at tt, 0.92 ns at ff_hot, 1.29 ns at ss_cold; clkgen bench, dev runs).
+The chain's middle tap s1a (n1 low for one slow stage, about 0.9 ns) ANDed with clk low gives pce,
+which opens the retiming latches and, gated by run_b, is pc. Latches are a transmission gate and
+an inverter; the A latch of run keeps its node with a weak long-channel keeper, the others through
+a resistor from their true output, which the gate overrides; a level latch's inverter drives the
+complement and one more inverter the true output. The latches have no reset: with run low,
+run_ab is high after the first clk-low half and run_b low after the next clk-high half, and
+benches start the latches defined (.ic with tran uic).
+
+Timing, with R(k) the rising clk edge of cycle k and F(k) = R(k) + 50 ns; the sequencer sets its
+levels L(k) a few ns after R(k). The A latches (run to run_ab, rsti, trk, hold) are transparent
+while pce is high, from about 1 ns after p1 falls at F(k) to R(k+1), and hold L(k) while clk is
+high. The B latch (run_ab to run_b) is transparent while q1 is high and holds while clk is low.
+p1 and p1d of cycle k+1 are gated by run_ab = not L(k), p2, p2d and pc of cycle k+1 by run_b =
+L(k), so both phases of cycle k+1 follow the run level set just after R(k) and each phase is whole
+or absent. rsti, trk and hold change about 1.4 ns after p1 of cycle k falls (1.25 to 2.15 ns over
+the corners), after p1d has fallen and 0.3 ns or more before p2 rises, and then hold a whole
+cycle: L(k) is in force from F(k) + 1.4 ns to F(k+1) + 1.4 ns.
+
+The loads the clkgen bench gives each output are the gates it drives in the channel at 1.3 fF/um
+of gate width (sg13_lv at L = 0.13 um), times 1.5, plus 30 fF of wire, rounded up: p1 p2 100 fF,
+p1b 60, p2b 70, p1d p2d 40, p1db p2db 50, pc 50, q1 q2 40, q1b q2b 60, rsti 60, rstib 50, trk 60,
+trkb 40, trkd 40, trkdb 90, hold 140, holdb 200 fF; edges about 0.3 ns.
+
 - **The comparator remembered its previous decision.** The NAND latch wired straight to the
   StrongARM's outputs loaded them differently with the stored state (channel and overlap charge):
   a 1 mV input after a -50 mV decision came out wrong. Fix: the StrongARM outputs see only small
@@ -159,6 +190,23 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   modulator (452 transistors; dev runs of the clock bench).
 
 ## Channel (cells/integrator.spice, modulator.spice, klastep.spice)
+
+How the levels above the leaves are wired. Signs, normalised to Vref: v1 = v(v1p) - v(v1n) +=
+0.5 (x - d), v2 = v(v2p) - v(v2n) += 0.5 v1. The integrator cell puts Ci from its outn pin to
+sump, so charge Cs (x - dref) into sump moves its outn pin up: each integrator's outp pin is wired
+to the negative net (v1n, v2n). The boosted lines (R3-3, cells/boost.spice, fixed level vcm) p1h,
+p2h and rsth are p1d, p2d and rsti at about vdd + 0.22 V at ss_cold (1.30 V), for int2_in, ffsum
+and both integrators' output shorts; the integrators take rsti itself for their OTA's rst and
+summing-node switches. rsth boosts on each rising edge of rsti: the sequencer holds rst_int low
+until rst_n is released and raises it again for every reset window, and through a long idle the
+line may sag by leakage while the OTA's rst and the summing-node switches, on rsti, keep Ci
+cleared. The lowest level those switches meet is 0.175 V (the ffsum x plate closing on xp left at
+vrefn, and floating plates kicked below their range when a phase ends), so each line stays under
+0.175 V + vdd + 0.1 V, and k = cb / (cb + load) of about 0.8 keeps that at every supply. The
+CMFBs take q1 and q2 from the clock generator and their complements from two inverters in the
+modulator (below). In the macro, hold also selects step 2's input: the sequencer's sel_res equals
+hold in every window. The clock generator's early trk drives resh's OTA-side clamp and its late
+trkd the track switches (residue sample-and-hold, below).
 
 - **The integrators' differential reset left the previous state behind.** With the outputs
   shorted and the summing nodes at vcmi the OTA ran open loop and drove its Miller state into the
