@@ -1,15 +1,13 @@
 Klastep resh: held error, droop from an operating point and from power-up, gain at every trim code, settling into step 2's load
-* The S/H from bias, CMFB phases free-running at 10 MHz, an ideal held input of 0.4 V differential
-* at vcm, code 8 but in the sweep. Cycle c starts at c x 100 ns and p1 ends 49.7 ns into it; a level
-* window W(c) starts 51.4 ns into cycle c, as the clock generator applies the levels after p1
-* falls, and trkd falls tdl after trk (the least delay of the clock generator over the corners).
+* Cycle c starts at c x 100 ns; p1 ends 49.7 ns into it and a level window W(c) starts 51.4 ns
+* into it, as the clock generator applies the levels; trkd falls tdl after trk, under the clock
+* generator's least delay (0.92 ns, ff_hot). Input 0.4 V differential at vcm; code 8 but in the
+* sweep.
 *   trk W(4), gap W(5), hold W(6)..W(38): droop from the first p1 of hold (cycle 7) to cycle 39
-*   trk W(39), gap W(40); trk W(41) on -0.4 V, gap W(42): the held sample, each gap with the
-*     track switches closed again from 100 to 140 ns into its cycle (below)
-*   code j = 0..15: trk W(43 + 2j), hold W(44 + 2j) (no gap), gain at the end of cycle 45 + 2j's p1
-* Load as in step 2: a side's Cs1 + ffsum x cap (1.6 pF, cap_cmim, far plate at vcmi) joins the
-* output in each p1 of hold and goes to vrefp / vrefn in p2, so every p1 starts with a kick;
-* ideal 200 Ohm switches stand for the sampler's.
+*   trk W(39), gap W(40); trk W(41) on -0.4 V, gap W(42): the held sample
+*   code j = 0..15: trk W(43 + 2j), hold W(44 + 2j), gain at the end of cycle 45 + 2j's p1
+* Load as in step 2: Cs1 + ffsum x cap (1.6 pF a side, far plate at vcmi) on the output in each
+* p1 of hold, at vrefp / vrefn in p2, behind ideal 200 Ohm switches.
 .include cells/resh.spice
 
 .param tdl=0.8e-9
@@ -123,14 +121,12 @@ let ctot = (chp + ctp + cup + chn + ctn + cun) / 2
 let qd = chp * (v(xr.gn) - v(xr.hp)) + ctp * (v(xr.gn) - v(xr.c0p)) + cup * (v(xr.u3p) - v(xr.c0p))
 let qd = qd - chn * (v(xr.gp) - v(xr.hn)) - ctn * (v(xr.gp) - v(xr.c0n)) - cun * (v(xr.u3n) - v(xr.c0n))
 let vgd = v(xr.gn) - v(xr.gp)
-* Once trk falls the top nodes float, and part of their charge sits on their own capacitance (the
-* OTA's input, switches), which the sum leaves out: 0.2 pF a side against 1.2 pF, so 16 mV of step
-* from the track switches would read as 3 mV. With the track switches closed again the bottom
-* plates are back at the input and the top nodes within a fraction of a mV of their tracked level,
-* so the sum holds; the step between the gap and that instant gives the top nodes' capacitance.
-* The OTA, in reset through the gap, moves its output common mode, which its drawn input couplings
-* (unequal on the two inputs) bring to the top nodes as an offset: the held error is the part of
-* the change that turns with the input's sign, the offset the part that does not.
+* The sum leaves out the top nodes' own capacitance (OTA input, switches), which holds part of
+* their charge while they float: each gap closes the track switches again from 100 to 140 ns into
+* its cycle, so the bottom plates are back at the input and the top nodes near their tracked level,
+* and the step between the two instants gives that capacitance. The part of the change that turns
+* with the input's sign is the held error, the rest an offset ("Klastep design notes", "Residue
+* sample-and-hold").
 let hsum = 0
 let hdif = 0
 let cpar = 0

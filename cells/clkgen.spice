@@ -148,7 +148,7 @@ XMP_rstib rstib rsm vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1
 XMN_rsti rsti rstib vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMP_rsti rsti rstib vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1
 XRK_rst rsm rsti vss rhigh w=0.5u l=34u
-* trk: trkb 90 fF (W/L 1.2u/2.4u), trk 60 fF (1u/2u)
+* trk: trkb 40 fF (W/L 1.2u/2.4u, as when it drove the track PMOS gates), trk 60 fF (1u/2u)
 XMN_ta_trk trm pce trk_in vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP_ta_trk trm pceb trk_in vddd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMN_trkb trkb trm vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1

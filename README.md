@@ -43,7 +43,7 @@ counted in the power row. Missed, and on signoff/pending with their reasons: the
 ss_cold (+0.84%, from a fit that amplifies a millivolt of step 1's pattern error; three attempts
 in doc/attempts/residue.md), the model's residue gain against that noisy transistor figure, the
 trim estimate's half-step yield (DR-4), the input noise at ff_hot (three attempts in
-doc/attempts/noise.md), the device budget (452 of 450), a crossing's gate stress and CI's time.
+doc/attempts/noise.md), the device budget (488 of 450), a crossing's gate stress and CI's time.
 The datasheet is doc/datasheet.md. Dev runs (`signoff sim`) are named in doc/design-notes.md and
 doc/design_review.rst.
 

@@ -1,7 +1,7 @@
 # Klastep design notes
 
-Each design failure met while building the channel: what went wrong, why, and the fix. Newest
-last within each block.
+Each design failure met while building the channel: what went wrong, why, and the fix, newest
+last within each block; where a block's cell leaves it out, its section opens with how it works.
 
 Runs named here: "CI run" is the clean-clone run of `.ci/run` on commit 786de40 (2026-12-21,
 doc/ci-tally.md), unless an earlier one is named; "dev run" is `signoff sim signoff/klastep.toml
@@ -262,6 +262,74 @@ trkd the track switches (residue sample-and-hold, below).
   three inputs in one transient, aborting each conversion by rst_n after the flip; the reset
   residue above gave N1 = 103, 107, 113 where 103, 105, 105 belonged, and a fit of -190%. Fix:
   each input in its own transient from power-up, run side by side.
+
+## Residue sample-and-hold (cells/resh.spice, benches/resh.sp)
+
+How it works. A flip-around S/H on its own ota and cmfb: Ch = 1 pF a side, Ch_p (sampling inp)
+hanging from the OTA's inn and flipping to outp; gain = 1 + Ct/Ch with Ct a fixed 139.0 fF and
+1, 2, 4, 8 units of 4.71 fF on the trim bits, code 8 giving 1.177. In trk the OTA's inputs are
+held at vcmi (on the early trk) and Ch, Ct and the selected units track the input (on the late
+trkd, about 1 ns later), while the OTA is in reset (rst on holdb, outputs shorted). When trk falls
+the clamp opens first, so the top nodes float before the track switches open and their channel
+charge lands on the bottom plates, not in the sample (bottom-plate sampling, R4-2). Through the gap
+every switch is open; in hold Ch flips across the OTA and Ct's bottom plates go to vcm. From the
+end of hold until trk rises again a NOR latch (set by trk, reset by hold) holds the OTA inputs at
+vcmi through two series NMOS, so they do not float between conversions, and keeps them free
+through the gap. A unit's bottom plate sits on Ct's; its top plate goes to the OTA input when its
+bit is set and to vcmi when it is clear (R4-3), both switches plain NMOS since they pass only
+vcmi's level, the bits' complements from four inverters. Track and flip pass 0.25 to 0.85 V:
+their NMOS gates are boosted copies of trkd and hold from two boost cells on vcm (about vdd +
+0.22 V at ss_cold: Ch's floating bottom plate is kicked to about 0.17 V when a phase ends, and
+the line stays within that + vdd + 0.1 V), with PMOS in parallel for the top of the range (R3-3,
+R3-10). The output short acts only through the long track and idle phases and stays a
+transmission gate on the plain phases. Capacitor sides come from C = 1.5 fF/um^2 x area + 0.04
+fF/um x perimeter, and the units are separate instances, each with its own mismatch draw.
+
+The resh deck reads the sample as the top nodes' differential charge, the sum of C (v(top) -
+v(bottom)) over Ch, Ct and the selected units, which is what the flip transfers. In each of two
+gaps (inputs +0.4 V and -0.4 V) the deck closes the track switches once more without the clamp:
+the bottom plates return to the input, the floating top nodes keep their charge, and the sum is
+read there against its value just before trk fell. The held error is the part of that change
+which turns with the input's sign; the part that does not is an offset (held_offset_mv). With
+the track switches opened 1.2 ns before the clamp instead of 0.8 ns after it, the same reading
+gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
+
+- **The held sample read in the gap or in hold was not the charge the switches left.** Read in
+  the gap, the sum gave +0.66% at tt: once the clamp opens, the track switches' step (12.7 mV
+  differential on the top nodes at tt) leaves part of the charge on the top nodes' own
+  capacitance, the OTA's input and the switches, about 0.24 pF a side, which the sum leaves out.
+  Read in hold, it gave +0.07%: the drawn OTA couples its inn to outn by 1.54 fF and its inp to
+  outn by 0.07 fF, which acts as feedback capacitance, a gain and not a sample error. Fix: the
+  sample read with the track switches closed again in the gap, where the top nodes are within
+  0.2 mV of their tracked level, their own capacitance taken from the step between the gap and
+  that instant (0.23 to 0.24 pF; the deck prints it). Current probes in series with the clamps and
+  the unit switches (a copy of the cell) confirmed that less than 0.05 mV crossed into the top
+  nodes at tt and ss_cold (dev runs, before commit 5583cc3).
+- **The held error read +0.068% at ss_cold (limit 0.05%), and the OTA inputs floated between
+  conversions.** With the clamp on trk alone, the OTA inputs floated from the end of hold to the
+  next trk; at an operating point they rested at 0.84 V at ff_hot and 0.71 V at ss_cold, where
+  the input pair is off and the S/H's output common mode, in reset, sat at 1.06 to 1.08 V. At
+  ss_cold the top nodes' common mode moved at trk's fall and the output common mode with it (1.06
+  to 0.88 V over the gap); the drawn OTA's unequal input couplings (inn to outn 1.54 fF against
+  0.07 fF for inp, cmc to inp 0.77 fF against 0.04 fF for inn) brought that onto the top nodes as
+  0.27 mV. The same deck with the schematic OTA read -0.0005%, and with the input reversed the
+  change was the same 0.28 mV, an offset. The next trk also dumped the floating inputs' level
+  onto vcmi through the clamp: +95 mV at ff_hot, settling over about 1.5 us (dev runs before
+  commit 5583cc3). Fixes: the idle clamp above (12 devices), which holds the OTA inputs as they
+  were held before; the output common mode is then near vcm at ss_cold (0.50 to 0.53 V 0.44 us
+  after the start) and vcmi takes +48 mV at ff_hot from an operating point, the rest from the
+  bottom plates, which float in idle as before. The held error is the part that turns with the
+  input's sign, the offset printed beside it, which the residue gain (a slope over two held
+  residues) does not see: -0.0018% and -0.0003 mV at ss_cold (dev runs, commit 5583cc3).
+- **Code 8 read 1.1773 at tt with Ct at 139.3 fF**, the capacitors' 1.1770 plus the drawn OTA's
+  input coupling. Fix: Ct 139.0 fF (9.575 um square): 1.1770 at tt, 1.1767 to 1.1770 over the
+  corners (dev runs, commit 5583cc3).
+- **Open: the droop from an operating point is the S/H's common mode settling.** Started from an
+  operating point the SC CMFB holds no common mode (its capacitors are open at DC), and the S/H's
+  output common mode, in reset until hold, sits at 0.02 V at tt; in the first hold it comes to
+  vcm over about 1.5 us, and the drawn OTA's unequal couplings turn that into 0.08 mV (ss_cold) to
+  0.39 mV (ff_hot) of differential drift over the 3.2 us, against at most 0.08 mV from power-up
+  (dev runs, commit 5583cc3). The row (1 mV) is met at every corner.
 
 ## Residue path
 
