@@ -73,6 +73,11 @@ the design review):
 4. The code whose design gain (0.4% a step) best cancels e; a JSON trim record is written:
    corner, seed, conditions, the levels, the code, e before and predicted after.
 
+The trim's range and step: the S/H's gain 1 + Ct/Ch with Ct = 139.0 fF fixed and 1, 2, 4 and 8
+units of 4.71 fF on the bits (each unit its own capacitor, an unselected one tied to vcmi), on
+Ch = 1 pF: 1.139 at code 0, 1.177 at code 8, 1.210 at code 15, so -3.2% to +2.8% about the ideal
+1.1770 in steps of 0.39 to 0.42% (the resh rows below give the steps at every corner).
+
 Refused with a clear error (TrimError), nothing written: fewer than 8 levels or 4 repeats, a
 non-finite value, a level beyond full scale, a conversion with ovr or a saturated count, a count
 outside the read-out, a code that n1 and n2 do not give, a missing field, too little spread of
