@@ -15,7 +15,7 @@ Klastep stability: OTA loop gains (Middlebrook double injection) in INT1, INT2 a
 *   INT1 integrating: Cs1 1.5 pF to the DAC side (AC ground), Ci1 3 pF, load Cs2 0.4 + ffsum 0.2 pF
 *   INT2 in cycle 31: Ci2 0.8 pF (Cs2 open), load resh tracking Ch 1 pF + Ct 177 fF through the
 *        track TG, + ffsum 0.1 pF
-*   resh holding: Ch 1 pF through the flip TG, Ct (code 8) and the unselected units to vcm,
+*   resh holding: Ch 1 pF through the flip TG, Ct and the code's units (code 8) to vcm,
 *        load Cs1 1.5 pF + ffsum 0.1 pF
 
 Vdd vdd 0 {vdd}
@@ -71,17 +71,18 @@ XNR2A x2p lo x2n vss sg13_lv_nmos w=10u l=0.13u
 XNR2B s2p lo vcmi vss sg13_lv_nmos w=4u l=0.13u
 XNR2C s2n lo vcmi vss sg13_lv_nmos w=4u l=0.13u
 * resh tracking: track switch (as in resh.spice: boosted NMOS, PMOS beside it) into Ch 1 pF and
-* Ct 145 + 32 fF, top plates at vcmi
+* Ct 139 fF + the code's units (8 x 4.71 fF at code 8, here as one 37.7 fF capacitor), top
+* plates at vcmi
 XNT2A h2p hb x2p vss sg13_lv_nmos w=3u l=0.13u
 XPT2A h2p lo x2p vdd sg13_lv_pmos w=6u l=0.13u
 XNT2B h2n hb x2n vss sg13_lv_nmos w=3u l=0.13u
 XPT2B h2n lo x2n vdd sg13_lv_pmos w=6u l=0.13u
 XCH2A vcmi h2p cap_cmim w=25.765u l=25.765u
 XCH2B vcmi h2n cap_cmim w=25.765u l=25.765u
-XCT2A vcmi h2p cap_cmim w=9.78u l=9.78u
-XCT2B vcmi h2n cap_cmim w=9.78u l=9.78u
-XCU2A vcmi h2p cap_cmim w=4.565u l=4.565u
-XCU2B vcmi h2n cap_cmim w=4.565u l=4.565u
+XCT2A vcmi h2p cap_cmim w=9.575u l=9.575u
+XCT2B vcmi h2n cap_cmim w=9.575u l=9.575u
+XCU2A vcmi h2p cap_cmim w=4.96u l=4.96u
+XCU2B vcmi h2n cap_cmim w=4.96u l=4.96u
 * ffsum v2 cap 0.1 pF (8.11u square)
 XCL2A x2p vss cap_cmim w=8.11u l=8.11u
 XCL2B x2n vss cap_cmim w=8.11u l=8.11u
@@ -111,17 +112,12 @@ XNH3A h3p hb x3p vss sg13_lv_nmos w=8u l=0.13u
 XPH3A h3p lo x3p vdd sg13_lv_pmos w=16u l=0.13u
 XNH3B h3n hb x3n vss sg13_lv_nmos w=8u l=0.13u
 XPH3B h3n lo x3n vdd sg13_lv_pmos w=16u l=0.13u
-* Ct 145 fF + trim units 4/8/16/32 fF, bottom plates at vcm in hold
-XCT3A g3n vcm cap_cmim w=9.78u l=9.78u
-XCT3B g3p vcm cap_cmim w=9.78u l=9.78u
-XCU30A g3n vcm cap_cmim w=1.58u l=1.58u
-XCU30B g3p vcm cap_cmim w=1.58u l=1.58u
-XCU31A g3n vcm cap_cmim w=2.255u l=2.255u
-XCU31B g3p vcm cap_cmim w=2.255u l=2.255u
-XCU32A g3n vcm cap_cmim w=3.215u l=3.215u
-XCU32B g3p vcm cap_cmim w=3.215u l=3.215u
-XCU33A g3n vcm cap_cmim w=4.565u l=4.565u
-XCU33B g3p vcm cap_cmim w=4.565u l=4.565u
+* Ct 139 fF + the code's units (8 x 4.71 fF at code 8, as one 37.7 fF capacitor), bottom plates
+* at vcm in hold; the unselected units hang on vcmi, not on the OTA's input
+XCT3A g3n vcm cap_cmim w=9.575u l=9.575u
+XCT3B g3p vcm cap_cmim w=9.575u l=9.575u
+XCU3A g3n vcm cap_cmim w=4.96u l=4.96u
+XCU3B g3p vcm cap_cmim w=4.96u l=4.96u
 * load: step-2 Cs1 1.5 pF + ffsum x 0.1 pF = 1.6 pF (32.6u square)
 XCL3A x3p vss cap_cmim w=32.6u l=32.6u
 XCL3B x3n vss cap_cmim w=32.6u l=32.6u
