@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 CROSSINGS = ("ss_cold_pfast", "ff_hot_lv_pslow", "ff_hot_lv_pfast", "ss_hot_hv")
 BLOCK_BENCHES = ("ota_dc", "stability", "settling", "reset", "switches", "comp", "clkgen",
-                 "bootsw")
+                 "bootsw", "resh")
 SWEEPS = {
     # name: (configuration, [(bench, corner)], extra arguments, title)
     "residue": ("signoff/klastep.toml", [("residue", c) for c in CORNERS], ["--samples", "10"],
