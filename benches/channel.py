@@ -1,19 +1,4 @@
-"""Channel bench: the whole channel on transistors, logic in d_cosim, after trim, back to back.
-
-Inputs -70%, 0 and +70% of full scale (x = -0.56, 0, +0.56 Vref) at the corner's supply and
-temperature, with start held high as the macro runs: -70% then 0 back to back in one transient,
-+70% in another (both from power-up with 0.6 us of idle; the start-up bench holds 5 us, DR-6).
-The trim code comes from the residue procedure at 1.2 V, 27 C with the corner's process
-(benches/residue.py) and is held here; the demo uses code 8.
-
-Prints offset_lsb (code at 0 less 8192), gain_err_pct (codes at +-70% against the ideal 0.84 V
-span), power_mw (every bench source averaged over the three conversions, plus the logic's power
-from the stock flow at the typical Liberty corner with a conversion's activity: in these
-transients the logic runs as RTL and draws nothing, R2-2), memory_lsb (R3-9: 1.82 LSB a mV of
-v1 plus 0.126 LSB a mV of v2 left at the end of the reset before the 0 conversion's step 1),
-peak_v2_step2 (DR-2), sum_cm_dev_mv (DR-1), the codes, the trim code and the power's parts; then the real-number model at this
-corner's block parameters (model.extract) converts the same inputs back to back with the same
-trim code, noise off: model_code_* and model_diff_lsb (the largest code difference).
+"""Channel bench: the whole channel on transistors after its own trim search, back to back.
 
 `python3 benches/channel.py --demo X` converts x = X Vref once at tt outside signoff.
 """
@@ -29,10 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from klastep_tb import (CONV_CYCLES, ROOT, T_CYCLE, T_FIRST, VREF, BenchError,  # noqa: E402
                         Segment, conversion_deck, corner_from_env, demo_corner, main_guard,
-                        meas_bits, need, run_deck, run_parallel, word_from)
+                        meas_bits, need, run_deck, word_from)
 from klastep.ideal import LSB_V, convert  # noqa: E402
 from klastep.trim import NOMINAL_CODE  # noqa: E402
-from residue import search_jobs, search_result  # noqa: E402
+from residue import print_search, search  # noqa: E402
 from flow import ReportError, logic_power_mw, make_flow  # noqa: E402
 from model import extract  # noqa: E402
 from model.run import ModelError, convert as model_convert  # noqa: E402
@@ -156,19 +141,18 @@ def main():
         demo(args.demo)
         return
     c = corner_from_env()
-    # the model's block runs at this corner, beside the transistor runs
-    from concurrent.futures import ThreadPoolExecutor
-    ex = ThreadPoolExecutor(max_workers=1)
-    f_params = ex.submit(extract.corner_params, c.workdir, c)
-    trim = search_result(c, run_parallel(c, search_jobs(c), shared=True))[2].code
-    fa, fb = run_parallel(c, [conversion(XS[0:2], trim, "conv_m70_0", c),
-                              conversion(XS[2:3], trim, "conv_p70", c)])
+    # the trim search at 1.2 V, 27 C for the corner's process, the residue bench's own functions
+    # run here: its code is held at the corner
+    srch = search(c)
+    trim = srch.choice.code
+    fa, fb = [run_deck(c, *conversion(xs, trim, name, c))
+              for xs, name in ((XS[0:2], "conv_m70_0"), (XS[2:3], "conv_p70"))]
     res = [read(fa, c, 0), read(fa, c, 1), read(fb, c, 0)]
     codes = [r[0] for r in res]
     power = {s: sum(r[1][s] for r in res) / 3 for s in SOURCES}
     power["logic"] = logic_power_w()
     span = (codes[2] - codes[0]) * LSB_V
-    print(f"trim_code = {trim}")
+    print_search(srch)
     print(f"code_m70 = {codes[0]}")
     print(f"code_0 = {codes[1]}")
     print(f"code_p70 = {codes[2]}")
@@ -182,9 +166,9 @@ def main():
     print(f"peak_v2_step2 = {max(r[2] for r in res):.4f}")
     print(f"sum_cm_dev_mv = {max(r[3] for r in res) * 1e3:.3f}")
     print(f"memory_lsb = {res[1][4]:.4f}")
-    # the model at this corner's block parameters, the same inputs, back to back as here
-    params = f_params.result()
-    ex.shutdown()
+    # the model at this corner's block parameters (its block runs, after the transistor runs),
+    # the same inputs, back to back as here
+    params = extract.corner_params(c.workdir, c)
     seed = int(c.seed) if c.seed.strip() else 0
     try:
         mod = [m.code for xs in (XS[0:2], XS[2:3])

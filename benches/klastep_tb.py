@@ -18,10 +18,8 @@ time step at most 2.5 ns; trap gave the same codes as gear at tt and a quarter l
 evaluation of the PSP transistors is about 90% of the time (ngspice's rusage), which neither KLU,
 bypass nor trtol changes (design notes); the CI tally in doc/ counts the transients.
 
-Shared runs: a deck that the residue and channel benches both need (the trim search at 1.2 V,
-27 C is one deck for a process, whatever the corner) runs once a build; the others read its
-figures back from build/shared-runs/, keyed by the content of the deck, its included files and
-the logic image, and say so in their log. A deck that differs in any byte runs anew.
+A bench runs its decks one after another (signoff gives each bench one core) and reads no other
+bench's results.
 """
 from __future__ import annotations
 
@@ -110,8 +108,8 @@ def levels() -> str:
 
 def write_spiceinit(workdir: Path) -> None:
     """ngspice start-up beside the deck: the kit's compiled device models and one thread.
-    Written whole by a rename, and only when it differs, so that runs starting side by side in
-    the same folder never read it half written."""
+    Written whole by a rename, and only when it differs, so that the demo's runs starting side by
+    side in the same folder never read it half written."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise BenchError("PDK_ROOT is not set")
@@ -255,82 +253,22 @@ run
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
-SHARED = ROOT / "build" / "shared-runs"
-READ_BACK = "not run again"        # the words of a read-back run's log (doc/ci_tally.py counts them)
-
-
-def shared_key(c: Corner, deck: str) -> str:
-    """Digest of everything a deck's run depends on: its text with each included file's content
-    in place of the file's name (comment lines left out, and the header's .temp where the deck
-    sets its own temperature after it), the logic image's bytes and the start-up file."""
-    import hashlib
-    h = hashlib.sha256()
-    own_temp = re.search(r"^\.temp ", deck, re.M) is not None
-    for line in deck.splitlines():
-        m = re.match(r"\s*\.include\s+(\S+)\s*$", line)
-        if m:
-            path = Path(m.group(1))
-            if not path.is_file():
-                raise BenchError(f"the deck includes {path}, which is missing")
-            lines = [l for l in path.read_text().splitlines() if not l.startswith("*")]
-            if path == c.header and own_temp:
-                lines = [l for l in lines if not l.lower().startswith(".temp")]
-            h.update("\n".join(lines).encode())
-            continue
-        for img in re.findall(r'sim_args=\["([^"]+)"\]', line):
-            h.update(Path(img).read_bytes())
-            line = line.replace(img, "")
-        h.update(line.encode() + b"\n")
-    h.update((c.workdir / ".spiceinit").read_bytes() if (c.workdir / ".spiceinit").is_file()
-             else b"")
-    return h.hexdigest()
-
-
-def run_shared(c: Corner, name: str, deck: str, timeout_s: int = 3600) -> dict:
-    """run_deck, once a build for each distinct deck: the figures of a deck whose text, included
-    files and logic image are all the same as one already run in this build (a trim search at
-    1.2 V, 27 C is the same for the residue and channel benches at a process, and for the corners
-    ss_cold and ss_hot) are read back and the deck is not run again. A lock a deck keeps a second
-    bench waiting while the first runs it; a run that fails leaves nothing, so the next one runs."""
-    import fcntl
-    import json
-    write_spiceinit(c.workdir)
-    SHARED.mkdir(parents=True, exist_ok=True)
-    key = shared_key(c, deck)
-    with open(SHARED / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = SHARED / f"{key}.json"
-        if done.is_file():
-            rec = json.loads(done.read_text())
-            note = (f"{name}: the same deck ran in {rec['folder']} as {rec['name']} in this build; "
-                    f"its figures are read back and the deck is {READ_BACK}")
-            (c.workdir / f"{name}.log").write_text(note + "\n")
-            print(f"# {note}", file=sys.stderr)
-            return {k: float(v) for k, v in rec["figures"].items()}
-        figs = run_deck(c, name, deck, timeout_s)
-        try:
-            folder = str(c.workdir.resolve().relative_to(ROOT))
-        except ValueError:
-            folder = c.workdir.name
-        tmp = SHARED / f"{key}.{os.getpid()}.tmp"
-        tmp.write_text(json.dumps({"name": name, "folder": folder, "figures": figs}))
-        os.replace(tmp, done)
-        return figs
-
-
 def run_deck(c: Corner, name: str, deck: str, timeout_s: int = 3600,
              progress: float = 0.0) -> dict:
     """Run one deck in the corner's folder; return the `name = value` figures it printed.
     A trap run that stops on a too small time step is run again with gear. progress: the
     transient's length in seconds, to print its progress as it runs (the demo)."""
+    cpu = cpu_minutes()
     try:
-        return _run_once(c, name, deck, timeout_s, progress)
+        figs = _run_once(c, name, deck, timeout_s, progress)
     except BenchError as e:
         if "method=trap" not in deck or not getattr(e, "too_small", False):
             raise
         print(f"# {name}: trap stopped on a too small time step; again with gear", file=sys.stderr)
-        return _run_once(c, name, deck.replace("method=trap", "method=gear"), timeout_s,
+        figs = _run_once(c, name, deck.replace("method=trap", "method=gear"), timeout_s,
                          progress)
+    print(f"# {name}: {cpu_minutes() - cpu:.2f} CPU-minutes", file=sys.stderr)
+    return figs
 
 
 def _run_showing(c: Corner, path: Path, timeout_s: int, t_stop: float):
@@ -418,19 +356,6 @@ def _run_once(c: Corner, name: str, deck: str, timeout_s: int, progress: float =
         if m:
             figs[m.group(1).lower()] = float(m.group(2))
     return figs
-
-
-def run_parallel(c: Corner, jobs, timeout_s: int = 3600, shared: bool = False) -> list:
-    """Run several decks at once (name, deck), each in its own ngspice process with one thread;
-    return their figures in order. Used where a bench's transients are independent. shared: each
-    deck through run_shared (decks that print figures only and leave no file a bench reads)."""
-    from concurrent.futures import ThreadPoolExecutor
-    c.workdir.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(c.workdir)                       # once, before any run starts
-    run = run_shared if shared else run_deck
-    with ThreadPoolExecutor(max_workers=len(jobs)) as ex:
-        futs = [ex.submit(run, c, name, deck, timeout_s) for name, deck in jobs]
-        return [f.result() for f in futs]
 
 
 def meas_bits(prefix: str, names, t: float) -> str:

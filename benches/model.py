@@ -1,16 +1,4 @@
-"""Model bench: SNDR, DNL and residue gain error of the real-number model at the corner.
-
-Parameters from model.extract at the corner (and at 1.2 V, 27 C for the trim). The trim code is
-the tester procedure's (klastep.trim, DR-4) on the model at 1.2 V, 27 C with noise on, held at
-the corner (its record in $SIGNOFF_DIR/trim_record.json). residue_gain_err_pct: DC levels of
-large |n2| (noise off) at the corner and that code, D - 55680 x regressed on [1, x, n2] with the
-ideal arithmetic's coefficient on the same levels removed; residue_gain_err_c8_pct the same at
-code 8 (what the residue bench's untrimmed transistor figure measures). SNDR: a coherent -1 dBFS sine
-near 61 kHz, 4096 conversions, noise on (klastep.sndr). DNL: a ramp over the whole code range,
-17 levels a code, noise off, with the comparator offset of the parameters (3 sigma, DR-3)
-(klastep.dnl). Prints the figures, the CPU seconds of each part and cpu_minutes (this process and
-the model runs).
-"""
+"""Model bench: SNDR, DNL and residue gain error of the real-number model at the corner."""
 from __future__ import annotations
 
 import resource
@@ -50,12 +38,13 @@ def main():
     c = corner_from_env()
     work = c.workdir / "model"
     seed = int(c.seed) if c.seed.strip() else 0      # no sample: nominal devices
-    # the two sets of block runs side by side (their decks shared where they are the same)
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f_corner = ex.submit(extract.corner_params, c.workdir)
-        f_trim = ex.submit(extract.trim_params, c.workdir)
-        p_corner, p_trim = f_corner.result(), f_trim.result()
+    # its own block runs, one after another: at the corner, and at 1.2 V, 27 C for the trim
+    # (the same runs where the corner is 1.2 V, 27 C)
+    p_corner = extract.corner_params(c.workdir)
+    if abs(c.vdd - 1.2) < 1e-9 and abs(c.temp - 27) < 1e-9:
+        p_trim = p_corner
+    else:
+        p_trim = extract.trim_params(c.workdir)
     print(f"# parameters: corner {p_corner}, trim {p_trim}, seed {seed}", file=sys.stderr)
 
     t0 = cpu_s()

@@ -1,27 +1,8 @@
-"""Residue bench: the residue path's gain error before and after trim, on transistors.
-
-Closed loop with the real comparator and the conversion logic in d_cosim (DR-8). Three DC inputs
-near 0.24 Vref, each in its own transient from power-up (run side by side), through step 1, the
-S/H's track and flip, and step 2's first p1. The residue is read where step 2 samples it (R3-4):
-the voltage across Cs1, (xp - rpp) - (xn - rpn), just before p1 falls in cycle 33. The fit
-    V_cs1 = c0 + c1 x + c2 N1
-separates the offset and the input path's gain (c1) from the residue gain G = -c2 / (0.25 Vref)
-(R2-1); gain error e = G / 1.1770 - 1.
-
-Trim: at 1.2 V, 27 C with the corner's process and seed, e at code 8 and the S/H's own gain at
-every code (a resh-only transient); klastep.trim.choose picks the code (record in
-$SIGNOFF_DIR/trim_record.json). The trimmed error is the error measured at the corner at code 8
-moved by the S/H's gain ratio between the chosen code and code 8, measured at the corner (the
-code moves only the S/H's trim capacitors; R3-1: no second path measurement).
-
-Prints: gain_err_pct gain_err_untrimmed_pct trim_code, gain_err_search_c8_pct (at 1.2 V, 27 C),
-sh_gain_c8 (the S/H alone, code 8), model_gain_err_c8_pct (the real-number model's residue gain
-error at code 8 from this corner's and seed's block runs, model.extract) and model_gain_diff_pct
-(its distance from gain_err_untrimmed_pct), and the bench's time.
-"""
+"""Residue bench: the residue path's gain error before and after trim, on transistors."""
 from __future__ import annotations
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -30,68 +11,262 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from klastep_tb import (ROOT, T_FIRST, T_CYCLE, VREF, BenchError, Segment, conversion_deck,  # noqa: E402
-                        corner_from_env, main_guard, meas_bits, need, run_parallel,
-                        word_from)
-from klastep.ideal import G_IDEAL, WEIGHT_SUM  # noqa: E402
+                        corner_from_env, main_guard, meas_bits, need, run_deck, word_from)
+from klastep.ideal import CYCLES, G_IDEAL  # noqa: E402
 from klastep.trim import CODES, NOMINAL_CODE, TrimError, choose  # noqa: E402
-from model import extract  # noqa: E402
-from model.run import ModelError, residue_gain_error  # noqa: E402
 
-# ideal N1 103, 105, 105: the jumps of N1 (every 0.0045 to 0.005 Vref) fall between the first
-# two inputs, and two inputs share an N1 even when offsets move the jumps by up to 0.002 Vref;
-# unequal spacing keeps (x, N1) from being collinear when two jumps fall inside the span. Each
-# transient's step-1 residue departs from the plane [1, x, N1] by up to about 1.5 mV at the slow
-# corners, and over so narrow a span x and N1 are nearly collinear: these three inputs turn one
-# mV into up to 0.85% of residue gain (doc/attempts/residue.md)
-XS = (0.2380, 0.2400, 0.2440)
-SEG_CYCLES = 34          # cycles 0..33: step 1, the S/H's track and flip, step 2's first p1
+# cycles 0..33, to just after p1 of cycle 33 falls: step 1, the S/H's track and flip, step 2's
+# first p1
+SEG_CYCLES = 33.6
 N1_BITS = [f"n1_{b}" for b in range(9, -1, -1)]
 SH_VIN = 0.15            # held input of the S/H gain sweep, a side: 0.3 V differential
 
+# Inputs of a measurement ("Klastep architecture", "Model, trim and product code"; R4-9)
+FIRST_TARGET = 0.45      # ideal residue of the first input, Vref
+AWAY = 0.8               # the second input's residue lies this far from the first's held v2
+BAND = 0.15              # a residue within this of its target counts as on target
+RESIDUE_MAX = 0.5        # largest |residue| aimed at: step 2 and the S/H stay linear
+SPAN_MIN = 0.3           # least span of the two held residues, Vref
+MAX_RETRIES = 2          # second inputs picked again before the bench gives up
+X_RANGE = 0.7            # inputs are looked for within +-X_RANGE Vref
+GRID = 1e-5              # Vref: the input grid of the search (7.5 uV)
+X_FIRST = -0.6285        # first_input(): ideal residue +0.401 Vref, N1 -275, 0.69 mV from each edge
+OFFSETS = np.arange(-0.06, 0.0605, 0.0005)   # comparator offsets tried in y, Vref (3 sigma 0.043)
 
 CS1_SAVE = ("v(xdut.xmod.xp) v(xdut.xmod.xn) v(xdut.xmod.xsam.rpp) v(xdut.xmod.xsam.rpn)")
 
 
-def path_jobs(c, trim, name, vdd=None, temp=None):
-    """Decks measuring the residue path at a trim code: one a DC input, each from power-up
-    through step 1, the flip and step 2's first sample (three transients that run side by
-    side)."""
-    jobs = []
-    for k, x in enumerate(XS):
-        t_cs = T_FIRST + 33.5 * T_CYCLE - 0.5e-9    # p1 of cycle 33 falls just after clk
-        t_v2 = T_FIRST + 32 * T_CYCLE - 1e-9        # end of cycle 31: INT2 holds the residue
-        ctl = ["let dcs = (v(xdut.xmod.xp) - v(xdut.xmod.xsam.rpp))"
-               " - (v(xdut.xmod.xn) - v(xdut.xmod.xsam.rpn))",
-               "let dtwo = v(xdut.xmod.v2p) - v(xdut.xmod.v2n)",
-               f"meas tran vcs FIND dcs AT={t_cs:.6e}",
-               f"meas tran vtwo FIND dtwo AT={t_v2:.6e}",
-               "print vcs vtwo",
-               meas_bits("s", N1_BITS, T_FIRST + 33.8 * T_CYCLE)]
-        deck = conversion_deck(c, [Segment(x, trim)], counts=True, cycles=SEG_CYCLES,
-                               title=f"Klastep {name} x={x}", vdd=vdd, vddd=vdd, temp=temp,
-                               extra_control="\n".join(ctl), extra_save=".save " + CS1_SAVE)
-        jobs.append((f"{name}_{k}", deck))
-    return jobs
+# ---- Ideal arithmetic on a grid of inputs ------------------------------------------------------
+
+def ideal_steps(xs, offset=0.0):
+    """Step 1 of the ideal modulator on many inputs at once: N1, the residue and the bits (0/1,
+    one row an input), as klastep.ideal.run_step gives them one input at a time; offset, the
+    comparator's in y, is one for all or one an input."""
+    x = np.asarray(xs, dtype=float)
+    v1 = np.zeros_like(x)
+    v2 = np.zeros_like(x)
+    bits = np.zeros((x.size, CYCLES), dtype=np.int8)
+    for i in range(CYCLES):
+        d = (x + 2.0 * v1 + v2 + offset > 0).astype(np.int8)
+        v2 = v2 + 0.5 * v1
+        v1 = v1 + 0.5 * (x - (2.0 * d - 1.0))
+        bits[:, i] = d
+    weights = np.array([CYCLES - 1 - i for i in range(CYCLES - 1)] + [0], dtype=float)
+    n1 = ((2.0 * bits - 1.0) @ weights).round().astype(int)
+    return n1, v2, bits
 
 
-def path_error(c, figs, name, vdd=None):
-    """Residue path gain error (relative) from the three-input fit of path_jobs' figures."""
+def pick_input(target: float, shift: float = 0.0, offset: float = 0.0) -> float:
+    """The input whose predicted residue lies within BAND of target farthest (in input) from
+    any input whose residue does not: a wide window, so that an error in the prediction keeps
+    the residue near target. The prediction is the ideal arithmetic at x + shift with the
+    comparator offset `offset`."""
+    xs = np.round(np.arange(-X_RANGE, X_RANGE + GRID / 2, GRID), 6)
+    _, r, _ = ideal_steps(xs + shift, offset)
+    ok = (np.abs(r - target) <= BAND) & (np.abs(r) <= RESIDUE_MAX)
+    if not ok.any():
+        raise BenchError(f"no input within +-{X_RANGE} Vref gives a residue near {target:+.2f}")
+    # inputs on target in a row, counted from the left and from the right; the smaller of the
+    # two is the distance to the nearest input off target
+    left, right = np.zeros(xs.size, dtype=int), np.zeros(xs.size, dtype=int)
+    for i in range(xs.size):
+        left[i] = left[i - 1] + 1 if ok[i] and i else int(ok[i])
+        j = xs.size - 1 - i
+        right[j] = right[j + 1] + 1 if ok[j] and i else int(ok[j])
+    run = np.minimum(left, right)
+    best = np.flatnonzero(run == run.max())
+    k = best[np.argmin(np.abs(r[best] - target))]
+    return float(xs[k])
+
+
+def first_input() -> float:
+    """The fixed first input: ideal residue near +FIRST_TARGET in a wide window (X_FIRST)."""
+    return pick_input(FIRST_TARGET)
+
+
+def second_target(v2_first: float) -> float:
+    """The residue aimed at by the second input: AWAY from the first's, within +-(RESIDUE_MAX -
+    BAND)."""
+    lim = RESIDUE_MAX - BAND
+    sign = 1.0 if v2_first >= 0 else -1.0
+    return float(np.clip(v2_first - sign * AWAY, -lim, lim))
+
+
+# ---- One transient of the residue path ---------------------------------------------------------
+
+def t_v2(n: int) -> float:
+    """The end of cycle n: INT2 holds the state after n integrations of step 1 from p2's fall of
+    cycle n to p2 of cycle n + 1 (cells/clkgen.spice, rtl/klastep_seq.sv)."""
+    return T_FIRST + (n + 1) * T_CYCLE - 1e-9
+
+
+def t_bit(n: int) -> float:
+    """The middle of p2 of cycle n: the SR latch holds the bit decided after p1 of cycle n, which
+    the DAC integrates in that p2 and the filter counts at the next rising clk."""
+    return T_FIRST + (n + 0.75) * T_CYCLE
+
+
+@dataclass
+class Path1:
+    """What one transient of the residue path gives: its input, step 1's bits (+-1, cycles 1..30)
+    and INT2's state after each cycle (V), N1 as the filter counted it, the held v2 (end of cycle
+    31) and the charge on Cs1 as step 2 samples it (V)."""
+    x: float
+    bits: list
+    v2: list
+    n1: int
+    vtwo: float
+    vcs: float
+
+
+def path_deck(c, x: float, trim: int, name: str, vdd=None, temp=None):
+    """Deck of one transient of the residue path at input x and a trim code: from power-up
+    through step 1, the S/H's track and flip and step 2's first p1 (counts wrapper, logic in
+    d_cosim)."""
+    t_cs = T_FIRST + 33.5 * T_CYCLE - 0.5e-9    # p1 of cycle 33 falls just after clk
+    ctl = ["let dcs = (v(xdut.xmod.xp) - v(xdut.xmod.xsam.rpp))"
+           " - (v(xdut.xmod.xn) - v(xdut.xmod.xsam.rpn))",
+           "let dtwo = v(xdut.xmod.v2p) - v(xdut.xmod.v2n)",
+           f"meas tran vcs FIND dcs AT={t_cs:.6e}",
+           f"meas tran vtwo FIND dtwo AT={t_v2(31):.6e}",
+           "print vcs vtwo"]
+    # step 1 cycle by cycle
+    for n in range(1, CYCLES + 1):
+        ctl += [f"meas tran w{n} FIND dtwo AT={t_v2(n):.6e}",
+                f"meas tran b{n} FIND v(d) AT={t_bit(n):.6e}", f"print w{n} b{n}"]
+    ctl.append(meas_bits("s", N1_BITS, T_FIRST + 33.5 * T_CYCLE))
+    deck = conversion_deck(c, [Segment(x, trim)], counts=True, cycles=SEG_CYCLES,
+                           title=f"Klastep residue path, x = {x:+.5f} Vref, code {trim}",
+                           vdd=vdd, vddd=vdd, temp=temp, extra_control="\n".join(ctl),
+                           extra_save=".save " + CS1_SAVE)
+    return name, deck
+
+
+def read_path(figs: dict, x: float, vddd: float, name: str) -> Path1:
+    """The transient's figures; its bits must give the N1 the filter counted (the bit read is
+    the bit fed back and counted)."""
+    bits = []
+    for n in range(1, CYCLES + 1):
+        v = need(figs, f"b{n}")
+        if vddd * 0.2 < v < vddd * 0.8:
+            raise BenchError(f"{name}: the comparator's bit of cycle {n} reads {v:.3f} V")
+        bits.append(1 if v > vddd / 2 else -1)
+    n1 = word_from(figs, "s", vddd, 10, "n1", signed=True)
+    counted = sum((CYCLES - 1 - j) * bits[j] for j in range(CYCLES - 1))
+    if counted != n1:
+        raise BenchError(f"{name}: the bits read give N1 = {counted}, the filter counted {n1}")
+    return Path1(x, bits, [need(figs, f"w{n}") for n in range(1, CYCLES + 1)], n1,
+                 need(figs, "vtwo"), need(figs, "vcs"))
+
+
+# ---- G1, Gsh and the picks ---------------------------------------------------------------------
+
+def weighted_sum(bits, n: int) -> float:
+    """S_n: the bits' weighted sum after n cycles of step 1 (klastep.ideal's recursion)."""
+    return float(sum((n - 1 - j) * bits[j] for j in range(n - 1)))
+
+
+def fit_g1(runs, offsets: bool = True):
+    """G1 and each run's effective input (Vref): least squares of v2 after n cycles (Vref)
+    against G1 0.25 (n (n - 1) / 2 x_eff - S_n), n = 2..30, over the runs (bits +-1, v2 by
+    cycle). Returns G1, the effective inputs and the rms misfit (Vref).
+
+    offsets: each run also gets a constant and a term that grows by one a cycle, so that G1
+    comes from the bits' pattern and not from a smooth drift of the state, such as INT2's own
+    offset, which its integrator integrates (design notes, "Residue path")."""
+    k = len(runs)
+    m = k + 1 + (2 * k if offsets else 0)
+    rows, y = [], []
+    for i, (bits, v2) in enumerate(runs):
+        for n in range(2, CYCLES + 1):
+            row = [0.0] * m
+            row[i] = 0.25 * n * (n - 1) / 2
+            row[k] = -0.25 * weighted_sum(bits, n)
+            if offsets:
+                row[k + 1 + 2 * i], row[k + 2 + 2 * i] = 1.0, float(n)
+            rows.append(row)
+            y.append(v2[n - 1])
+    a, y = np.array(rows), np.array(y)
+    sol, *_ = np.linalg.lstsq(a, y, rcond=None)
+    g1 = float(sol[k])
+    if not np.isfinite(g1) or abs(g1 - 1) > 0.2:
+        raise BenchError(f"the step-1 fit gave G1 = {g1}: no integrator scale")
+    rms = float(np.sqrt(np.mean((a @ sol - y) ** 2)))
+    return g1, [float(v / g1) for v in sol[:k]], rms
+
+
+def prediction(p: Path1) -> tuple[float, float]:
+    """The shift of input and the comparator offset (both Vref) at which the ideal arithmetic
+    gives this transient's bits: the shift from its own step-1 fit, the offset as the smallest
+    one whose bits differ least from those read."""
+    _, (x_eff,), _ = fit_g1([(p.bits, [v / VREF for v in p.v2])], offsets=False)
+    _, _, bits = ideal_steps(np.full(OFFSETS.size, x_eff), OFFSETS)
+    miss = np.sum((2 * bits - 1) != np.array(p.bits), axis=1)
+    cand = np.flatnonzero(miss == miss.min())
+    u = float(OFFSETS[cand[np.argmin(np.abs(OFFSETS[cand]))]])
+    return x_eff - p.x, u
+
+
+@dataclass
+class Measurement:
+    e: float             # residue gain error G / 1.1770 - 1
+    g1: float
+    gsh: float
+    span: float          # held residues' span, Vref
+    retries: int
+    xs: list             # the two inputs (Vref)
+    x_eff: list          # their effective inputs from the fit (Vref)
+    rms_mv: float        # the step-1 fit's rms misfit, mV
+    transients: int
+
+
+def measure(c, trim: int, name: str, vdd=None, temp=None) -> Measurement:
+    """G = G1 x Gsh at a trim code from two transients whose held residues span at least
+    SPAN_MIN; the second input is picked from the first transient, and picked again (a retry)
+    from the last one when the span falls short."""
     vddd = c.vddd if vdd is None else vdd
-    n1 = [word_from(f, "s", vddd, 10, "n1", signed=True) for f in figs]
-    vcs = [need(f, "vcs") for f in figs]
-    v2 = [need(f, "vtwo") for f in figs]
-    if len(set(n1)) < 2:
-        raise BenchError(f"{name}: all three inputs gave N1 = {n1[0]}: the fit is not posed")
-    a = np.column_stack([np.ones(3), XS, n1])
-    if abs(np.linalg.det(a)) < 1e-6:
-        raise BenchError(f"{name}: inputs (x, N1) = {list(zip(XS, n1))} are collinear")
-    c0, c1, c2 = np.linalg.solve(a, np.array(vcs))
-    g = -c2 / (0.25 * VREF)
-    for k in range(3):
-        ideal = 0.25 * (WEIGHT_SUM * XS[k] - n1[k])
-        print(f"# {name}: x {XS[k]:.4f} N1 {n1[k]} residue ideal {ideal:+.4f} Vref, "
-              f"v2 {v2[k] / VREF:+.4f} Vref, V_cs1 {vcs[k]:+.5f} V", file=sys.stderr)
-    return g / G_IDEAL - 1.0
+
+    def run(x, tag):
+        n, deck = path_deck(c, x, trim, f"{name}_{tag}", vdd, temp)
+        return read_path(run_deck(c, n, deck), x, vddd, n)
+
+    a = run(X_FIRST, "a")
+    v2a = a.vtwo / VREF
+    ref, retries, tran = a, 0, 1
+    while True:
+        shift, u = prediction(ref)
+        xb = pick_input(second_target(v2a), shift, u)
+        b = run(xb, f"b{retries}" if retries else "b")
+        tran += 1
+        span = abs(b.vtwo - a.vtwo) / VREF
+        print(f"# {name}: x {a.x:+.5f} -> v2 {v2a:+.4f} Vref; shift {shift * 1e3:+.3f} mVref, "
+              f"comparator {u:+.4f} Vref; x {xb:+.5f} -> v2 {b.vtwo / VREF:+.4f} Vref, span "
+              f"{span:.3f}", file=sys.stderr)
+        if span >= SPAN_MIN:
+            break
+        if retries == MAX_RETRIES:
+            raise BenchError(f"{name}: held residues span {span:.3f} Vref after {retries} "
+                             f"retries, under {SPAN_MIN}")
+        retries += 1
+        ref = b
+    g1, x_eff, rms = fit_g1([(p.bits, [v / VREF for v in p.v2]) for p in (a, b)])
+    gsh = (b.vcs - a.vcs) / (b.vtwo - a.vtwo)
+    e = g1 * gsh / G_IDEAL - 1.0
+    for p, xe in zip((a, b), x_eff):
+        print(f"# {name}: x {p.x:+.5f} x_eff {xe:+.6f} N1 {p.n1} v2 {p.vtwo:+.5f} V, "
+              f"V_cs1 {p.vcs:+.5f} V", file=sys.stderr)
+    print(f"# {name}: G1 {g1:.5f} (rms misfit {rms * VREF * 1e3:.3f} mV), Gsh {gsh:.5f}, "
+          f"e {e * 100:+.3f}%", file=sys.stderr)
+    return Measurement(e, g1, gsh, span, retries, [a.x, b.x], x_eff, rms * VREF * 1e3, tran)
+
+
+# ---- The S/H alone at every trim code ----------------------------------------------------------
+
+def sh_pins(trk, pw) -> str:
+    """The S/H's track sources and its instance, in one place (its port list)."""
+    return f"""Vtrk trk 0 {pw(trk)}
+Etrkb trkb 0 vol='v(vdd) - v(trk)'
+XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd 0 resh"""
 
 
 def sh_job(c, vdd, temp, name, vin=SH_VIN):
@@ -135,8 +310,6 @@ Vq1 q1 0 pulse(0 {vdd} 0 0.2n 0.2n 46n 100n)
 Vq1b q1b 0 pulse({vdd} 0 0 0.2n 0.2n 46n 100n)
 Vq2 q2 0 pulse(0 {vdd} 50n 0.2n 0.2n 46n 100n)
 Vq2b q2b 0 pulse({vdd} 0 50n 0.2n 0.2n 46n 100n)
-Vtrk trk 0 {pw(trk)}
-Etrkb trkb 0 vol='{vdd} - v(trk)'
 Vhold hold 0 {pw(hold)}
 Eholdb holdb 0 vol='{vdd} - v(hold)'
 Vt0 t0 0 {pw(bits[0])}
@@ -146,7 +319,7 @@ Vt3 t3 0 {pw(bits[3])}
 * load: step 2's sampling caps (Cs1 1.5 pF + ffsum x 0.1 pF a side)
 Clp outp 0 1.6p
 Cln outn 0 1.6p
-XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd 0 resh
+{sh_pins(trk, pw)}
 .save v(outp) v(outn)
 .tran 1n {100e-9 + (CODES + 1) * t_code:.6e}
 .control
@@ -162,64 +335,79 @@ def sh_gains(figs):
     return [need(figs, f"out{k}") / (2 * SH_VIN) for k in range(CODES)]
 
 
-def search_jobs(c):
-    """The trim search's decks at 1.2 V, 27 C for the corner's process and seed: the path at
-    code 8 (three transients) and the S/H alone at every code."""
-    return (path_jobs(c, NOMINAL_CODE, "search_c8", vdd=1.2, temp=27)
-            + [sh_job(c, 1.2, 27, "search_sh")])
+# ---- The trim search and the corner ------------------------------------------------------------
+
+@dataclass
+class Search:
+    path: Measurement    # G at code 8, 1.2 V, 27 C
+    gains: list          # the S/H's gain at every code there
+    choice: object       # klastep.trim.Choice
 
 
-def search_result(c, figs):
-    """e at code 8, the S/H's gains and the chooser's pick from search_jobs' figures."""
-    e8 = path_error(c, figs[0:3], "search_c8", vdd=1.2)
-    gains = sh_gains(figs[3])
+def search(c) -> Search:
+    """The trim search at 1.2 V, 27 C for the corner's process and seed: G at code 8 (two
+    transients) and the S/H alone at every code; klastep.trim.choose picks the code."""
+    m = measure(c, NOMINAL_CODE, "search_c8", vdd=1.2, temp=27)
+    name, deck = sh_job(c, 1.2, 27, "search_sh")
+    gains = sh_gains(run_deck(c, name, deck))
     try:
-        return e8, gains, choose(e8, gains)
+        ch = choose(m.e, gains)
     except TrimError as e:
         raise BenchError(f"trim chooser refused the data: {e}") from e
+    (c.workdir / "trim_record.json").write_text(
+        ch.record(corner=c.name, process=c.process, seed=c.seed, vdd=1.2, temp=27,
+                  inputs_vref=m.xs, g1=m.g1, gsh=m.gsh, sh_gains=gains) + "\n")
+    print(f"# trim search: e(code 8) {m.e * 100:+.3f}%, chosen code {ch.code}, predicted "
+          f"{ch.predicted_err * 100:+.3f}%", file=sys.stderr)
+    return Search(m, gains, ch)
+
+
+def print_search(s: Search) -> None:
+    """The search's figures, under names of their own."""
+    m = s.path
+    print(f"trim_code = {s.choice.code}")
+    print(f"gain_err_search_c8_pct = {m.e * 100:.4f}")
+    print(f"search_g1 = {m.g1:.6f}")
+    print(f"search_gsh = {m.gsh:.6f}")
+    print(f"search_span_vref = {m.span:.4f}")
+    print(f"search_retries = {m.retries}")
+    print(f"search_fit_rms_mv = {m.rms_mv:.4f}")
+    print(f"sh_gain_c8 = {s.gains[NOMINAL_CODE]:.5f}")
 
 
 def main():
     """Trim search at 1.2 V, 27 C for the corner's process (and seed); then the corner."""
     c = corner_from_env()
     nominal = abs(c.vdd - 1.2) < 1e-9 and abs(c.temp - 27) < 1e-9
-    jobs = search_jobs(c)
-    if not nominal:
-        jobs += path_jobs(c, NOMINAL_CODE, "corner_c8")
-        jobs.append(sh_job(c, c.vdd, c.temp, "corner_sh"))
-    # the model's block runs for the comparison below, beside the transistor runs
-    from concurrent.futures import ThreadPoolExecutor
-    ex = ThreadPoolExecutor(max_workers=1)
-    f_params = ex.submit(extract.corner_params, c.workdir, c)
-    figs = run_parallel(c, jobs, shared=True)
-    e8, gains, ch = search_result(c, figs[0:4])
-    (c.workdir / "trim_record.json").write_text(
-        ch.record(corner=c.name, process=c.process, seed=c.seed, vdd=1.2, temp=27,
-                  inputs_vref=list(XS), sh_gains=gains) + "\n")
-    print(f"# trim search: e(code 8) {e8 * 100:+.3f}%, chosen code {ch.code}, predicted "
-          f"{ch.predicted_err * 100:+.3f}%", file=sys.stderr)
+    s = search(c)
     if nominal:
-        e_untrim, g = e8, gains
+        m, g = s.path, s.gains
     else:
-        e_untrim, g = path_error(c, figs[4:7], "corner_c8"), sh_gains(figs[7])
-    e_trim = (1 + e_untrim) * g[ch.code] / g[NOMINAL_CODE] - 1
-    print(f"trim_code = {ch.code}")
-    print(f"sh_gain_c8 = {gains[NOMINAL_CODE]:.5f}")
-    print(f"gain_err_search_c8_pct = {e8 * 100:.4f}")
-    print(f"gain_err_untrimmed_pct = {e_untrim * 100:.4f}")
+        m = measure(c, NOMINAL_CODE, "corner_c8")
+        name, deck = sh_job(c, c.vdd, c.temp, "corner_sh")
+        g = sh_gains(run_deck(c, name, deck))
+    e_trim = (1 + m.e) * g[s.choice.code] / g[NOMINAL_CODE] - 1
+    print_search(s)
+    print(f"g1 = {m.g1:.6f}")
+    print(f"gsh = {m.gsh:.6f}")
+    print(f"span_vref = {m.span:.4f}")
+    print(f"fit_rms_mv = {m.rms_mv:.4f}")
+    print(f"retries = {s.path.retries + (0 if nominal else m.retries)}")
+    print(f"transients = {s.path.transients + (0 if nominal else m.transients)}")
+    print(f"gain_err_untrimmed_pct = {m.e * 100:.4f}")
     print(f"gain_err_pct = {e_trim * 100:.4f}")
-    # the model's residue gain at code 8 from this corner's block runs ("Model, trim and product
-    # code": built from its parts, never copied from here), against the transistors' figure
-    seed = int(c.seed) if c.seed.strip() else 0
-    try:
-        e_model = residue_gain_error(f_params.result(), NOMINAL_CODE, seed,
-                                     c.workdir / "model")
-    except ModelError as e:
-        raise BenchError(f"the model did not convert: {e}") from e
-    finally:
-        ex.shutdown()
-    print(f"model_gain_err_c8_pct = {e_model * 100:.4f}")
-    print(f"model_gain_diff_pct = {abs(e_model - e_untrim) * 100:.4f}")
+    # R4-11: the model's residue gain at the nominal corners only, from its own block runs
+    # here, after the transistor runs; a seed's block decks draw another sample (R4-5)
+    if not c.seed.strip():
+        from model import extract
+        from model.run import ModelError, residue_gain_error
+        params = extract.corner_params(c.workdir, c)
+        try:
+            e_model = residue_gain_error(params, NOMINAL_CODE, 0, c.workdir / "model")
+        except ModelError as e:
+            raise BenchError(f"the model did not convert: {e}") from e
+        print(f"model_gain_err_c8_pct = {e_model * 100:.4f}")
+        print(f"model_gain_diff_pct = {abs(e_model - m.e) * 100:.4f}")
 
 
 if __name__ == "__main__":

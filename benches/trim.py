@@ -1,27 +1,12 @@
-"""Trim bench: the tester procedure's code on the model against the model's exhaustive best.
-
-For the seed (SIGNOFF_SEED) the model's parameters come from model.extract.trim_params; the
-procedure's two passes convert on the model through model.run.convert with noise on, at the
-tester's 1.2 V, 27 C and code 8; its code is compared with the exhaustive best, the code of least
-|e| when every code 0..15 converts EXH_LEVELS levels with noise off and the same fit measures e.
-Prints code_err_steps e_est_pct e_best_pct trim_code cpu_minutes, e_within_half_step (1 when the
-estimate lies within half a design step of the exhaustive figure at code 8, DR-4) and a few more
-figures; writes
-the trim record to $SIGNOFF_DIR/trim_record.json.
-
---synthetic runs the same on the ideal arithmetic with drawn errors in place of the model (a
-development check of the bench itself, never what signoff runs).
-"""
+"""Trim bench: the tester procedure's code on the model against the model's exhaustive best."""
 from __future__ import annotations
 
 import argparse
 import math
 import os
-import random
 import resource
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,51 +28,6 @@ class BenchError(RuntimeError):
 def exhaustive_levels() -> list[float]:
     return [round(-EXH_SPAN + 2 * EXH_SPAN * (j + 0.5) / EXH_LEVELS, 6)
             for j in range(EXH_LEVELS)]
-
-
-@dataclass
-class SynthConv:
-    x: float
-    n1: int
-    n2: int
-    code: int
-    ovr: bool
-
-
-class SyntheticChannel:
-    """The ideal arithmetic with one part's errors drawn from the seed: residue gain error at
-    code 8 (uniform within +-1.5%), S/H gain at each code from 4 fF units with 1% mismatch,
-    comparator offset, input offset and gain, and input noise (Vref rms) when noise is on."""
-
-    def __init__(self, seed: int, noise_vref: float = 36e-6 / ideal.VREF):
-        r = random.Random(1000 + seed)
-        self.err8 = r.uniform(-0.015, 0.015)
-        units = [4.0 * (1 + 0.01 * r.gauss(0, 1)) for _ in range(4)]
-        ct = [145.0 + sum(u * 2 ** b for b, u in enumerate(units) if k >> b & 1)
-              for k in range(CODES)]
-        self.sh = [1 + c / 1000.0 for c in ct]
-        self.comp = r.gauss(0, 0.009)
-        self.offset = r.gauss(0, 0.002)
-        self.gain = r.gauss(0, 0.003)
-        self.noise_vref = noise_vref
-
-    def err(self, code: int) -> float:
-        return (1 + self.err8) * self.sh[code] / self.sh[NOMINAL_CODE] - 1
-
-    def __call__(self, params, xs, *, trim: int = 8, seed: int = 1, noise: bool = False,
-                 workdir: Path | None = None):
-        r = random.Random(seed * 7919 + trim + len(xs))
-        g = ideal.G_IDEAL * (1 + self.err(trim))
-        out = []
-        for x in xs:
-            xi = x * (1 + self.gain) + self.offset
-            if noise:
-                xi += r.gauss(0, self.noise_vref)
-            s1 = ideal.run_step(xi, self.comp)
-            s2 = ideal.run_step(g * s1.v2, self.comp)
-            code, ovr = ideal.word(s1.n, s2.n)
-            out.append(SynthConv(x, s1.n, s2.n, code, ovr))
-        return out
 
 
 def cpu_minutes() -> float:
@@ -147,8 +87,6 @@ def run(convert, params, seed: int, workdir: Path, corner: str) -> dict:
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--synthetic", action="store_true",
-                    help="the ideal arithmetic with drawn errors in place of the model")
     ap.add_argument("--seed", type=int, help="seed when not run by signoff")
     args = ap.parse_args()
     start = time.monotonic()
@@ -163,14 +101,7 @@ def main() -> int:
     workdir.mkdir(parents=True, exist_ok=True)
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        if args.synthetic:
-            chan = SyntheticChannel(seed)
-            params, convert = None, chan
-            print(f"# synthetic part: e(8) {chan.err8 * 100:+.3f}%, comparator offset "
-                  f"{chan.comp:+.4f}, input offset {chan.offset:+.5f} Vref, gain "
-                  f"{chan.gain * 100:+.3f}%", file=sys.stderr)
-        else:
-            params, convert = model_backend(workdir)
+        params, convert = model_backend(workdir)
         figs = run(convert, params, seed, workdir, corner)
     except (BenchError, TrimError) as e:
         print(f"bench error: {e}", file=sys.stderr)

@@ -2,9 +2,8 @@
 trim and product code").
 
 Each run is one of the project's block decks, or a short deck made here, on the corner's models
-and leaf cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST). Decks that another bench of the same build
-also runs (the S/H's gain at every trim code, the residue bench's) go through the shared runs of
-benches/klastep_tb.py, so they are simulated once. The runs:
+and leaf cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), run one after another by the bench that
+calls it. The runs:
 
   ota_swing  the OTA's differential DC gain at output swings 0, +-0.2, +-0.4, +-0.6, +-0.8 V
              (benches/ota_dc.sp's servo, one operating point and one AC point each)
@@ -45,7 +44,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-from klastep_tb import (BenchError, Corner, corner_from_env, run_parallel)  # noqa: E402
+from klastep_tb import BenchError, Corner, corner_from_env, run_deck  # noqa: E402
 
 SWINGS = (0.0, 0.2, -0.2, 0.4, -0.4, 0.6, -0.6, 0.8, -0.8)   # differential output, V
 SETTLE_TOL = 5e-4                                  # the settling deck's 0.05 %
@@ -214,8 +213,8 @@ def at_condition(c: Corner, vdd: float, temp: float) -> Corner:
 
 def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> dict:
     """Run the block decks for corner c, at its own supply and temperature or at vdd and temp,
-    and return their figures. The S/H deck sets its own supply and temperature on c's header,
-    as the residue bench's does, so that the two are one shared run."""
+    one after another, and return their figures. The S/H deck sets its own supply and
+    temperature on c's header, as the residue bench's does."""
     import residue                      # here: the residue bench imports this module too
     vdd = c.vdd if vdd is None else vdd
     temp = c.temp if temp is None else temp
@@ -229,7 +228,7 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
     seeded = bool(c.seed.strip())
     if seeded:                              # the seed's own comparator
         jobs.append(("model_comp", block_deck(c, "comp")))
-    figs = run_parallel(c, jobs, shared=True)
+    figs = [run_deck(c, name, deck) for name, deck in jobs]
     f_ota, f_set, f_pos, f_neg, f_noise, f_caps, f_sh, f_shn = figs[:8]
     out = {"corner": c.name, "process": c.process, "seed": c.seed, "vdd": c.vdd, "temp": c.temp}
     for v in SWINGS:

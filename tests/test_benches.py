@@ -1,6 +1,7 @@
 """The bench library's own checks: what it refuses (a half-level logic output, a malformed trim
-record, a missing environment) it refuses with a clear error, and the decks it writes hold the
-parts the benches rely on. No simulation runs here."""
+record, a missing environment) it refuses with a clear error, the decks it writes hold the
+parts the benches rely on, and the CI tally counts devices through the hierarchy. No simulation
+runs here."""
 import sys
 from pathlib import Path
 
@@ -49,49 +50,24 @@ def test_deck_holds_logic_bridges_and_uic(tmp_path, monkeypatch):
                            t_first=1.05e-6)
 
 
-def _key_setup(tmp_path, header_text):
-    work = tmp_path / "w"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "h.spice").write_text(header_text)
-    (work / "n.spice").write_text(".subckt a x\nR1 x 0 1k\n.ends\n")
-    c = tb.Corner("ss_cold", work / "h.spice", work / "n.spice", work, 1.08, 1.08, 0.925,
-                  0.175, 0.55, -40.0, "ss")
-    deck = f"t\n.include {c.header}\n.include {c.netlist}\n.temp 27\n.tran 1n 1u\n.end\n"
-    return c, deck
+def test_benches_share_no_results():
+    # R4-4: no store of runs to read back, and no bench that starts several ngspice at once
+    for name in ("run_shared", "shared_key", "SHARED", "READ_BACK", "run_parallel"):
+        assert not hasattr(tb, name)
+    for bench in ("residue", "channel", "model", "trim"):
+        text = (ROOT / "benches" / f"{bench}.py").read_text()
+        assert "shared-runs" not in text and "run_parallel" not in text
+    assert "ThreadPoolExecutor" not in (ROOT / "model" / "extract.py").read_text()
 
 
-def test_shared_key_follows_content_not_names(tmp_path):
-    c1, d1 = _key_setup(tmp_path / "a", "* ss_cold\n.lib m.lib mos_ss\n.temp -40\n")
-    c2, d2 = _key_setup(tmp_path / "b", "* ss_hot\n.lib m.lib mos_ss\n.temp 105\n")
-    # the deck sets 27 C itself: the two corners' searches are one deck
-    assert tb.shared_key(c1, d1) == tb.shared_key(c2, d2)
-    # a cell that differs, a process that differs, or a deck that keeps the header's temperature
-    c2.netlist.write_text(".subckt a x\nR1 x 0 2k\n.ends\n")
-    assert tb.shared_key(c1, d1) != tb.shared_key(c2, d2)
-    c3, d3 = _key_setup(tmp_path / "c", "* ss_cold\n.lib m.lib mos_ff\n.temp -40\n")
-    assert tb.shared_key(c1, d1) != tb.shared_key(c3, d3)
-    assert (tb.shared_key(c1, d1.replace(".temp 27\n", ""))
-            != tb.shared_key(c2, d2.replace(".temp 27\n", "")))
-
-
-def test_shared_key_refuses_a_missing_include(tmp_path):
-    c, deck = _key_setup(tmp_path, ".temp 27\n")
-    c.netlist.unlink()
-    with pytest.raises(tb.BenchError):
-        tb.shared_key(c, deck)
-
-
-def test_shared_run_reads_back_the_same_deck(tmp_path, monkeypatch):
-    monkeypatch.setattr(tb, "SHARED", tmp_path / "shared")
-    figs = []
-    for corner in ("a", "b"):
-        c, _ = _key_setup(tmp_path / corner, f"* {corner}\n.temp 50\n")
-        deck = (f"divider\n.include {c.header}\n.include {c.netlist}\n.temp 27\n"
-                "V1 1 0 1\nR1 1 2 1k\nR2 2 0 3k\n.control\nop\nlet half = v(2)\nprint half\n"
-                ".endc\n.end\n")
-        figs.append(tb.run_shared(c, "div", deck))
-        assert (c.workdir / "div.log").is_file()
-    assert figs[0] == figs[1] == {"half": pytest.approx(0.75)}
-    # the second corner did not run ngspice: its log says where the figures came from
-    assert "not run again" in ((tmp_path / "b" / "w" / "div.log").read_text())
-    assert "not run again" not in ((tmp_path / "a" / "w" / "div.log").read_text())
+def test_tally_counts_devices_through_levels():
+    sys.path.insert(0, str(ROOT / "doc"))
+    import ci_tally
+    cells = ci_tally.subckts(
+        ".subckt leaf a b\nX1 a b 0 0 sg13_lv_nmos w=1u l=0.13u\nX2 a b 0 0 sg13_lv_pmos\n"
+        "+ w=2u l=0.13u\nXC a b cap_cmim w=1u l=1u\n.ends\n"
+        ".subckt top a\nXA a 0 leaf\nXB a 0\n+ leaf\nXM a 0 0 0 sg13_lv_nmos w=1u l=1u\n.ends\n")
+    assert cells == {"leaf": ["sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"],
+                     "top": ["leaf", "leaf", "sg13_lv_nmos"]}
+    total, per = ci_tally.channel_devices()
+    assert total == sum(per.values()) and per["ota"] % 3 == 0 and total > 300

@@ -201,3 +201,70 @@ def test_refuses_records_that_are_not_a_list():
         read_conversions(None)
     with pytest.raises(TrimError):
         estimate([json.loads('{"x": 0.1, "n1": 1, "n2": 2, "code": 1, "ovr": false}')])
+
+
+# ---- The trim bench's procedure on a synthetic part --------------------------------------------
+import random as _random  # noqa: E402
+import sys  # noqa: E402
+from dataclasses import dataclass  # noqa: E402
+
+from klastep.trim import CODES as _CODES  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import trim as trim_bench  # noqa: E402
+
+
+@dataclass
+class SynthConv:
+    x: float
+    n1: int
+    n2: int
+    code: int
+    ovr: bool
+
+
+class SyntheticChannel:
+    """The ideal arithmetic with one part's errors drawn from the seed: residue gain error at
+    code 8 (uniform within +-1.5%), S/H gain at each code from 4 fF units with 1% mismatch,
+    comparator offset, input offset and gain, and input noise (Vref rms) when noise is on; called
+    as the model's convert is."""
+
+    def __init__(self, seed: int, noise_vref: float = NOISE):
+        r = _random.Random(1000 + seed)
+        self.err8 = r.uniform(-0.015, 0.015)
+        units = [4.0 * (1 + 0.01 * r.gauss(0, 1)) for _ in range(4)]
+        ct = [145.0 + sum(u * 2 ** b for b, u in enumerate(units) if k >> b & 1)
+              for k in range(_CODES)]
+        self.sh = [1 + c / 1000.0 for c in ct]
+        self.comp = r.gauss(0, 0.009)
+        self.offset = r.gauss(0, 0.002)
+        self.gain = r.gauss(0, 0.003)
+        self.noise_vref = noise_vref
+
+    def err(self, code: int) -> float:
+        return (1 + self.err8) * self.sh[code] / self.sh[NOMINAL_CODE] - 1
+
+    def __call__(self, params, xs, *, trim: int = 8, seed: int = 1, noise: bool = False,
+                 workdir=None):
+        r = _random.Random(seed * 7919 + trim + len(xs))
+        g = ideal.G_IDEAL * (1 + self.err(trim))
+        out = []
+        for x in xs:
+            xi = x * (1 + self.gain) + self.offset
+            if noise:
+                xi += r.gauss(0, self.noise_vref)
+            s1 = ideal.run_step(xi, self.comp)
+            s2 = ideal.run_step(g * s1.v2, self.comp)
+            code, ovr = ideal.word(s1.n, s2.n)
+            out.append(SynthConv(x, s1.n, s2.n, code, ovr))
+        return out
+
+
+@pytest.mark.parametrize("seed", [1, 2])
+def test_trim_bench_procedure_on_a_synthetic_part(seed, tmp_path):
+    chan = SyntheticChannel(seed)
+    figs = trim_bench.run(chan, None, seed, tmp_path, "tt")
+    assert figs["code_err_steps"] <= 1
+    # the exhaustive search finds the part's own errors
+    assert figs["errs"] == pytest.approx([chan.err(k) for k in range(_CODES)], abs=1.5e-3)
+    assert json.loads((tmp_path / "trim_record.json").read_text())["code"] == figs["trim_code"]
