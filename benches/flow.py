@@ -1,11 +1,4 @@
-"""The `flow` bench: slack and route figures of klastep_ctrl from the stock OpenROAD flow.
-
-Runs `make flow` (flow/flow.sh under a lock; it does nothing when build/flow is newer than its
-inputs), then reads the flow's reports: the worst setup and hold slack over the slow and fast
-corners (each timed in a session of its own, 5% derate), the detailed router's violations, and
-the logic's power at the typical corner. Prints setup_slack_ns, hold_slack_ns, route_violations,
-logic_power_mw and cpu_minutes; exits non-zero on a missing or unparsed report.
-"""
+"""Flow bench: slack, route violations and power of klastep_ctrl from the stock OpenROAD flow."""
 from __future__ import annotations
 
 import json

@@ -1,14 +1,4 @@
-"""The `logic` bench: the self-checking Icarus bench around klastep_sys and the reset test.
-
-Compiles the RTL (rtl/) with the channel model and tb/tb_logic.sv, runs a list of conversions
-whose ideal words come from klastep.ideal with ideal model parameters, then tb/tb_reset.sv.
-Prints failures, reset_unknowns and cpu_minutes; exits non-zero when a simulation cannot run.
-
-    python3 benches/logic.py                         the bench (signoff runs it with no corner)
-    python3 benches/logic.py --netlist NET.v --vcd OUT.vcd --vcd-conv K
-                                                     the same bench on a gate-level netlist of
-                                                     klastep_ctrl, dumping conversion K's activity
-"""
+"""Logic bench: the self-checking Icarus bench around klastep_sys and the reset test."""
 from __future__ import annotations
 
 import argparse

@@ -1,14 +1,4 @@
-"""Post script of the noise bench: the input-referred noise of one conversion and its parts.
-
-Reads the figures the deck printed (run.log in $SIGNOFF_DIR) and the corner's temperature, and
-prints (uV rms, input-referred, differential):
-  cs1_uv   kT/C of Cs1: 4 kT/Cs1 a sample, weighted by sum w^2/(sum w)^2 (w = 29..1: 0.0452)
-  cs2_uv   kT/C of Cs2: 4 kT/Cs2 a sample into v1 units; 0.5/108.75 of it reaches x, 30 cycles
-  ota1_uv  INT1's OTA noise kept by Cs1 when p2 ends: the summing nodes' differential rms noise
-           (x-referred as it stands), weighted as Cs1
-  ota2_uv  INT2's OTA noise: its summing nodes' rms noise in v1 units, weighted as Cs2
-  input_uv the root sum of squares (the noise_stretch row)
-"""
+"""Post script of the noise bench: the input-referred noise of one conversion and its parts."""
 import math
 import os
 import re
@@ -34,6 +24,9 @@ if missing:
     sys.exit(f"noise_post: the deck printed no {', '.join(missing)}")
 t = float(os.environ["SIGNOFF_TEMP"]) + 273.15
 cs1, cs2 = figs["cs1_pf"] * 1e-12, figs["cs2_pf"] * 1e-12
+# uV rms, input-referred: kT/C of Cs1 and Cs2 (4 kT/C a sample) and the noise of INT1's and INT2's
+# OTAs at their summing nodes, each weighted as the step weights it (Cs1: sum w^2/(sum w)^2; Cs2
+# and INT2: 0.5 into v2 and 1/108.75 to x, 30 cycles); input_uv is their root sum of squares
 var = {
     "cs1": 4 * K * t / cs1 * W_STEP1,
     "cs2": 4 * K * t / cs2 * W_INT2,

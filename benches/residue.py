@@ -388,6 +388,8 @@ def main():
         g = sh_gains(run_deck(c, name, deck))
     e_trim = (1 + m.e) * g[s.choice.code] / g[NOMINAL_CODE] - 1
     print_search(s)
+    print(f"corner_sh_gain_c8 = {g[NOMINAL_CODE]:.5f}")
+    print(f"corner_sh_gain_ratio = {g[s.choice.code] / g[NOMINAL_CODE]:.6f}")
     print(f"g1 = {m.g1:.6f}")
     print(f"gsh = {m.gsh:.6f}")
     print(f"span_vref = {m.span:.4f}")

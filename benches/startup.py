@@ -1,20 +1,4 @@
-"""startup bench: power-up of the whole channel on transistors, with the clock running and no
-conversion started for 5 us (DR-6: the CMFBs run on free-running phases and must hold the
-common modes through a long idle).
-
-Supplies ramp from 0 to the corner's values in 200 ns; the reference, common mode, bias current
-and clock come from the bench from the start; the transient starts from all nodes at 0. Prints:
-  ready_us        from the start of the supply ramp until every OTA's output common mode (INT1,
-                  INT2, residue S/H) stays within 20 mV of vcm and both bootstrap capacitors stay
-                  within 2% of their charge at the end; a block still out of its band at the end
-                  of the 5.1 us window gives ready_us = 5.1 and not_ready = 1
-  not_ready       count of blocks not settled by the end of the window
-  cm_end_dev_mv   the largest common-mode error of the three OTAs over the window's last 0.5 us
-                  (after 5 us of idle)
-  int1_end_mean_mv, int1_end_pp_mv (and int2_, resh_)
-                  each OTA's output common mode less vcm over that window: its mean and its peak
-                  to peak (a ripple at the clock rate shows here)
-"""
+"""Start-up bench: power-up and 5 us of idle of the whole channel on transistors (DR-6)."""
 from __future__ import annotations
 
 import sys
@@ -72,7 +56,10 @@ def main():
             ready = T_END
         elif bad.any():
             ready = max(ready, t[np.nonzero(bad)[0][-1] + 1])
-    # each OTA's output common mode less vcm over the window's last 0.5 us, in mV
+    # ready: the last time after the supply ramp that an OTA's output common mode was more than
+    # 20 mV off vcm or a bootstrap capacitor more than 2% off its final charge (5.1 us and
+    # not_ready counted when still out at the end); then each OTA's output common mode less vcm
+    # over the window's last 0.5 us, in mV
     tail = {k: (data[end, i] - c.vcm) * 1e3 for i, k in enumerate(names, 1) if k in CM}
     print(f"ready_us = {ready * 1e6:.4f}")
     print(f"not_ready = {not_ready}")

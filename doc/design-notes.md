@@ -242,6 +242,55 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   first track and hold that is not measured; at tt and ff_hot the gains then rise at every code
   and the residue's trimmed error is +0.150% and -0.048% (dev runs).
 
+- **The residue gain is now G1 x Gsh from two transients (R4-1, R4-8, R4-9).** Each transient runs
+  from power-up through step 1, the S/H's track and flip and step 2's first p1 at code 8. Gsh is
+  the slope of the charge on Cs1 (p1 falling in cycle 33) against INT2's held v2 (end of cycle
+  31) over the two. G1 is fitted to INT2's state at the end of every step-1 cycle against
+  0.25 (n (n - 1) / 2 x_eff - S_n), S_n from the comparator's bit read in p2 of each cycle; the
+  bits are checked against the N1 that the filter counted, so the bit read is the bit fed back.
+  The first input is fixed at -0.6285 Vref (ideal residue +0.40, 0.69 mV of input from either
+  edge of the band 0.3 to 0.5 Vref); the second is picked from the first transient: its own fit
+  gives the input's shift, the comparator offset is the one whose ideal bits differ least from
+  those read, and the input whose predicted residue lies farthest inside a band about 0.8 Vref
+  away is taken. Dev runs on commit 41d61ca (`signoff sim signoff/klastep.toml residue --corner
+  C --samples 0`; tt from the channel bench's own search; seed 4 by the bench's command with
+  signoff's environment and header for sample 4 at tt), no retry anywhere:
+
+  | where | G1 | Gsh | span (Vref) | e before trim | code | e after trim |
+  |---|---|---|---|---|---|---|
+  | tt | 0.99362 | 1.18329 | 0.752 | -0.108% | 8 | -0.108% |
+  | ss, 1.2 V, 27 C (search) | 0.99289 | 1.18248 | 0.762 | -0.250% | 9 | |
+  | ss_cold | 0.99155 | 1.18470 | 0.806 | -0.197% | 9 | +0.134% |
+  | ss_hot | 0.99164 | 1.18342 | 0.786 | -0.296% | 9 | +0.034% |
+  | tt, seed 4 | 0.99300 | 1.18257 | 0.802 | -0.231% | 9 | +0.104% |
+
+  At seed 4 the first input's residue read +0.495 Vref, 0.9 mVref of input shift from the ideal,
+  near the top of its band; the second input came out at +0.4906 Vref (residue -0.307).
+
+  G1 does not hang on the inputs: at ss_cold one transient at 0.2400 Vref alone gives 0.99120
+  against 0.99163 and 0.99147 from each of the bench's two, and its V_cs1 lies 30 uV from their
+  line (dev run of the bench's path deck). The old three-input fit read +0.84% after trim at
+  ss_cold (nine inputs +0.19% before trim); G1 and Gsh are each within a few
+  tenths of a percent of the capacitor ratios' own errors (Cs2/Ci2 and Cs1/Ci1 drawn with the
+  fringe of squares of unequal size, about -0.4% each; Gsh +0.5% over 1.177).
+- **INT2's state drifted away from the bits' pattern in each transient.** Fitted with G1 and each
+  transient's input alone, the state after each cycle left 0.24 mV rms, a drift that grows by
+  about 0.07 mV a cycle with opposite signs at the two mirrored inputs, and G1 read 0.9925 (tt,
+  dev run on the branch before commit 41d61ca). A constant and a term growing by one a cycle for
+  each transient take it: G1 0.9936 and 0.04 mV rms on the same runs. So G1 comes from the bits'
+  pattern, and a smooth part of the state that moves with the input (a gain of step 1's input,
+  not of the residue) is not read as residue gain. The same terms take INT2's own offset, which
+  its integrator integrates every cycle: left out, 1 mV of it moves G1 by up to 1.2% when the two
+  inputs are not mirrored (klastep/ideal.py's arithmetic); with them the fit's scatter for a given
+  noise grows by a fifth at most. The drift's cause is not identified.
+- **The model's residue gain is 0.45% above the transistors' at ss_cold.** Model +0.250%, path
+  -0.197% before trim (model_residue_agreement, 0.2%; tt: +0.054% against -0.108%, 0.16%;
+  ss_hot: -0.063% against -0.296%, 0.23%). G1 at
+  ss_cold is 0.2% below tt's, and Gsh is 0.37% below the S/H deck's own gain at code 8 there
+  (1.18470 against 1.18912; tt 1.18329 against 1.18694); the model builds
+  its gain from the OTA's gain, the capacitor ratios and the S/H deck, whose derivation of some
+  parameters is being reworked. Open (signoff/pending).
+
 ## Boosted switches (cells/boost.spice and the cells that use it)
 
 - **Boost cell, first version: the line reached 0.51 V at ss_cold.** The bottom plate rose before
@@ -311,6 +360,23 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   step of at most 1 ns (was 0.1 ns), reltol 1e-3, a lean clock generator (640 to 494 devices),
   conversions and trim transients run side by side, and the start-up idle moved to its own
   bench. The CI time this leaves is recorded in the README's results.
+
+- **Benches read each other's runs and ran several ngspice at once (R4-4, R4-10).** A store
+  under build/ let a deck run once a build and be read back by other benches (191 read back
+  against 139 run in the CI run of 1882ffe), and the residue, channel and model benches and the
+  model's block runs started their decks side by side, while signoff gives each bench one core.
+  Fix: no store; each bench runs its own decks one after another: the channel its own trim search
+  with the residue bench's functions, the trim bench its own block runs at each seed, the model
+  bench its own (the trim's set is the corner's at 1.2 V, 27 C). The channel bench is listed
+  first so it starts first.
+- **A residue transient costs 7 CPU-minutes on a loaded machine, about 4 on a quiet one.**
+  The same decks with the same time points (10,190 to 10,480) took 3.9 to 10.6 CPU-minutes at
+  ss_cold and 7.0 at tt while five to nine other ngspice ran (dev runs on commit 41d61ca): the
+  CPU time of a point grows with the load. The idle before cycle 0 costs 0.96 CPU-minute of the
+  7.0 at tt. Starting cycle 0 at 0.8 us instead of 1.0 us moved the held v2 at ss_cold by -43 uV
+  and V_cs1 by -57 uV (0.3130 V, the first input) for about 5% less time; not applied, since the
+  start-up bench has the common modes ready only at 0.80 us there. Ending the transient 0.4 of a
+  cycle earlier (just after p1 of cycle 33) moved nothing (Gsh at tt 1.18329 both ways).
 
 ## The model, the tester trim and the residue fit
 

@@ -56,3 +56,30 @@ A residue measurement whose error is not the pattern error of three transients: 
 gain from every cycle's state of the same transients (v1, v2 and the bit at each of the 30
 cycles, fitted on the partial counts), with the S/H's gain from the pairs (v2, V_cs1) that the
 transients give already; or more inputs once the CI time allows. Not built.
+
+## The change: G = G1 x Gsh (R4-1, R4-8, R4-9)
+
+The three-input fit is gone. The bench now measures the residue gain from two transients at code
+8 whose held residues lie about 0.75 Vref apart: Gsh is the slope of the charge on Cs1 against
+INT2's held v2, and G1 is fitted to INT2's state at every step-1 cycle of the same transients
+against the ideal recursion, with each transient's input and a smooth drift of its own left free
+(design notes, "Residue path"). The old fit's figures, for the record (clean-clone CI run of
+commit 1882ffe, doc/results.md):
+
+| where | after trim | before trim |
+|---|---|---|
+| tt | +0.077% | +0.077% |
+| ss_cold | +0.843% | +0.843% |
+| ss_hot | -0.500% | -0.500% |
+| ff_hot | +0.015% | +0.015% |
+| 10 seeds at tt | -0.164 to +0.150% | -0.360 to +0.150% |
+
+The new measurement at ss_cold (dev run on commit 41d61ca, `signoff sim signoff/klastep.toml
+residue --corner ss_cold --samples 0`): G1 0.99155, Gsh 1.18470, span 0.806 Vref, no retry,
+-0.197% before trim and +0.134% after (code 9, chosen at 1.2 V, 27 C, where e read -0.250%).
+The row is met there. Nine inputs by the old fit on the CI run's netlists had read +0.19% before
+trim at ss_cold; the new figure is 0.39% lower. The new one does not depend on where its inputs
+lie: a third transient at 0.2400 Vref, the old inputs' place (residue -0.17 Vref), gives G1
+0.99120 alone against 0.99163 and 0.99147 from each of the two transients at -0.6285 and +0.6288
+Vref, and its V_cs1 lies 30 uV from the line through the other two (dev run, the bench's path
+deck on the same netlists). So the old nine-input figure still carried step 1's pattern error.
