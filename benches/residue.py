@@ -262,11 +262,14 @@ def measure(c, trim: int, name: str, vdd=None, temp=None) -> Measurement:
 
 # ---- The S/H alone at every trim code ----------------------------------------------------------
 
-def sh_pins(trk, pw) -> str:
+def sh_pins(trk, trkd, pw) -> str:
     """The S/H's track sources and its instance, in one place (its port list)."""
     return f"""Vtrk trk 0 {pw(trk)}
 Etrkb trkb 0 vol='v(vdd) - v(trk)'
-XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd 0 resh"""
+Vtrkd trkd 0 {pw(trkd)}
+Etrkdb trkdb 0 vol='v(vdd) - v(trkd)'
+XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm q1 q1b q2 q2b
++ vdd 0 resh"""
 
 
 def sh_job(c, vdd, temp, name, vin=SH_VIN):
@@ -275,20 +278,24 @@ def sh_job(c, vdd, temp, name, vin=SH_VIN):
 
     A first track and hold at code 0 is not measured: the S/H's boosted lines (cells/boost.spice)
     and its common mode settle in it, and the first hold read 0.5% high at tt."""
-    t_code = 400e-9                              # track 100 ns, hold 200 ns, reset 100 ns
-    trk, hold = [(0, 0)], [(0, 0)]
+    # track 80 ns (the track switches' tau is about 2 ns), hold 116 ns (the output settles to
+    # 1 mV within a 48 ns p1), idle 54 ns: 250 ns a code
+    t_code = 250e-9
+    trk, trkd, hold = [(0, 0)], [(0, 0)], [(0, 0)]
     bits = [[(0, 0)] for _ in range(4)]
     ctl = ["let dout = v(outp) - v(outn)"]
     for slot in range(CODES + 1):
         k = max(slot - 1, 0)                     # slot 0: the warm-up at code 0
         t = 100e-9 + slot * t_code
-        trk += [(t, 0), (t + 0.2e-9, vdd), (t + 100e-9, vdd), (t + 100.2e-9, 0)]
-        hold += [(t + 104e-9, 0), (t + 104.2e-9, vdd), (t + 300e-9, vdd), (t + 300.2e-9, 0)]
+        trk += [(t, 0), (t + 0.2e-9, vdd), (t + 80e-9, vdd), (t + 80.2e-9, 0)]
+        # the late copy for the track switches falls 1 ns after trk, as clkgen makes it
+        trkd += [(t, 0), (t + 0.2e-9, vdd), (t + 81e-9, vdd), (t + 81.2e-9, 0)]
+        hold += [(t + 84e-9, 0), (t + 84.2e-9, vdd), (t + 200e-9, vdd), (t + 200.2e-9, 0)]
         for b in range(4):
             v = vdd if (k >> b) & 1 else 0.0
-            bits[b] += [(t - 50e-9, bits[b][-1][1]), (t - 49.8e-9, v)]
+            bits[b] += [(t - 25e-9, bits[b][-1][1]), (t - 24.8e-9, v)]
         if slot:
-            ctl.append(f"meas tran out{k} FIND dout AT={t + 299e-9:.6e}")
+            ctl.append(f"meas tran out{k} FIND dout AT={t + 199e-9:.6e}")
             ctl.append(f"print out{k}")
 
     def pw(p):
@@ -319,7 +326,7 @@ Vt3 t3 0 {pw(bits[3])}
 * load: step 2's sampling caps (Cs1 1.5 pF + ffsum x 0.1 pF a side)
 Clp outp 0 1.6p
 Cln outn 0 1.6p
-{sh_pins(trk, pw)}
+{sh_pins(trk, trkd, pw)}
 .save v(outp) v(outn)
 .tran 1n {100e-9 + (CODES + 1) * t_code:.6e}
 .control
