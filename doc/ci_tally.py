@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from klastep_tb import LEAF_CELLS, LEVELS  # noqa: E402
 TRAN = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.M | re.I)
 CPU = re.compile(r"^cpu_minutes\s*=\s*([0-9.eE+-]+)\s*$", re.M)
+# second residue inputs picked again: the residue bench's total, the channel's search's
+RETRIES = [re.compile(rf"^{name}\s*=\s*([0-9]+)\s*$", re.M) for name in ("retries", "search_retries")]
 
 
 def seconds(text: str) -> float:
@@ -93,13 +95,17 @@ def main():
     spec = ROOT / args.run_dir / "spec"
     if not spec.is_dir():
         raise SystemExit(f"ci_tally: {spec} is missing: no finished run to read")
-    rows = defaultdict(lambda: {"runs": 0, "tran": 0, "cycles": 0.0, "cpu": 0.0, "nocpu": 0})
+    rows = defaultdict(lambda: {"runs": 0, "tran": 0, "cycles": 0.0, "cpu": 0.0, "nocpu": 0,
+                                "retries": 0})
     decks = defaultdict(int)
     for log in sorted(spec.glob("*/*/command.log")):
         bench = log.parent.parent.name
         r = rows[bench]
         r["runs"] += 1
-        m = CPU.search(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        found = [m for m in (rx.search(text) for rx in RETRIES) if m]
+        r["retries"] += int(found[0].group(1)) if found else 0
+        m = CPU.search(text)
         if m:
             r["cpu"] += float(m.group(1))
         else:
@@ -119,12 +125,15 @@ def main():
              f"`.ci/run` took {args.ci_minutes:.0f} minutes on 8 cores (the plan's limit 60 with the "
              "model, logic and flow; aim 30). Each bench runs its own decks, one after another.",
              "",
-             "| bench | runs (corners and seeds) | transients | cycles simulated | CPU-minutes |",
-             "|---|---|---|---|---|"]
+             "| bench | runs (corners and seeds) | transients | of them residue retries | cycles "
+             "simulated | CPU-minutes |",
+             "|---|---|---|---|---|---|"]
     for bench, r in sorted(rows.items()):
         cpu = f"{r['cpu']:.1f}" + (f" ({r['nocpu']} runs printed none)" if r["nocpu"] else "")
-        lines.append(f"| {bench} | {r['runs']} | {r['tran']} | {r['cycles']:.0f} | {cpu} |")
+        lines.append(f"| {bench} | {r['runs']} | {r['tran']} | {r['retries']} | "
+                     f"{r['cycles']:.0f} | {cpu} |")
     lines.append(f"| all command benches | | {sum(r['tran'] for r in rows.values())} | "
+                 f"{sum(r['retries'] for r in rows.values())} | "
                  f"{sum(r['cycles'] for r in rows.values()):.0f} | {total:.1f} |")
     devices, per_cell = channel_devices()
     lines += ["", f"The channel holds {devices} PSP devices as signoff builds its netlist (leaf cells, "

@@ -210,7 +210,7 @@ from dataclasses import dataclass  # noqa: E402
 
 from klastep.trim import CODES as _CODES  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
 import trim as trim_bench  # noqa: E402
 
 

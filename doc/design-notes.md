@@ -262,6 +262,8 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   | ss, 1.2 V, 27 C (search) | 0.99289 | 1.18248 | 0.762 | -0.250% | 9 | |
   | ss_cold | 0.99155 | 1.18470 | 0.806 | -0.197% | 9 | +0.134% |
   | ss_hot | 0.99164 | 1.18342 | 0.786 | -0.296% | 9 | +0.034% |
+  | ff, 1.2 V, 27 C (search) | 0.99410 | 1.18442 | 0.748 | +0.036% | 8 | |
+  | ff_hot | 0.99367 | 1.18355 | 0.741 | -0.081% | 8 | -0.081% |
   | tt, seed 4 | 0.99300 | 1.18257 | 0.802 | -0.231% | 9 | +0.104% |
 
   At seed 4 the first input's residue read +0.495 Vref, 0.9 mVref of input shift from the ideal,
@@ -285,7 +287,7 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   noise grows by a fifth at most. The drift's cause is not identified.
 - **The model's residue gain is 0.45% above the transistors' at ss_cold.** Model +0.250%, path
   -0.197% before trim (model_residue_agreement, 0.2%; tt: +0.054% against -0.108%, 0.16%;
-  ss_hot: -0.063% against -0.296%, 0.23%). G1 at
+  ss_hot: -0.063% against -0.296%, 0.23%; ff_hot: -0.131% against -0.081%, 0.05%). G1 at
   ss_cold is 0.2% below tt's, and Gsh is 0.37% below the S/H deck's own gain at code 8 there
   (1.18470 against 1.18912; tt 1.18329 against 1.18694); the model builds
   its gain from the OTA's gain, the capacitor ratios and the S/H deck, whose derivation of some

@@ -83,3 +83,14 @@ lie: a third transient at 0.2400 Vref, the old inputs' place (residue -0.17 Vref
 0.99120 alone against 0.99163 and 0.99147 from each of the two transients at -0.6285 and +0.6288
 Vref, and its V_cs1 lies 30 uV from the line through the other two (dev run, the bench's path
 deck on the same netlists). So the old nine-input figure still carried step 1's pattern error.
+
+At every corner and at one seed (dev runs on commit 41d61ca; seed 4 by the bench's command with
+signoff's environment and header for that sample), no retry anywhere:
+
+| where | before trim | code | after trim | G1 | Gsh | span (Vref) |
+|---|---|---|---|---|---|---|
+| tt | -0.108% | 8 | -0.108% | 0.99362 | 1.18329 | 0.752 |
+| ss_cold | -0.197% | 9 | +0.134% | 0.99155 | 1.18470 | 0.806 |
+| ss_hot | -0.296% | 9 | +0.034% | 0.99164 | 1.18342 | 0.786 |
+| ff_hot | -0.081% | 8 | -0.081% | 0.99367 | 1.18355 | 0.741 |
+| tt, seed 4 | -0.231% | 9 | +0.104% | 0.99300 | 1.18257 | 0.802 |
