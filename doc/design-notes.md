@@ -253,8 +253,8 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   gives the input's shift, the comparator offset is the one whose ideal bits differ least from
   those read, and the input whose predicted residue lies farthest inside a band about 0.8 Vref
   away is taken. Dev runs on commit 41d61ca (`signoff sim signoff/klastep.toml residue --corner
-  C --samples 0`; tt from the channel bench's own search; seed 4 by the bench's command with
-  signoff's environment and header for sample 4 at tt), no retry anywhere:
+  C --samples 0`; seed 4 by the bench's command with signoff's environment and header for sample
+  4 at tt; the channel bench's own search at tt gave the same figures), no retry anywhere:
 
   | where | G1 | Gsh | span (Vref) | e before trim | code | e after trim |
   |---|---|---|---|---|---|---|
@@ -371,11 +371,12 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   with the residue bench's functions, the trim bench its own block runs at each seed, the model
   bench its own (the trim's set is the corner's at 1.2 V, 27 C). The channel bench is listed
   first so it starts first.
-- **A residue transient costs 7 CPU-minutes on a loaded machine, about 4 on a quiet one.**
-  The same decks with the same time points (10,190 to 10,480) took 3.9 to 10.6 CPU-minutes at
-  ss_cold and 7.0 at tt while five to nine other ngspice ran (dev runs on commit 41d61ca): the
-  CPU time of a point grows with the load. The idle before cycle 0 costs 0.96 CPU-minute of the
-  7.0 at tt. Starting cycle 0 at 0.8 us instead of 1.0 us moved the held v2 at ss_cold by -43 uV
+- **A residue transient costs 3 CPU-minutes on a quiet machine and up to 10 on a loaded one.**
+  Decks with the same time points (10,190 to 10,480) took 2.6 to 3.0 CPU-minutes at tt with
+  little else running and 7.0 to 8.2 while five to nine other ngspice ran, 3.9 to 10.6 at
+  ss_cold (dev runs on commit 41d61ca): the CPU time of a point grows with the load, so CI, with
+  every core busy, sees the upper figures. The idle before cycle 0 costs 0.96 CPU-minute of 7.0
+  at tt (loaded). Starting cycle 0 at 0.8 us instead of 1.0 us moved the held v2 at ss_cold by -43 uV
   and V_cs1 by -57 uV (0.3130 V, the first input) for about 5% less time; not applied, since the
   start-up bench has the common modes ready only at 0.80 us there. Ending the transient 0.4 of a
   cycle earlier (just after p1 of cycle 33) moved nothing (Gsh at tt 1.18329 both ways).
