@@ -265,9 +265,14 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   | ff, 1.2 V, 27 C (search) | 0.99410 | 1.18442 | 0.748 | +0.036% | 8 | |
   | ff_hot | 0.99367 | 1.18355 | 0.741 | -0.081% | 8 | -0.081% |
   | tt, seed 4 | 0.99300 | 1.18257 | 0.802 | -0.231% | 9 | +0.104% |
+  | tt, seed 7 | 0.99279 | 1.18298 | 0.717 | -0.218% | 9 | +0.121% |
+  | tt, seed 10 | 0.99246 | 1.18294 | 0.468 | -0.254% | 9 | +0.083% |
 
-  At seed 4 the first input's residue read +0.495 Vref, 0.9 mVref of input shift from the ideal,
-  near the top of its band; the second input came out at +0.4906 Vref (residue -0.307).
+  The seeds show why the second input is picked from the first transient: at seed 4 the first
+  residue read +0.495 Vref (0.9 mVref of input shift), near the top of its band; at seed 7 the
+  shift was 4.3 mVref and N1 -273 in place of -275 (residue +0.359); at seed 10 the first
+  residue fell to +0.113 Vref (2.0 mVref, comparator -0.020 Vref). Each second input (+0.4906,
+  +0.6247, +0.6270 Vref) landed within 0.015 Vref of its predicted residue.
 
   G1 does not hang on the inputs: at ss_cold one transient at 0.2400 Vref alone gives 0.99120
   against 0.99163 and 0.99147 from each of the bench's two, and its V_cs1 lies 30 uV from their

@@ -84,8 +84,8 @@ lie: a third transient at 0.2400 Vref, the old inputs' place (residue -0.17 Vref
 Vref, and its V_cs1 lies 30 uV from the line through the other two (dev run, the bench's path
 deck on the same netlists). So the old nine-input figure still carried step 1's pattern error.
 
-At every corner and at one seed (dev runs on commit 41d61ca; seed 4 by the bench's command with
-signoff's environment and header for that sample), no retry anywhere:
+At every corner and at three seeds (dev runs on commit 41d61ca; the seeds by the bench's command
+with signoff's environment and header for that sample), no retry anywhere:
 
 | where | before trim | code | after trim | G1 | Gsh | span (Vref) |
 |---|---|---|---|---|---|---|
@@ -94,3 +94,5 @@ signoff's environment and header for that sample), no retry anywhere:
 | ss_hot | -0.296% | 9 | +0.034% | 0.99164 | 1.18342 | 0.786 |
 | ff_hot | -0.081% | 8 | -0.081% | 0.99367 | 1.18355 | 0.741 |
 | tt, seed 4 | -0.231% | 9 | +0.104% | 0.99300 | 1.18257 | 0.802 |
+| tt, seed 7 | -0.218% | 9 | +0.121% | 0.99279 | 1.18298 | 0.717 |
+| tt, seed 10 | -0.254% | 9 | +0.083% | 0.99246 | 1.18294 | 0.468 |
