@@ -369,8 +369,8 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   gives the input's shift, the comparator offset is the one whose ideal bits differ least from
   those read, and the input whose predicted residue lies farthest inside a band about 0.8 Vref
   away is taken. Dev runs on commit 41d61ca (`signoff sim signoff/klastep.toml residue --corner
-  C --samples 0`; tt from the channel bench's own search; seed 4 by the bench's command with
-  signoff's environment and header for sample 4 at tt), no retry anywhere:
+  C --samples 0`; seed 4 by the bench's command with signoff's environment and header for sample
+  4 at tt; the channel bench's own search at tt gave the same figures), no retry anywhere:
 
   | where | G1 | Gsh | span (Vref) | e before trim | code | e after trim |
   |---|---|---|---|---|---|---|
@@ -378,10 +378,17 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   | ss, 1.2 V, 27 C (search) | 0.99289 | 1.18248 | 0.762 | -0.250% | 9 | |
   | ss_cold | 0.99155 | 1.18470 | 0.806 | -0.197% | 9 | +0.134% |
   | ss_hot | 0.99164 | 1.18342 | 0.786 | -0.296% | 9 | +0.034% |
+  | ff, 1.2 V, 27 C (search) | 0.99410 | 1.18442 | 0.748 | +0.036% | 8 | |
+  | ff_hot | 0.99367 | 1.18355 | 0.741 | -0.081% | 8 | -0.081% |
   | tt, seed 4 | 0.99300 | 1.18257 | 0.802 | -0.231% | 9 | +0.104% |
+  | tt, seed 7 | 0.99279 | 1.18298 | 0.717 | -0.218% | 9 | +0.121% |
+  | tt, seed 10 | 0.99246 | 1.18294 | 0.468 | -0.254% | 9 | +0.083% |
 
-  At seed 4 the first input's residue read +0.495 Vref, 0.9 mVref of input shift from the ideal,
-  near the top of its band; the second input came out at +0.4906 Vref (residue -0.307).
+  The seeds show why the second input is picked from the first transient: at seed 4 the first
+  residue read +0.495 Vref (0.9 mVref of input shift), near the top of its band; at seed 7 the
+  shift was 4.3 mVref and N1 -273 in place of -275 (residue +0.359); at seed 10 the first
+  residue fell to +0.113 Vref (2.0 mVref, comparator -0.020 Vref). Each second input (+0.4906,
+  +0.6247, +0.6270 Vref) landed within 0.015 Vref of its predicted residue.
 
   G1 does not hang on the inputs: at ss_cold one transient at 0.2400 Vref alone gives 0.99120
   against 0.99163 and 0.99147 from each of the bench's two, and its V_cs1 lies 30 uV from their
@@ -401,7 +408,7 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   noise grows by a fifth at most. The drift's cause is not identified.
 - **The model's residue gain is 0.45% above the transistors' at ss_cold.** Model +0.250%, path
   -0.197% before trim (model_residue_agreement, 0.2%; tt: +0.054% against -0.108%, 0.16%;
-  ss_hot: -0.063% against -0.296%, 0.23%). G1 at
+  ss_hot: -0.063% against -0.296%, 0.23%; ff_hot: -0.131% against -0.081%, 0.05%). G1 at
   ss_cold is 0.2% below tt's, and Gsh is 0.37% below the S/H deck's own gain at code 8 there
   (1.18470 against 1.18912; tt 1.18329 against 1.18694); the model builds
   its gain from the OTA's gain, the capacitor ratios and the S/H deck, whose derivation of some
@@ -485,11 +492,12 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   with the residue bench's functions, the trim bench its own block runs at each seed, the model
   bench its own (the trim's set is the corner's at 1.2 V, 27 C). The channel bench is listed
   first so it starts first.
-- **A residue transient costs 7 CPU-minutes on a loaded machine, about 4 on a quiet one.**
-  The same decks with the same time points (10,190 to 10,480) took 3.9 to 10.6 CPU-minutes at
-  ss_cold and 7.0 at tt while five to nine other ngspice ran (dev runs on commit 41d61ca): the
-  CPU time of a point grows with the load. The idle before cycle 0 costs 0.96 CPU-minute of the
-  7.0 at tt. Starting cycle 0 at 0.8 us instead of 1.0 us moved the held v2 at ss_cold by -43 uV
+- **A residue transient costs 3 CPU-minutes on a quiet machine and up to 10 on a loaded one.**
+  Decks with the same time points (10,190 to 10,480) took 2.6 to 3.0 CPU-minutes at tt with
+  little else running and 7.0 to 8.2 while five to nine other ngspice ran, 3.9 to 10.6 at
+  ss_cold (dev runs on commit 41d61ca): the CPU time of a point grows with the load, so CI, with
+  every core busy, sees the upper figures. The idle before cycle 0 costs 0.96 CPU-minute of 7.0
+  at tt (loaded). Starting cycle 0 at 0.8 us instead of 1.0 us moved the held v2 at ss_cold by -43 uV
   and V_cs1 by -57 uV (0.3130 V, the first input) for about 5% less time; not applied, since the
   start-up bench has the common modes ready only at 0.80 us there. Ending the transient 0.4 of a
   cycle earlier (just after p1 of cycle 33) moved nothing (Gsh at tt 1.18329 both ways).
