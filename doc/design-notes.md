@@ -501,6 +501,13 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   and V_cs1 by -57 uV (0.3130 V, the first input) for about 5% less time; not applied, since the
   start-up bench has the common modes ready only at 0.80 us there. Ending the transient 0.4 of a
   cycle earlier (just after p1 of cycle 33) moved nothing (Gsh at tt 1.18329 both ways).
+- **The conversions ran at the truncation control the logic forces (R3-7).** The XSPICE devices
+  set trtol to 1; `set xtrtol=4` before the run restores a looser control. On two back-to-back
+  conversions at tt (138 cycles, schematic cells) it took 14.4 CPU-minutes against 25.0, with the
+  codes 10751 and 5121 against 10752 and 5121 (dev runs with a scratch script on commit 5b0ff37,
+  both on a loaded machine). The channel bench's conversions take it (rows of 16 LSB, 4% and 12
+  LSB); the trim search, the residue bench and the model's block runs keep the default, since at
+  xtrtol 2 the first channel's held residue moved by 0.17%.
 
 ## The model, the tester trim and the residue fit
 
@@ -567,3 +574,20 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   corners (16 minutes). Mends: the model's block runs now run beside each bench's transistor
   runs, and the corner and trim sets side by side; the CI run of the submitted commit measures
   the result (doc/ci-tally.md; signoff/pending, ci_time).
+
+- **Model parameters that moved with the corner were fixed or read from the cells' text (R4-5).**
+  The OTA's clip was a fixed 1.0 V, INT2's slew rate was INT1's and its time constant an upper
+  bound from one small step, and a1, a2 and the feed-forward weights came from capacitor sizes
+  parsed out of cells/ and simulated alone. Fixes: the clip is the output the ota_dc servo
+  reaches when asked for +-1.6 V (1.294 V differential at ff_hot, dev run `signoff sim
+  signoff/klastep.toml model --corner ff_hot` on commit 5190174); the settling deck gives INT2 a
+  0.675 V step of its own (46.3 ns to 0.05%, 17.1 ns to 10% at ss_hot), and each integrator's slew
+  rate and time constant come from its own pair of steps; benches/ratios.sp transfers charge
+  through the real sampler, int2_in and ffsum cells (two opposite inputs, their difference, so
+  injection cancels): a1 0.49886, a2 0.49789 at tt, and feed-forward weights 0.2306, 0.4611,
+  0.2307, 92% of the capacitor ratios' 0.25, 0.5, 0.25, the rest lost to the sum node's own and
+  the comparator's capacitance, which the sizes alone did not see (dev runs at tt and ss_cold).
+- **The settling deck stepped at 0.05 ns.** ngspice takes the step as the largest time step too,
+  so its 1.86 us took 37,000 points. At 0.2 ns the settling times moved by 0.03 ns at most (INT1
+  30.557 to 30.532 ns at ss_hot) at a quarter of the time; the model's block runs, which repeat
+  the deck at every corner and seed, gain as much.
