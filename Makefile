@@ -19,9 +19,16 @@ VIN     ?= 0.25
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/cosim/klastep_cosim build/cosim/klastep_cosim_counts
 
-.PHONY: all rtl model layout demo codes test signoff pytest pending sim residue-sweep crossings flow clean
+.PHONY: all deps rtl model layout demo codes test signoff pytest pending sim residue-sweep crossings flow clean
 
 all: rtl model
+
+# what a fresh machine lacks of the project's own needs: Icarus from Debian, numpy and pytest from
+# PyPI (the EDA tools, the kit and signoff are the machine's; .ci/run checks them)
+deps:
+	@command -v iverilog >/dev/null || { apt-get update -q && apt-get install -y -q iverilog; }
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy
 
 rtl: $(COSIM)
 
@@ -60,14 +67,14 @@ layout:
 	signoff extract signoff/ota.toml ota cmfb
 	$(PYTHON) layout/merge.py ota cmfb
 
-demo: rtl model
+demo: deps rtl model
 	$(PYTHON) benches/channel.py --demo $(VIN)
 
 X ?= -0.5 0 0.25 0.5
-codes: model
+codes: deps model
 	$(PYTHON) model/codes.py $(X)
 
-test: rtl signoff pytest pending
+test: deps rtl signoff pytest pending
 
 # the logic's flow (about 9 minutes on two threads) runs beside the first configuration's
 # benches; its bench and the channel's power wait for it through the flow's lock
