@@ -79,6 +79,9 @@ Vrst rsti 0 PWL(0 0 5n 0 5.3n {vdd} 1.0514u {vdd} 1.0517u 0 1.4514u 0 1.4517u {v
 Vrstb rstib 0 PWL(0 {vdd} 5n {vdd} 5.3n 0 1.0514u 0 1.0517u {vdd} 1.4514u {vdd} 1.4517u 0 1.5514u 0 1.5517u {vdd})
 Vtrk trk 0 PWL(0 0 0.1514u 0 0.1517u {vdd} 0.5514u {vdd} 0.5517u 0 2.0514u 0 2.0517u {vdd} 2.1514u {vdd} 2.1517u 0)
 Vtrkb trkb 0 PWL(0 {vdd} 0.1514u {vdd} 0.1517u 0 0.5514u 0 0.5517u {vdd} 2.0514u {vdd} 2.0517u 0 2.1514u 0 2.1517u {vdd})
+* trkd, trkdb: the late copy of trk for resh's track switches, its fall 1 ns after trk's
+Vtrkd trkd 0 PWL(0 0 0.1514u 0 0.1517u {vdd} 0.5524u {vdd} 0.5527u 0 2.0514u 0 2.0517u {vdd} 2.1524u {vdd} 2.1527u 0)
+Vtrkdb trkdb 0 PWL(0 {vdd} 0.1514u {vdd} 0.1517u 0 0.5524u 0 0.5527u {vdd} 2.0514u {vdd} 2.0517u 0 2.1524u 0 2.1527u {vdd})
 Vhold hold 0 PWL(0 0 0.6514u 0 0.6517u {vdd} 1.4514u {vdd} 1.4517u 0 2.2514u 0 2.2517u {vdd} 3.0514u {vdd} 3.0517u 0)
 Vholdb holdb 0 PWL(0 {vdd} 0.6514u {vdd} 0.6517u 0 1.4514u 0 1.4517u {vdd} 2.2514u {vdd} 2.2517u 0 3.0514u 0 3.0517u {vdd})
 Vsel sel 0 PWL(0 0 1.0495u 0 1.0498u {vdd})
@@ -149,7 +152,7 @@ Vt0 tr0 0 0
 Vt1 tr1 0 0
 Vt2 tr2 0 0
 Vt3 tr3 0 {vdd}
-XR rip rin rop ron tr0 tr1 tr2 tr3 vcmi vcm trk trkb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd vss resh
+XR rip rin rop ron tr0 tr1 tr2 tr3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd vss resh
 XCLP rop vcmi cap_cmim w=32.6u l=32.6u
 XCLN ron vcmi cap_cmim w=32.6u l=32.6u
 
@@ -157,6 +160,8 @@ XCLN ron vcmi cap_cmim w=32.6u l=32.6u
 * resh's floating plates and outputs start at vcm (the operating point would leave the floating
 * bottom plates wherever the solver ends, below vss at ff_hot)
 .ic v(xr.hp)={vcm} v(xr.hn)={vcm} v(xr.c0p)={vcm} v(xr.c0n)={vcm} v(rop)={vcm} v(ron)={vcm}
+* resh's idle latch starts reset (its OTA inputs held at vcmi)
+.ic v(xr.y)=0 v(xr.yb)={vdd}
 .options method=gear reltol=1e-4
 
 .control
@@ -761,18 +766,18 @@ let sv[64] = vecmax(abs(v(xr.trkh) - v(xr.xbt.t)))
 let sv[65] = vecmax(abs(v(xr.trkh) - v(vdd)))
 let sv[66] = vecmax(abs(v(xr.xbt.xg) - v(xr.trkh)))
 let sv[67] = vecmax(abs(v(xr.xbt.xg) - v(xr.xbt.t)))
-let sv[68] = vecmax(abs(v(trk) - v(xr.xbt.xg)))
-let sv[69] = vecmax(abs(v(trk) - v(vdd)))
-let sv[70] = vecmax(abs(v(trk) - v(xr.xbt.xg)))
-let sv[71] = vecmax(abs(v(trk) - v(xr.xbt.b)))
+let sv[68] = vecmax(abs(v(trkd) - v(xr.xbt.xg)))
+let sv[69] = vecmax(abs(v(trkd) - v(vdd)))
+let sv[70] = vecmax(abs(v(trkd) - v(xr.xbt.xg)))
+let sv[71] = vecmax(abs(v(trkd) - v(xr.xbt.b)))
 let sv[72] = vecmax(abs(v(xr.xbt.bg) - v(xr.xbt.b)))
 let sv[73] = vecmax(abs(v(xr.xbt.bg) - 0))
 let sv[74] = vecmax(abs(v(xr.trkh) - v(vcm)))
 let sv[75] = vecmax(abs(v(xr.trkh) - v(xr.xbt.b)))
 let sv[76] = vecmax(abs(v(vdd) - v(xr.trkh)))
 let sv[77] = vecmax(abs(v(vdd) - v(xr.xbt.m)))
-let sv[78] = vecmax(abs(v(trkb) - v(xr.xbt.m)))
-let sv[79] = vecmax(abs(v(trkb) - 0))
+let sv[78] = vecmax(abs(v(trkdb) - v(xr.xbt.m)))
+let sv[79] = vecmax(abs(v(trkdb) - 0))
 let sv[80] = vecmax(abs(v(xr.holdh) - v(xr.xbh.t)))
 let sv[81] = vecmax(abs(v(xr.holdh) - v(vdd)))
 let sv[82] = vecmax(abs(v(xr.xbh.xg) - v(xr.holdh)))
@@ -1014,60 +1019,77 @@ let sv[93] = vecmax(abs(v(q2) - v(xr.cmc)))
 let sv[94] = vecmax(abs(v(q2b) - v(xr.xcmfb.bn)))
 let sv[95] = vecmax(abs(v(q2b) - v(xr.cmc)))
 let vg_cmfb_v = vecmax(sv)
-* resh: 26 devices, gate against each terminal
-let sv = vector(52)
-let sv[0] = vecmax(abs(v(holdb) - v(xr.gp)))
-let sv[1] = vecmax(abs(v(holdb) - v(vcmi)))
-let sv[2] = vecmax(abs(v(holdb) - v(xr.gn)))
-let sv[3] = vecmax(abs(v(holdb) - v(vcmi)))
-let sv[4] = vecmax(abs(v(holdb) - v(rop)))
-let sv[5] = vecmax(abs(v(holdb) - v(ron)))
-let sv[6] = vecmax(abs(v(hold) - v(rop)))
-let sv[7] = vecmax(abs(v(hold) - v(ron)))
-let sv[8] = vecmax(abs(v(xr.trkh) - v(xr.hp)))
-let sv[9] = vecmax(abs(v(xr.trkh) - v(rip)))
-let sv[10] = vecmax(abs(v(trkb) - v(xr.hp)))
-let sv[11] = vecmax(abs(v(trkb) - v(rip)))
-let sv[12] = vecmax(abs(v(xr.trkh) - v(xr.hn)))
-let sv[13] = vecmax(abs(v(xr.trkh) - v(rin)))
-let sv[14] = vecmax(abs(v(trkb) - v(xr.hn)))
-let sv[15] = vecmax(abs(v(trkb) - v(rin)))
-let sv[16] = vecmax(abs(v(xr.holdh) - v(xr.hp)))
-let sv[17] = vecmax(abs(v(xr.holdh) - v(rop)))
-let sv[18] = vecmax(abs(v(holdb) - v(xr.hp)))
-let sv[19] = vecmax(abs(v(holdb) - v(rop)))
-let sv[20] = vecmax(abs(v(xr.holdh) - v(xr.hn)))
-let sv[21] = vecmax(abs(v(xr.holdh) - v(ron)))
-let sv[22] = vecmax(abs(v(holdb) - v(xr.hn)))
-let sv[23] = vecmax(abs(v(holdb) - v(ron)))
-let sv[24] = vecmax(abs(v(xr.trkh) - v(xr.c0p)))
-let sv[25] = vecmax(abs(v(xr.trkh) - v(rip)))
-let sv[26] = vecmax(abs(v(trkb) - v(xr.c0p)))
-let sv[27] = vecmax(abs(v(trkb) - v(rip)))
-let sv[28] = vecmax(abs(v(xr.trkh) - v(xr.c0n)))
-let sv[29] = vecmax(abs(v(xr.trkh) - v(rin)))
-let sv[30] = vecmax(abs(v(trkb) - v(xr.c0n)))
-let sv[31] = vecmax(abs(v(trkb) - v(rin)))
-let sv[32] = vecmax(abs(v(xr.holdh) - v(xr.c0p)))
-let sv[33] = vecmax(abs(v(xr.holdh) - v(vcm)))
-let sv[34] = vecmax(abs(v(xr.holdh) - v(xr.c0n)))
-let sv[35] = vecmax(abs(v(xr.holdh) - v(vcm)))
-let sv[36] = vecmax(abs(v(tr0) - v(xr.u0p)))
-let sv[37] = vecmax(abs(v(tr0) - v(xr.gn)))
-let sv[38] = vecmax(abs(v(tr0) - v(xr.u0n)))
-let sv[39] = vecmax(abs(v(tr0) - v(xr.gp)))
-let sv[40] = vecmax(abs(v(tr1) - v(xr.u1p)))
-let sv[41] = vecmax(abs(v(tr1) - v(xr.gn)))
-let sv[42] = vecmax(abs(v(tr1) - v(xr.u1n)))
-let sv[43] = vecmax(abs(v(tr1) - v(xr.gp)))
-let sv[44] = vecmax(abs(v(tr2) - v(xr.u2p)))
-let sv[45] = vecmax(abs(v(tr2) - v(xr.gn)))
-let sv[46] = vecmax(abs(v(tr2) - v(xr.u2n)))
-let sv[47] = vecmax(abs(v(tr2) - v(xr.gp)))
-let sv[48] = vecmax(abs(v(tr3) - v(xr.u3p)))
-let sv[49] = vecmax(abs(v(tr3) - v(xr.gn)))
-let sv[50] = vecmax(abs(v(tr3) - v(xr.u3n)))
-let sv[51] = vecmax(abs(v(tr3) - v(xr.gp)))
+* resh: 69 gate-terminal pairs of its switch devices
+let sv = vector(69)
+let sv[0] = vecmax(abs(v(trk) - v(xr.gp)))
+let sv[1] = vecmax(abs(v(trk) - v(vcmi)))
+let sv[2] = vecmax(abs(v(trk) - v(xr.gn)))
+let sv[3] = vecmax(abs(v(holdb) - v(xr.gp)))
+let sv[4] = vecmax(abs(v(holdb) - v(xr.gi1)))
+let sv[5] = vecmax(abs(v(holdb) - v(xr.gn)))
+let sv[6] = vecmax(abs(v(holdb) - v(xr.gi2)))
+let sv[7] = vecmax(abs(v(xr.yb) - v(xr.gi1)))
+let sv[8] = vecmax(abs(v(xr.yb) - v(xr.gi2)))
+let sv[9] = vecmax(abs(v(xr.yb) - v(vcmi)))
+let sv[10] = vecmax(abs(v(holdb) - v(rop)))
+let sv[11] = vecmax(abs(v(holdb) - v(ron)))
+let sv[12] = vecmax(abs(v(hold) - v(rop)))
+let sv[13] = vecmax(abs(v(hold) - v(ron)))
+let sv[14] = vecmax(abs(v(xr.trkh) - v(xr.hp)))
+let sv[15] = vecmax(abs(v(xr.trkh) - v(rip)))
+let sv[16] = vecmax(abs(v(xr.trkh) - v(xr.hn)))
+let sv[17] = vecmax(abs(v(xr.trkh) - v(rin)))
+let sv[18] = vecmax(abs(v(trkdb) - v(xr.hp)))
+let sv[19] = vecmax(abs(v(trkdb) - v(rip)))
+let sv[20] = vecmax(abs(v(trkdb) - v(xr.hn)))
+let sv[21] = vecmax(abs(v(trkdb) - v(rin)))
+let sv[22] = vecmax(abs(v(xr.holdh) - v(xr.hp)))
+let sv[23] = vecmax(abs(v(xr.holdh) - v(rop)))
+let sv[24] = vecmax(abs(v(xr.holdh) - v(xr.hn)))
+let sv[25] = vecmax(abs(v(xr.holdh) - v(ron)))
+let sv[26] = vecmax(abs(v(holdb) - v(xr.hp)))
+let sv[27] = vecmax(abs(v(holdb) - v(rop)))
+let sv[28] = vecmax(abs(v(holdb) - v(xr.hn)))
+let sv[29] = vecmax(abs(v(holdb) - v(ron)))
+let sv[30] = vecmax(abs(v(xr.trkh) - v(xr.c0p)))
+let sv[31] = vecmax(abs(v(xr.trkh) - v(rip)))
+let sv[32] = vecmax(abs(v(xr.trkh) - v(xr.c0n)))
+let sv[33] = vecmax(abs(v(xr.trkh) - v(rin)))
+let sv[34] = vecmax(abs(v(trkdb) - v(xr.c0p)))
+let sv[35] = vecmax(abs(v(trkdb) - v(rip)))
+let sv[36] = vecmax(abs(v(trkdb) - v(xr.c0n)))
+let sv[37] = vecmax(abs(v(trkdb) - v(rin)))
+let sv[38] = vecmax(abs(v(xr.holdh) - v(xr.c0p)))
+let sv[39] = vecmax(abs(v(xr.holdh) - v(vcm)))
+let sv[40] = vecmax(abs(v(xr.holdh) - v(xr.c0n)))
+let sv[41] = vecmax(abs(v(tr0) - v(xr.u0p)))
+let sv[42] = vecmax(abs(v(tr0) - v(xr.gn)))
+let sv[43] = vecmax(abs(v(tr0) - v(xr.u0n)))
+let sv[44] = vecmax(abs(v(tr0) - v(xr.gp)))
+let sv[45] = vecmax(abs(v(xr.trim0b) - v(xr.u0p)))
+let sv[46] = vecmax(abs(v(xr.trim0b) - v(xr.u0n)))
+let sv[47] = vecmax(abs(v(xr.trim0b) - v(vcmi)))
+let sv[48] = vecmax(abs(v(tr1) - v(xr.u1p)))
+let sv[49] = vecmax(abs(v(tr1) - v(xr.gn)))
+let sv[50] = vecmax(abs(v(tr1) - v(xr.u1n)))
+let sv[51] = vecmax(abs(v(tr1) - v(xr.gp)))
+let sv[52] = vecmax(abs(v(xr.trim1b) - v(xr.u1p)))
+let sv[53] = vecmax(abs(v(xr.trim1b) - v(xr.u1n)))
+let sv[54] = vecmax(abs(v(xr.trim1b) - v(vcmi)))
+let sv[55] = vecmax(abs(v(tr2) - v(xr.u2p)))
+let sv[56] = vecmax(abs(v(tr2) - v(xr.gn)))
+let sv[57] = vecmax(abs(v(tr2) - v(xr.u2n)))
+let sv[58] = vecmax(abs(v(tr2) - v(xr.gp)))
+let sv[59] = vecmax(abs(v(xr.trim2b) - v(xr.u2p)))
+let sv[60] = vecmax(abs(v(xr.trim2b) - v(xr.u2n)))
+let sv[61] = vecmax(abs(v(xr.trim2b) - v(vcmi)))
+let sv[62] = vecmax(abs(v(tr3) - v(xr.u3p)))
+let sv[63] = vecmax(abs(v(tr3) - v(xr.gn)))
+let sv[64] = vecmax(abs(v(tr3) - v(xr.u3n)))
+let sv[65] = vecmax(abs(v(tr3) - v(xr.gp)))
+let sv[66] = vecmax(abs(v(xr.trim3b) - v(xr.u3p)))
+let sv[67] = vecmax(abs(v(xr.trim3b) - v(xr.u3n)))
+let sv[68] = vecmax(abs(v(xr.trim3b) - v(vcmi)))
 let vg_resh_v = vecmax(sv)
 let sv = vector(8)
 let sv[0] = vg_boost_v
