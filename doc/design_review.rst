@@ -3,8 +3,10 @@ Klastep design review table
 
 Every finding of the reviews of Klastep's plan and of its first transistor channel: the plan's
 review (DR-1 to DR-10, "Klastep design review of the plan"), the second review of the plan
-(R2-1, R2-2) and the review of the first channel and of its revision (R3-1 to R3-10, same
-document, "Second round: the first transistor channel"). Each row gives the failing case, its
+(R2-1, R2-2), the review of the first channel and of its revision (R3-1 to R3-10, same
+document, "Second round: the first transistor channel") and the review of the channel at the
+corners with the drawn OTA, the model and the logic, with its revision (R4-1 to R4-11, "Third
+round"). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and that run's result.
 A result names the run that made it. Where the part that shows a fix is not built yet, the row
 says so and signoff/pending lists it.
@@ -177,3 +179,86 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
        parallel, or terminals equalised first.
      - switches deck ``vg_margin_v`` at every corner
      - met at every corner: vg_margin_v at least +0.034 V (ss_cold), the tightest in the boost cells (switches deck, CI run); at the crossing ff, 1.08 V, 105 C the output short's gate stress misses by 0.047 V (doc/records/crossings.md; signoff/pending, crossings)
+
+   * - R4-1
+     - The residue bench's three-input fit on [1, x, N1] amplified step 1's pattern error: one mV
+       moved the gain by up to 0.85%; ss_cold read +0.84% where nine inputs read +0.19%.
+     - high
+     - G = G1 x Gsh: Gsh the slope of V_cs1 (p1 falling in cycle 33) against INT2's held v2 over
+       two transients, G1 fitted to INT2's state at every step-1 cycle of the same transients.
+     - residue bench ``g1``, ``gsh``, ``span_vref`` beside ``gain_err_pct`` at every corner and seed
+     - {R41}
+   * - R4-2
+     - The S/H sampled on its input side first: the track switches opened while the OTA-side
+       clamps held, their charge landed on the floating plates (+0.74% at ff_hot, code 8).
+     - high
+     - Bottom-plate sampling: the OTA-side clamp opens on trk, the track switches on trkd, a copy
+       from clkgen that falls about 1 ns later (as p1d is made).
+     - resh deck ``held_err_pct`` (own row resh_held_err, at most 0.05%) at every corner
+     - {R42}
+   * - R4-3
+     - Unselected trim units floated and drained the held charge (droop -3.43 mV over 3.2 us at
+       ff_hot from an operating point); the drawn step was 0.34% of the gain, not 0.4%.
+     - high
+     - Each unselected unit tied to vcmi on the bit's complement; 1, 2, 4, 8 units of 4.71 fF, each
+       its own instance; the resh deck from an operating point and from power-up.
+     - resh deck ``droop_mv``, ``step_min_pct``, ``step_max_pct`` (own rows) at every corner
+     - {R43}
+   * - R4-4
+     - Benches shared results through a store in build/ (191 read back against 139 run); the trim
+       bench simulated nothing of its own.
+     - high
+     - No store: each bench runs its own decks (the channel its own trim search, the trim bench its
+       own block runs at each seed) and prints every figure they serve.
+     - CI tally (doc/ci-tally.md), runs a bench
+     - {R44}
+   * - R4-5
+     - The model's per-seed parameters came from another mismatch draw; capacitor ratios were read
+       from the cells' text; the clip and INT2's slew were fixed.
+     - medium
+     - The agreement row at the nominal corners; the clip, each integrator's slew and time
+       constant and the ratios (charge transfers through the sampler, int2_in and ffsum) from
+       block runs at the corner.
+     - residue bench ``model_gain_diff_pct`` (own row model_residue_agreement, at most 0.2%) at
+       the four corners
+     - {R45}
+   * - R4-6
+     - Oxide stress at an over-range state (-47 mV at the crossing ff, 1.08 V, 105 C, slow
+       passives) and at the input pins, whose bench gave the pin no capacitance.
+     - high
+     - The rule with an OTA at its clip; a row on the input switch's margin with 1 pF at the pin.
+     - switches and bootsw decks at every corner; the crossings
+     - not built: signoff/pending, oxide_at_clip_and_pins and crossings
+   * - R4-7
+     - Documents named the wrong view and no run for the drawn block.
+     - low
+     - Each results row names its view; the drawn OTA's DRC, LVS and row stand with their run.
+     - README and datasheet generators (doc/results.py, doc/datasheet.py)
+     - {R47}
+   * - R4-8
+     - G1 against the ideal recursion magnifies input errors (0.05% of input scale read as 3.3%).
+     - high
+     - Each transient's effective input a free parameter of the fit beside G1 (and a constant and
+       a drift a transient).
+     - residue bench at ss_cold and the seeds; tests/test_residue.py (G1 = 1 on the ideal
+       arithmetic at any input)
+     - {R48}
+   * - R4-9
+     - Fixed inputs cannot give residues near +-0.5 Vref under the comparator's offset.
+     - medium
+     - The second input picked from the first transient's held v2; a span of at least 0.3 Vref,
+       retries counted.
+     - residue bench ``span_vref`` and ``retries``
+     - {R49}
+   * - R4-10
+     - Two ngspice a bench oversubscribed signoff's pool; the channel met its time-out.
+     - medium
+     - One ngspice at a time in a bench; the channel listed first with its ``minutes``.
+     - CI tally; the whole .ci/run
+     - {R410}
+   * - R4-11
+     - No row can judge the model's spread over the seeds.
+     - low
+     - The model's residue agreement at the four nominal corners only; no per-seed claim.
+     - own row model_residue_agreement (no samples)
+     - {R411}

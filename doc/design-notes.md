@@ -413,6 +413,12 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   (1.18470 against 1.18912; tt 1.18329 against 1.18694); the model builds
   its gain from the OTA's gain, the capacitor ratios and the S/H deck, whose derivation of some
   parameters is being reworked. Open (signoff/pending).
+- **The switches deck met the new S/H with its old ports.** The residue S/H gained trkd and
+  trkdb, an idle latch and ten switch devices (the OTA-side idle clamp and the unselected units'
+  ties to vcmi). Fix: the deck drives trkd 1 ns after trk, starts the latch reset, and checks
+  every switch device of the cell against its own gate (69 gate-terminal pairs); the track line's
+  boost cell is judged on trkd. vg_margin_v 0.0335 V at ss_cold and 0.0385 V at ff_hot, the
+  settling classes 0.0138% and 0.123% at ss_cold (dev runs on commit 0b2e717).
 
 ## Boosted switches (cells/boost.spice and the cells that use it)
 
@@ -508,6 +514,12 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   both on a loaded machine). The channel bench's conversions take it (rows of 16 LSB, 4% and 12
   LSB); the trim search, the residue bench and the model's block runs keep the default, since at
   xtrtol 2 the first channel's held residue moved by 0.17%.
+- **Listing the channel bench first did not start it first (R4-10).** In the clean-clone run of
+  commit 0b2e717 signoff started the residue bench's runs (its nominal corners and seeds, eight at
+  once on eight cores) before any other bench: it orders the runs by the rows of the locked
+  limits, where the residue rows stand first, not by the order of the [[bench]] entries. The
+  channel's four runs, the longest single runs, then start only when the residue runs leave the
+  pool. Not mended: the order of the locked rows is not the project's to change.
 
 ## The model, the tester trim and the residue fit
 
