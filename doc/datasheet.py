@@ -129,6 +129,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("run_dir", nargs="?", default="build/signoff/klastep")
     ap.add_argument("--ota", default="build/signoff/ota", help="the drawn OTA's run folder")
+    ap.add_argument("--ota-run", default="the same run", help="the run of signoff/ota.toml")
     ap.add_argument("--run", required=True, help="the run that made the figures")
     args = ap.parse_args()
     run = ROOT / args.run_dir
@@ -143,7 +144,8 @@ def main():
     text = (ROOT / "doc" / "datasheet.in.md").read_text()
     text = (text.replace("{{RUN}}", head).replace("{{ROWS}}", table(run))
             .replace("{{POWER}}", power_by_corner(run))
-            .replace("{{OTA}}", ota_table(ROOT / args.ota)))
+            .replace("{{OTA}}", ota_table(ROOT / args.ota))
+            .replace("{{OTA_RUN}}", args.ota_run))
     (ROOT / "doc" / "datasheet.md").write_text(text)
 
 

@@ -128,6 +128,7 @@ def main():
     ap.add_argument("--channel", default="build/signoff/klastep")
     ap.add_argument("--ota", default="build/signoff/ota")
     ap.add_argument("--run", required=True, help="the run that made the figures")
+    ap.add_argument("--ota-run", default="the same run", help="the run of signoff/ota.toml")
     args = ap.parse_args()
     run, ota = ROOT / args.channel, ROOT / args.ota
     report = json.loads((run / "report.json").read_text())
@@ -139,7 +140,8 @@ def main():
             "by doc/results.py from that run's reports; every row of the locked limits and of "
             "the project's own is listed. 'Worst' is the worst corner's (or seed's) value; the "
             "view is what the row ran on.")
-    lines = [head, "", table(rows), "", "The drawn OTA and CMFB (signoff/ota.toml, the same run):",
+    lines = [head, "", table(rows), "",
+             f"The drawn OTA and CMFB (signoff/ota.toml, {args.ota_run}):",
              "", ota_table(ota), "", f"Check times of the channel: {times}."]
     detail = ["# Klastep results", "", head, "", "## Every value", "",
               "| row | where | value | unit |", "|---|---|---|---|"]

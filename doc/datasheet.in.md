@@ -100,7 +100,7 @@ from the flow at 1.2 V; the power row judges tt alone):
 
 {{POWER}}
 
-The drawn OTA and CMFB on their own (signoff/ota.toml, the same run):
+The drawn OTA and CMFB on their own (signoff/ota.toml, {{OTA_RUN}}):
 
 {{OTA}}
 
