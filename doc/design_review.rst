@@ -187,7 +187,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - G = G1 x Gsh: Gsh the slope of V_cs1 (p1 falling in cycle 33) against INT2's held v2 over
        two transients, G1 fitted to INT2's state at every step-1 cycle of the same transients.
      - residue bench ``g1``, ``gsh``, ``span_vref`` beside ``gain_err_pct`` at every corner and seed
-     - {R41}
+     - met at every corner: after trim +0.183 / -0.024 / -0.033 / -0.197% at tt / ss_cold / ss_hot / ff_hot (ss_cold read +0.84% with the old fit), the ten seeds -0.133 to +0.184%; before trim -0.60 to -0.82% (CI run of 0b2e717)
    * - R4-2
      - The S/H sampled on its input side first: the track switches opened while the OTA-side
        clamps held, their charge landed on the floating plates (+0.74% at ff_hot, code 8).
@@ -195,7 +195,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Bottom-plate sampling: the OTA-side clamp opens on trk, the track switches on trkd, a copy
        from clkgen that falls about 1 ns later (as p1d is made).
      - resh deck ``held_err_pct`` (own row resh_held_err, at most 0.05%) at every corner
-     - {R42}
+     - met: held_err_pct -0.0008 to -0.0082% over the corners against 0.05% (CI run of 0b2e717); the old order read +0.71% at tt in the same deck (dev run)
    * - R4-3
      - Unselected trim units floated and drained the held charge (droop -3.43 mV over 3.2 us at
        ff_hot from an operating point); the drawn step was 0.34% of the gain, not 0.4%.
@@ -203,7 +203,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - Each unselected unit tied to vcmi on the bit's complement; 1, 2, 4, 8 units of 4.71 fF, each
        its own instance; the resh deck from an operating point and from power-up.
      - resh deck ``droop_mv``, ``step_min_pct``, ``step_max_pct`` (own rows) at every corner
-     - {R43}
+     - met: droop 0.08 to 0.39 mV against 1 mV, steps 0.389 to 0.416% of the gain against 0.3 to 0.5% (CI run of 0b2e717)
    * - R4-4
      - Benches shared results through a store in build/ (191 read back against 139 run); the trim
        bench simulated nothing of its own.
@@ -211,7 +211,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - No store: each bench runs its own decks (the channel its own trim search, the trim bench its
        own block runs at each seed) and prints every figure they serve.
      - CI tally (doc/ci-tally.md), runs a bench
-     - {R44}
+     - met: no store, each bench's runs and CPU-minutes in doc/ci-tally.md (CI run of 0b2e717: 200 transients in the command benches, 484 CPU-minutes)
    * - R4-5
      - The model's per-seed parameters came from another mismatch draw; capacitor ratios were read
        from the cells' text; the clip and INT2's slew were fixed.
@@ -221,7 +221,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
        block runs at the corner.
      - residue bench ``model_gain_diff_pct`` (own row model_residue_agreement, at most 0.2%) at
        the four corners
-     - {R45}
+     - missed at ff_hot: model_gain_diff_pct 0.121 / 0.046 / 0.108 / 0.221% at tt / ss_cold / ss_hot / ff_hot (CI run of 0b2e717); signoff/pending
    * - R4-6
      - Oxide stress at an over-range state (-47 mV at the crossing ff, 1.08 V, 105 C, slow
        passives) and at the input pins, whose bench gave the pin no capacitance.
@@ -234,7 +234,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - low
      - Each results row names its view; the drawn OTA's DRC, LVS and row stand with their run.
      - README and datasheet generators (doc/results.py, doc/datasheet.py)
-     - {R47}
+     - README and doc/datasheet.md generated from the CI run of 0b2e717, each row with its view and status; the OTA configuration's DRC, LVS and gain from its own run named beside them
    * - R4-8
      - G1 against the ideal recursion magnifies input errors (0.05% of input scale read as 3.3%).
      - high
@@ -242,23 +242,23 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
        a drift a transient).
      - residue bench at ss_cold and the seeds; tests/test_residue.py (G1 = 1 on the ideal
        arithmetic at any input)
-     - {R48}
+     - met: the fit gives G1 = 1 on the ideal arithmetic (tests/test_residue.py); g1 0.991 to 0.994 over the corners and seeds (CI run of 0b2e717)
    * - R4-9
      - Fixed inputs cannot give residues near +-0.5 Vref under the comparator's offset.
      - medium
      - The second input picked from the first transient's held v2; a span of at least 0.3 Vref,
        retries counted.
      - residue bench ``span_vref`` and ``retries``
-     - {R49}
+     - met: span 0.47 to 0.81 Vref, no retry at any corner or seed (CI run of 0b2e717)
    * - R4-10
      - Two ngspice a bench oversubscribed signoff's pool; the channel met its time-out.
      - medium
      - One ngspice at a time in a bench; the channel listed first with its ``minutes``.
      - CI tally; the whole .ci/run
-     - {R410}
+     - one ngspice at a time in every bench; signoff still starts the residue runs first, by the locked rows' order (design notes); the spec check took 84 minutes (CI run of 0b2e717; signoff/pending, ci_time)
    * - R4-11
      - No row can judge the model's spread over the seeds.
      - low
      - The model's residue agreement at the four nominal corners only; no per-seed claim.
      - own row model_residue_agreement (no samples)
-     - {R411}
+     - the row judges the four nominal corners only (no samples); missed at ff_hot, 0.221% (CI run of 0b2e717)
