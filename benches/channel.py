@@ -65,16 +65,13 @@ def conversion(xs, trim: int, name: str, c):
                 ctl.append(f"print cm{k}{i}{step}")
     save = (".save v(xdut.vcmi) v(xdut.xmod.s1p) v(xdut.xmod.s1n) v(xdut.xmod.s2p) "
             "v(xdut.xmod.s2n)")
-    deck = conversion_deck(c, [Segment(x, trim) for x in xs], counts=False, cycles=CONV_CYCLES,
-                           title=f"Klastep {name}", extra_control="\n".join(ctl),
-                           extra_save=save)
     # The conversions loosen the truncation control that the logic's XSPICE devices force to 1:
     # at xtrtol 4 a 138-cycle transient at tt took 42% less CPU and moved one code by 1 LSB of
     # the default's (design notes); the codes' rows allow 16 LSB and 4%, the model's 12 LSB. The
     # trim search, whose residue gain is read to 0.1%, keeps the default.
-    if deck.count(".control\nrun\n") != 1:
-        raise BenchError("the conversion deck's control block is not the one expected")
-    return name, deck.replace(".control\nrun\n", f".control\nset xtrtol={XTRTOL}\nrun\n")
+    return name, conversion_deck(c, [Segment(x, trim) for x in xs], counts=False,
+                                 cycles=CONV_CYCLES, title=f"Klastep {name}",
+                                 extra_control="\n".join(ctl), extra_save=save, xtrtol=XTRTOL)
 
 
 def read(figs, c, k):

@@ -150,7 +150,8 @@ def conversion_deck(c: Corner, segs, *, counts: bool, cycles: int, title: str,
                     vdd: float | None = None, vddd: float | None = None,
                     temp: float | None = None, extra_control: str = "",
                     t_first: float = T_FIRST,
-                    ramp: float = RAMP, extra_save: str = "") -> str:
+                    ramp: float = RAMP, extra_save: str = "",
+                    xtrtol: int | None = None) -> str:
     """A deck of back-to-back conversions, one a segment.
 
     counts: use the wrapper with n1/n2 (residue bench) instead of the word.
@@ -159,6 +160,7 @@ def conversion_deck(c: Corner, segs, *, counts: bool, cycles: int, title: str,
     t_first: start of the first conversion's cycle 0; start is held low (idle) until one cycle
     before it (DR-6). ramp: supplies ramp from 0 over this time; the transient starts from all
     nodes at 0 (uic), since a switched-capacitor channel has no meaningful operating point.
+    xtrtol: a looser truncation control than the 1 the XSPICE devices force (None keeps it).
     """
     vdd = c.vdd if vdd is None else vdd
     vddd = c.vddd if vddd is None else vddd
@@ -243,7 +245,7 @@ AOUT [{outs}] [{' '.join(names)}] bout
 {extra_save}
 .tran 1n {t_end:.6e} 0 {TMAX:.3e} uic
 .control
-run
+{'' if xtrtol is None else f'set xtrtol={xtrtol}' + chr(10)}run
 {extra_control}
 .endc
 .end
