@@ -34,6 +34,7 @@ ROOT = Path(__file__).resolve().parents[1]
 T_CYCLE = 100e-9
 T0 = 400e-9                      # earliest analog cycle 0 (rst_n released at 120 ns)
 T_FIRST = 1.0e-6                 # first conversion of the benches: after power-up and 0.6 us idle
+RST_RELEASE = 120e-9             # rst_n rises (the benches' frame)
 RAMP = 200e-9                    # supplies ramp from 0 (no operating point: the transient
                                  # starts from all nodes at 0, as the chip does)
 CONV_CYCLES = 64
@@ -151,7 +152,8 @@ def conversion_deck(c: Corner, segs, *, counts: bool, cycles: int, title: str,
                     temp: float | None = None, extra_control: str = "",
                     t_first: float = T_FIRST,
                     ramp: float = RAMP, extra_save: str = "",
-                    xtrtol: int | None = None) -> str:
+                    xtrtol: int | None = None, rst_release: float = RST_RELEASE,
+                    ramp_all: bool = False) -> str:
     """A deck of back-to-back conversions, one a segment.
 
     counts: use the wrapper with n1/n2 (residue bench) instead of the word.
@@ -161,6 +163,9 @@ def conversion_deck(c: Corner, segs, *, counts: bool, cycles: int, title: str,
     before it (DR-6). ramp: supplies ramp from 0 over this time; the transient starts from all
     nodes at 0 (uic), since a switched-capacitor channel has no meaningful operating point.
     xtrtol: a looser truncation control than the 1 the XSPICE devices force (None keeps it).
+    rst_release: rst_n rises at this time (the logic's reset before it).
+    ramp_all: the references, vcm and the bias current ramp from 0 with the supplies (else they
+    stand at their levels from 0 s).
     """
     vdd = c.vdd if vdd is None else vdd
     vddd = c.vddd if vddd is None else vddd
@@ -185,12 +190,17 @@ def conversion_deck(c: Corner, segs, *, counts: bool, cycles: int, title: str,
             va = vddd if (a.trim >> bit) & 1 else 0.0
             vb = vddd if (b.trim >> bit) & 1 else 0.0
             trims[bit] += [(tt, va), (tt + 200e-12, vb)]
-    rst = [(0.0, 0.0), (120e-9, 0.0), (120.2e-9, vddd)]
+    if not 0 < rst_release < t_first - 2 * T_CYCLE:
+        raise BenchError("rst_n must be released at least two cycles before the first conversion")
+    rst = [(0.0, 0.0), (rst_release, 0.0), (rst_release + 0.2e-9, vddd)]
     if ramp <= 0:
         raise BenchError("the channel starts from a supply ramp")
 
     def supply(v):
         return pwl([(0.0, 0.0), (ramp, v)])
+
+    def level(v):
+        return supply(v) if ramp_all else f"{v}"
 
     # start rises 80 ns before the edge that begins the first conversion
     start = f"{vddd}" if t_first <= T0 else pwl([(0.0, 0.0), (t_first - 80e-9, 0.0),
@@ -212,10 +222,10 @@ def conversion_deck(c: Corner, segs, *, counts: bool, cycles: int, title: str,
 * supplies, reference, common mode and bias from the bench
 Vdd vdd 0 {supply(vdd)}
 Vddd vddd 0 {supply(vddd)}
-Vrefp vrefp 0 {c.vrefp}
-Vrefn vrefn 0 {c.vrefn}
-Vcm vcm 0 {c.vcm}
-Iref vdd ibias 10u
+Vrefp vrefp 0 {level(c.vrefp)}
+Vrefn vrefn 0 {level(c.vrefn)}
+Vcm vcm 0 {level(c.vcm)}
+Iref vdd ibias {pwl([(0.0, 0.0), (ramp, 10e-6)]) if ramp_all else '10u'}
 * clock 10 MHz, 200 ps edges; input through 500 ohm with 200 ps edges
 Vclk clk 0 pulse(0 {vddd} 0 0.2n 0.2n 49.8n 100n)
 Vsp srcp 0 {pwl(inp)}

@@ -94,16 +94,17 @@ def second_target(v2_first: float) -> float:
 
 # ---- One transient of the residue path ---------------------------------------------------------
 
-def t_v2(n: int) -> float:
-    """The end of cycle n: INT2 holds the state after n integrations of step 1 from p2's fall of
-    cycle n to p2 of cycle n + 1 (cells/clkgen.spice, rtl/klastep_seq.sv)."""
-    return T_FIRST + (n + 1) * T_CYCLE - 1e-9
+def t_v2(n: int, t_first: float = T_FIRST) -> float:
+    """The end of cycle n of the conversion whose cycle 0 starts at t_first: INT2 holds the state
+    after n integrations of step 1 from p2's fall of cycle n to p2 of cycle n + 1
+    (cells/clkgen.spice, rtl/klastep_seq.sv)."""
+    return t_first + (n + 1) * T_CYCLE - 1e-9
 
 
-def t_bit(n: int) -> float:
+def t_bit(n: int, t_first: float = T_FIRST) -> float:
     """The middle of p2 of cycle n: the SR latch holds the bit decided after p1 of cycle n, which
     the DAC integrates in that p2 and the filter counts at the next rising clk."""
-    return T_FIRST + (n + 0.75) * T_CYCLE
+    return t_first + (n + 0.75) * T_CYCLE
 
 
 @dataclass
@@ -119,26 +120,33 @@ class Path1:
     vcs: float
 
 
-def path_deck(c, x: float, trim: int, name: str, vdd=None, temp=None):
+def path_deck(c, x: float, trim: int, name: str, vdd=None, temp=None, frame=None,
+              extra_control: str = "", extra_save: str = ""):
     """Deck of one transient of the residue path at input x and a trim code: from power-up
     through step 1, the S/H's track and flip and step 2's first p1 (counts wrapper, logic in
-    d_cosim)."""
-    t_cs = T_FIRST + 33.5 * T_CYCLE - 0.5e-9    # p1 of cycle 33 falls just after clk
+    d_cosim). frame: the power-up's ramp, ramp_all, rst_release and t_first (conversion_deck's),
+    the benches' frame when None; extra_control runs after the figures are printed, and
+    extra_save saves what it needs."""
+    frame = dict(frame or {})
+    t0 = frame.get("t_first", T_FIRST)
+    t_cs = t0 + 33.5 * T_CYCLE - 0.5e-9         # p1 of cycle 33 falls just after clk
     ctl = ["let dcs = (v(xdut.xmod.xp) - v(xdut.xmod.xsam.rpp))"
            " - (v(xdut.xmod.xn) - v(xdut.xmod.xsam.rpn))",
            "let dtwo = v(xdut.xmod.v2p) - v(xdut.xmod.v2n)",
            f"meas tran vcs FIND dcs AT={t_cs:.6e}",
-           f"meas tran vtwo FIND dtwo AT={t_v2(31):.6e}",
+           f"meas tran vtwo FIND dtwo AT={t_v2(31, t0):.6e}",
            "print vcs vtwo"]
     # step 1 cycle by cycle
     for n in range(1, CYCLES + 1):
-        ctl += [f"meas tran w{n} FIND dtwo AT={t_v2(n):.6e}",
-                f"meas tran b{n} FIND v(d) AT={t_bit(n):.6e}", f"print w{n} b{n}"]
-    ctl.append(meas_bits("s", N1_BITS, T_FIRST + 33.5 * T_CYCLE))
+        ctl += [f"meas tran w{n} FIND dtwo AT={t_v2(n, t0):.6e}",
+                f"meas tran b{n} FIND v(d) AT={t_bit(n, t0):.6e}", f"print w{n} b{n}"]
+    ctl.append(meas_bits("s", N1_BITS, t0 + 33.5 * T_CYCLE))
+    if extra_control:
+        ctl.append(extra_control)
     deck = conversion_deck(c, [Segment(x, trim)], counts=True, cycles=SEG_CYCLES,
                            title=f"Klastep residue path, x = {x:+.5f} Vref, code {trim}",
                            vdd=vdd, vddd=vdd, temp=temp, extra_control="\n".join(ctl),
-                           extra_save=".save " + CS1_SAVE)
+                           extra_save=".save " + CS1_SAVE + "\n" + extra_save, **frame)
     return name, deck
 
 
@@ -218,16 +226,23 @@ class Measurement:
     x_eff: list          # their effective inputs from the fit (Vref)
     rms_mv: float        # the step-1 fit's rms misfit, mV
     transients: int
+    decks: list          # the names of the decks run, in order
 
 
-def measure(c, trim: int, name: str, vdd=None, temp=None) -> Measurement:
+def measure(c, trim: int, name: str, vdd=None, temp=None, frame=None,
+            watch=None) -> Measurement:
     """G = G1 x Gsh at a trim code from two transients whose held residues span at least
     SPAN_MIN; the second input is picked from the first transient, and picked again (a retry)
-    from the last one when the span falls short."""
+    from the last one when the span falls short. frame goes to path_deck, and so do the control
+    and save lines that watch(deck name) returns."""
     vddd = c.vddd if vdd is None else vdd
+    decks = []
 
     def run(x, tag):
-        n, deck = path_deck(c, x, trim, f"{name}_{tag}", vdd, temp)
+        n = f"{name}_{tag}"
+        ctl, save = watch(n) if watch else ("", "")
+        n, deck = path_deck(c, x, trim, n, vdd, temp, frame, ctl, save)
+        decks.append(n)
         return read_path(run_deck(c, n, deck), x, vddd, n)
 
     a = run(X_FIRST, "a")
@@ -257,7 +272,8 @@ def measure(c, trim: int, name: str, vdd=None, temp=None) -> Measurement:
               f"V_cs1 {p.vcs:+.5f} V", file=sys.stderr)
     print(f"# {name}: G1 {g1:.5f} (rms misfit {rms * VREF * 1e3:.3f} mV), Gsh {gsh:.5f}, "
           f"e {e * 100:+.3f}%", file=sys.stderr)
-    return Measurement(e, g1, gsh, span, retries, [a.x, b.x], x_eff, rms * VREF * 1e3, tran)
+    return Measurement(e, g1, gsh, span, retries, [a.x, b.x], x_eff, rms * VREF * 1e3, tran,
+                       decks)
 
 
 # ---- The S/H alone at every trim code ----------------------------------------------------------

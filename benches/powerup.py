@@ -1,0 +1,69 @@
+"""Power-up bench: supply ramps of 100 ns, 1 us and 5 us from 0 V on every node, the idle after
+each, and the first conversion's residue gain error after trim, on transistors.
+
+For each ramp, vdd, vddd, the references, vcm and the 10 uA bias ramp from 0 together; the
+transient starts from every node at 0 V (no operating point and no initial condition on any
+node); rst_n rises 150 ns after the ramp starts; the clock runs from 0 s. The first conversion
+starts on the clock edge 2.1 us after the ramp's end, and is the residue path's transient
+(benches/residue.py): step 1, the S/H's track and flip and step 2's first p1. The trim code is
+the one the corner's own trim search picks at 1.2 V, 27 C, and is held.
+
+Prints, a ramp each (tag r100n, r1u, r5u):
+  ready_TAG_us         from the ramp's end to the last time an OTA's output common mode was more
+                       than 20 mV off vcm or a bootstrap capacitor more than 2% off its charge,
+                       before the first conversion (the worse of the pair's two transients; 2.1
+                       when one is still out as the conversion starts)
+  gain_err_TAG_pct     the first conversion's residue gain error after trim, G = G1 x Gsh from the
+                       pair's two transients, against 1.1770
+  g1_TAG, gsh_TAG, span_TAG_vref, retries_TAG
+and the trim search's figures (residue.print_search).
+"""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import residue  # noqa: E402
+import startup  # noqa: E402
+from klastep_tb import T_CYCLE, corner_from_env, main_guard  # noqa: E402
+
+RAMPS = {"r100n": 100e-9, "r1u": 1e-6, "r5u": 5e-6}
+RST_AFTER = 150e-9       # rst_n rises this long after the ramp starts
+WINDOW = 2.1e-6          # from the ramp's end to the first conversion's cycle 0 (the start-up
+                         # row's 2 us and one cycle, so that a late common mode is seen)
+
+
+def main():
+    c = corner_from_env()
+    s = residue.search(c)
+    code = s.choice.code
+    residue.print_search(s)
+    for tag, ramp in RAMPS.items():
+        t_first = math.ceil(round((ramp + WINDOW) / T_CYCLE, 6)) * T_CYCLE
+        frame = dict(ramp=ramp, ramp_all=True, rst_release=RST_AFTER, t_first=t_first)
+
+        def watch(name):
+            return startup.watch_control(f"{name}_waves.txt"), startup.SAVE
+
+        m = residue.measure(c, code, f"pu_{tag}", frame=frame, watch=watch)
+        ready = 0.0
+        for name in m.decks:
+            r, out, tail = startup.judge(c.workdir / f"{name}_waves.txt", c.vcm, ramp, t_first)
+            ready = max(ready, r)
+            print(f"# {name}: ready {r * 1e6:.3f} us after the ramp, {out} still out; common "
+                  "mode less vcm at the end: " + ", ".join(
+                      f"{k} {y.mean():+.1f} mV" for k, y in tail.items()), file=sys.stderr)
+        print(f"ready_{tag}_us = {ready * 1e6:.4f}")
+        print(f"gain_err_{tag}_pct = {m.e * 100:.4f}")
+        print(f"g1_{tag} = {m.g1:.6f}")
+        print(f"gsh_{tag} = {m.gsh:.6f}")
+        print(f"span_{tag}_vref = {m.span:.4f}")
+        print(f"retries_{tag} = {m.retries}")
+
+
+if __name__ == "__main__":
+    main_guard(main)
