@@ -29,7 +29,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import residue  # noqa: E402
 import startup  # noqa: E402
-from klastep_tb import T_CYCLE, corner_from_env, main_guard  # noqa: E402
+from klastep_tb import T_CYCLE, BenchError, corner_from_env, main_guard  # noqa: E402
 
 RAMPS = {"r100n": 100e-9, "r1u": 1e-6, "r5u": 5e-6}
 RST_AFTER = 150e-9       # rst_n rises this long after the ramp starts
@@ -42,6 +42,7 @@ def main():
     s = residue.search(c)
     code = s.choice.code
     residue.print_search(s)
+    failed = []
     for tag, ramp in RAMPS.items():
         t_first = math.ceil(round((ramp + WINDOW) / T_CYCLE, 6)) * T_CYCLE
         frame = dict(ramp=ramp, ramp_all=True, rst_release=RST_AFTER, t_first=t_first)
@@ -49,20 +50,35 @@ def main():
         def watch(name):
             return startup.watch_control(f"{name}_waves.txt"), startup.SAVE
 
-        m = residue.measure(c, code, f"pu_{tag}", frame=frame, watch=watch)
+        decks = []
+        try:
+            m = residue.measure(c, code, f"pu_{tag}", frame=frame, watch=watch, decks=decks)
+        except BenchError as e:
+            # the ramp's start-up figure is still read from the transients that ran; its gain
+            # figures are not printed, and the bench ends in error after the other ramps
+            failed.append(f"{tag}: {e}")
+            print(f"# {tag}: {e}", file=sys.stderr)
+            m = None
         ready = 0.0
-        for name in m.decks:
-            r, out, tail = startup.judge(c.workdir / f"{name}_waves.txt", c.vcm, ramp, t_first)
+        for name in decks:
+            waves = c.workdir / f"{name}_waves.txt"
+            if not waves.is_file():
+                continue
+            r, out, tail = startup.judge(waves, c.vcm, ramp, t_first)
             ready = max(ready, r)
             print(f"# {name}: ready {r * 1e6:.3f} us after the ramp, {out} still out; common "
                   "mode less vcm at the end: " + ", ".join(
                       f"{k} {y.mean():+.1f} mV" for k, y in tail.items()), file=sys.stderr)
-        print(f"ready_{tag}_us = {ready * 1e6:.4f}")
-        print(f"gain_err_{tag}_pct = {m.e * 100:.4f}")
-        print(f"g1_{tag} = {m.g1:.6f}")
-        print(f"gsh_{tag} = {m.gsh:.6f}")
-        print(f"span_{tag}_vref = {m.span:.4f}")
-        print(f"retries_{tag} = {m.retries}")
+        if decks:
+            print(f"ready_{tag}_us = {ready * 1e6:.4f}")
+        if m is not None:
+            print(f"gain_err_{tag}_pct = {m.e * 100:.4f}")
+            print(f"g1_{tag} = {m.g1:.6f}")
+            print(f"gsh_{tag} = {m.gsh:.6f}")
+            print(f"span_{tag}_vref = {m.span:.4f}")
+            print(f"retries_{tag} = {m.retries}")
+    if failed:
+        raise BenchError("; ".join(failed))
 
 
 if __name__ == "__main__":

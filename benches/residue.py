@@ -230,20 +230,22 @@ class Measurement:
 
 
 def measure(c, trim: int, name: str, vdd=None, temp=None, frame=None,
-            watch=None) -> Measurement:
+            watch=None, decks=None) -> Measurement:
     """G = G1 x Gsh at a trim code from two transients whose held residues span at least
     SPAN_MIN; the second input is picked from the first transient, and picked again (a retry)
     from the last one when the span falls short. frame goes to path_deck, and so do the control
-    and save lines that watch(deck name) returns."""
+    and save lines that watch(deck name) returns; decks, a list, gets the name of each deck run
+    (so a caller has them when the measurement fails)."""
     vddd = c.vddd if vdd is None else vdd
-    decks = []
+    decks = [] if decks is None else decks
 
     def run(x, tag):
         n = f"{name}_{tag}"
         ctl, save = watch(n) if watch else ("", "")
         n, deck = path_deck(c, x, trim, n, vdd, temp, frame, ctl, save)
+        figs = run_deck(c, n, deck)
         decks.append(n)
-        return read_path(run_deck(c, n, deck), x, vddd, n)
+        return read_path(figs, x, vddd, n)
 
     a = run(X_FIRST, "a")
     v2a = a.vtwo / VREF
