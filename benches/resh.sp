@@ -44,6 +44,9 @@ Vtrkdb1 trkdb trkdb_s pwl(0 {vdd} 451.4n {vdd} 451.7n 0 {551.4e-9 + tdl} 0 {551.
 + 4151.4n {vdd} 4151.7n 0 {4251.4e-9 + tdl} 0 {4251.7e-9 + tdl} {vdd}
 + 4300n {vdd} 4300.3n 0 4340n 0 4340.3n {vdd})
 Vtrkdb2 trkdb_s 0 pulse(0 {-vdd} 4351.4n 0.3n 0.3n {99.7e-9 + tdl} 200n)
+* rsti (the sequencer's rst_int): high in idle until trk's first window, and in hold's first
+* window, as rst_int in W(32) of a conversion
+Vrsti rsti 0 pwl(0 {vdd} 451.4n {vdd} 451.7n 0 651.4n 0 651.7n {vdd} 751.4n {vdd} 751.7n 0)
 Vhold1 hold hold_s pwl(0 0 651.4n 0 651.7n {vdd} 3951.4n {vdd} 3951.7n 0)
 Vhold2 hold_s 0 pulse(0 {vdd} 4451.4n 0.3n 0.3n 99.7n 200n)
 Vholdb1 holdb holdb_s pwl(0 {vdd} 651.4n {vdd} 651.7n 0 3951.4n 0 3951.7n {vdd})
@@ -58,7 +61,7 @@ Vinp inp 0 pwl(0 {vcm + 0.2} 4151.4n {vcm + 0.2} 4151.6n {vcm - 0.2} 4351.4n {vc
 + 4351.6n {vcm + 0.2})
 Vinn inn 0 pwl(0 {vcm - 0.2} 4151.4n {vcm - 0.2} 4151.6n {vcm + 0.2} 4351.4n {vcm + 0.2}
 + 4351.6n {vcm - 0.2})
-XR inp inn outp outn tr0 tr1 tr2 tr3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm
+XR inp inn outp outn tr0 tr1 tr2 tr3 vcmi vcm trk trkb trkd trkdb hold holdb rsti vbp vbn vbcm
 + q1 q1b q2 q2b vdd vss resh
 * switched load: joins the output while p1 and hold are both high
 .model swl sw vt={0.5*vdd} vh=0.05 ron=200 roff=1e12
@@ -68,8 +71,8 @@ S2p lp vrefp p2 0 swl
 S2n ln vrefn p2 0 swl
 XCLP lp vcmi cap_cmim w=32.6u l=32.6u
 XCLN ln vcmi cap_cmim w=32.6u l=32.6u
-* the load's plates, and resh's idle latch in its idle state
-.ic v(lp)=0.925 v(ln)=0.175 v(xr.y)=0 v(xr.yb)={vdd}
+* the load's plates (resh's idle latch is reset by rsti)
+.ic v(lp)=0.925 v(ln)=0.175
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(inp) v(inn) v(xr.gn) v(xr.gp) v(xr.hp) v(xr.hn) v(xr.c0p) v(xr.c0n)
 + v(xr.u3p) v(xr.u3n)
@@ -77,7 +80,7 @@ XCLN ln vcmi cap_cmim w=32.6u l=32.6u
 .control
 set num_threads=1
 * A failed measure keeps its old value, so each one starts at a mark that is checked after it.
-* power-up (every node at 0 V but the load's plates and the latch), then the operating point
+* power-up (every node at 0 V but the load's plates), then the operating point
 foreach run 1 2
   if $run = 1
     tran 0.5n 3.952u 0 1n uic

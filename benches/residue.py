@@ -281,13 +281,16 @@ def measure(c, trim: int, name: str, vdd=None, temp=None, frame=None,
 # ---- The S/H alone at every trim code ----------------------------------------------------------
 
 def sh_pins(trk, trkd, pw) -> str:
-    """The S/H's track sources and its instance, in one place (its port list)."""
+    """The S/H's track sources, its idle reset (high until the first trk rises, as the sequencer's
+    rst_int in idle) and its instance, in one place (its port list)."""
+    t_trk, vdd = trk[1][0], trk[2][1]
     return f"""Vtrk trk 0 {pw(trk)}
 Etrkb trkb 0 vol='v(vdd) - v(trk)'
 Vtrkd trkd 0 {pw(trkd)}
 Etrkdb trkdb 0 vol='v(vdd) - v(trkd)'
-XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm q1 q1b q2 q2b
-+ vdd 0 resh"""
+Vrsti rsti 0 pwl(0 {vdd} {t_trk:.6e} {vdd} {t_trk + 0.2e-9:.6e} 0)
+XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb trkd trkdb hold holdb rsti vbp vbn vbcm q1 q1b
++ q2 q2b vdd 0 resh"""
 
 
 def sh_job(c, vdd, temp, name, vin=SH_VIN):

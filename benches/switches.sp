@@ -152,7 +152,11 @@ Vt0 tr0 0 0
 Vt1 tr1 0 0
 Vt2 tr2 0 0
 Vt3 tr3 0 {vdd}
-XR rip rin rop ron tr0 tr1 tr2 tr3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd vss resh
+* resh's rsti: the sequencer's rst_int in idle, until its first trk (the deck's own rsti is the
+* integrators', high through that trk)
+Vrsh rsh 0 PWL(0 {vdd} 0.1514u {vdd} 0.1517u 0)
+XR rip rin rop ron tr0 tr1 tr2 tr3 vcmi vcm trk trkb trkd trkdb hold holdb rsh vbp vbn vbcm q1 q1b
++ q2 q2b vdd vss resh
 XCLP rop vcmi cap_cmim w=32.6u l=32.6u
 XCLN ron vcmi cap_cmim w=32.6u l=32.6u
 
@@ -160,8 +164,6 @@ XCLN ron vcmi cap_cmim w=32.6u l=32.6u
 * resh's floating plates and outputs start at vcm (the operating point would leave the floating
 * bottom plates wherever the solver ends, below vss at ff_hot)
 .ic v(xr.hp)={vcm} v(xr.hn)={vcm} v(xr.c0p)={vcm} v(xr.c0n)={vcm} v(rop)={vcm} v(ron)={vcm}
-* resh's idle latch starts reset (its OTA inputs held at vcmi)
-.ic v(xr.y)=0 v(xr.yb)={vdd}
 .options method=gear reltol=1e-4
 
 .control

@@ -29,6 +29,6 @@ XFF xp xn v1p v1n v2p v2n vcm p2h p2db p1h p1db yp yn vdd vss ffsum
 * comparator, fired by pc after p1 falls; q = 1 when yp > yn
 XCMP yp yn pc d db vddd vss comp
 * residue S/H on v2 (gain 1.177 at code 8), output to the input mux
-XSH v2p v2n shp shn trim0 trim1 trim2 trim3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm
-+ q1 q1l q2 q2l vdd vss resh
+XSH v2p v2n shp shn trim0 trim1 trim2 trim3 vcmi vcm trk trkb trkd trkdb hold holdb rsti vbp vbn
++ vbcm q1 q1l q2 q2l vdd vss resh
 .ends modulator

@@ -1,5 +1,5 @@
 * resh: residue sample-and-hold, flip-around on its own ota and cmfb, with a 4-bit charge-transfer trim
-.subckt resh inp inn outp outn trim0 trim1 trim2 trim3 vcmi vcm trk trkb trkd trkdb hold holdb vbp vbn vbcm q1 q1b q2 q2b vdd vss
+.subckt resh inp inn outp outn trim0 trim1 trim2 trim3 vcmi vcm trk trkb trkd trkdb hold holdb rsti vbp vbn vbcm q1 q1b q2 q2b vdd vss
 XOTA gp gn outp outn cmc holdb vbp vbn vdd vss ota
 XCMFB outp outn cmc vcm vbcm q1 q1b q2 q2b vdd vss cmfb
 * ---- boosted late trk and hold (cb about 4 times the loads: 10u and 18u of NMOS gate, k about 0.8)
@@ -13,12 +13,18 @@ XNG1 gp trk vcmi vss sg13_lv_nmos w=4u l=0.13u
 XNG2 gn trk vcmi vss sg13_lv_nmos w=4u l=0.13u
 * ---- the same in idle, from the end of hold until trk rises, so the OTA inputs do not float for
 * microseconds between conversions (at an operating point they rest at 0.7 to 0.8 V, and the next
-* trk dumps that on vcmi). A NOR latch set by trk and reset by hold keeps yb low through the gap.
-* NOR latch: W/L 0.3u/0.13u (N), 0.6u/0.13u (P, in series), static levels
+* trk dumps that on vcmi). A NOR latch set by trk and reset by hold or rsti keeps yb low through
+* the gap. rsti is the sequencer's rst_int: high in idle from rst_n's release on, so the latch is
+* reset before any conversion whatever state it powers up in, and low from trk's window to
+* hold's, so it never meets trk.
+* NOR latch: W/L 0.3u/0.13u (N), 0.6u/0.13u (P, two in series), 0.9u/0.13u (P, three in series):
+* static levels
 XNY1 y hold vss vss sg13_lv_nmos w=0.3u l=0.13u
 XNY2 y yb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XPY1 y hold y_x vdd sg13_lv_pmos w=0.6u l=0.13u
-XPY2 y_x yb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNY3 y rsti vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPY1 y hold y_x vdd sg13_lv_pmos w=0.9u l=0.13u
+XPY3 y_x rsti y_x2 vdd sg13_lv_pmos w=0.9u l=0.13u
+XPY2 y_x2 yb vdd vdd sg13_lv_pmos w=0.9u l=0.13u
 XNZ1 yb trk vss vss sg13_lv_nmos w=0.3u l=0.13u
 XNZ2 yb y vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPZ1 yb trk yb_x vdd sg13_lv_pmos w=0.6u l=0.13u

@@ -6,7 +6,7 @@ review (DR-1 to DR-10, "Klastep design review of the plan"), the second review o
 (R2-1, R2-2), the review of the first channel and of its revision (R3-1 to R3-10, same
 document, "Second round: the first transistor channel") and the review of the channel at the
 corners with the drawn OTA, the model and the logic, with its revision (R4-1 to R4-11, "Third
-round"). Each row gives the failing case, its
+round"), and the faults found in the channel since (F-1). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and that run's result.
 A result names the run that made it. Where the part that shows a fix is not built yet, the row
 says so and signoff/pending lists it.
@@ -262,3 +262,9 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - The model's residue agreement at the four nominal corners only; no per-seed claim.
      - own row model_residue_agreement (no samples)
      - the row judges the four nominal corners only (no samples); missed at ff_hot, 0.221% (CI run of 0b2e717)
+   * - F-1
+     - At ss_cold the S/H's idle latch powers up set; the first residue is wrong.
+     - high
+     - rst_int, high in idle, also resets the latch.
+     - powerup bench, own rows at ss_cold
+     - {F1RESULT}

@@ -45,7 +45,7 @@ retimes each at the edge opposite to the phase it gates.
 
 | cycles | what the channel does |
 |---|---|
-| idle | integrators held in reset, modulator phases stopped, CMFB phases running |
+| idle | integrators held in reset, the residue S/H's OTA inputs held at vcmi, modulator phases stopped, CMFB phases running |
 | 0 | both integrators reset (from the idle or the previous conversion) |
 | 1 to 30 | step 1: the modulator runs on the input pins |
 | 31 | integrators hold; the residue S/H has tracked v2 through cycle 30 and holds it |
@@ -53,9 +53,16 @@ retimes each at the edge opposite to the phase it gates.
 | 33 to 62 | step 2: the modulator runs on the S/H's output |
 | 63 | the word, ovr and n2 are formed; valid is high for this cycle |
 
-D = 128 N1 + N2 and code = clamp(round(D x 10240 / 55680) + 8192, 0, 16383). Start-up: from the
-supply ramp, with the clock running, the output common modes and bootstrap capacitors are ready
-within the startup row's time below; the first conversion may start then.
+D = 128 N1 + N2 and code = clamp(round(D x 10240 / 55680) + 8192, 0, 16383).
+
+Start-up: with the clock running, the output common modes and bootstrap capacitors are ready
+within the startup rows' times below, and the first conversion may start then. The startup row
+covers a 200 ns ramp of vdd and vddd at every corner, counted from the ramp's start. The powerup
+rows cover ramps of 100 ns, 1 us and 5 us at ss_cold, counted from the ramp's end; there the
+references, vcm and the bias current ramp with the supplies, and rst_n rises 150 ns after the
+ramp starts. The powerup rows also give the residue gain error of the first conversion, 2.1 us
+after each ramp. The logic's rst_int, high in idle from rst_n's release, also resets the residue
+S/H's idle latch, so the S/H's inputs are held at vcmi before its first track.
 
 ## The production trim
 

@@ -273,9 +273,10 @@ trkd, about 1 ns later), while the OTA is in reset (rst on holdb, outputs shorte
 the clamp opens first, so the top nodes float before the track switches open and their channel
 charge lands on the bottom plates, not in the sample (bottom-plate sampling, R4-2). Through the gap
 every switch is open; in hold Ch flips across the OTA and Ct's bottom plates go to vcm. From the
-end of hold until trk rises again a NOR latch (set by trk, reset by hold) holds the OTA inputs at
-vcmi through two series NMOS, so they do not float between conversions, and keeps them free
-through the gap. A unit's bottom plate sits on Ct's; its top plate goes to the OTA input when its
+end of hold until trk rises again a NOR latch (set by trk, reset by hold or by rsti, the
+sequencer's rst_int, which is high in idle from rst_n's release) holds the OTA inputs at vcmi
+through two series NMOS, so they do not float between conversions or after power-up, and keeps
+them free through the gap. A unit's bottom plate sits on Ct's; its top plate goes to the OTA input when its
 bit is set and to vcmi when it is clear (R4-3), both switches plain NMOS since they pass only
 vcmi's level, the bits' complements from four inverters. Track and flip pass 0.25 to 0.85 V:
 their NMOS gates are boosted copies of trkd and hold from two boost cells on vcm (about vdd +
@@ -330,6 +331,20 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   vcm over about 1.5 us, and the drawn OTA's unequal couplings turn that into 0.08 mV (ss_cold) to
   0.39 mV (ff_hot) of differential drift over the 3.2 us, against at most 0.08 mV from power-up
   (dev runs, commit 5583cc3). The row (1 mV) is met at every corner.
+- **The idle latch powered up set at ss_cold, and the first conversion's residue was wrong.**
+  Nothing reset the NOR latch before the first conversion's hold. At ss_cold it powered up with
+  yb low, so the idle clamp was off: the OTA inputs floated up, cut off the PMOS pair, and the
+  outputs sat at vdd; the first trk dumped the inputs' charge on vcmi and pulled INT2 to the rail
+  as the S/H took the residue. The benches' 200 ns ramp hid it (a glitch on hold during the ramp
+  reset the latch), and the resh and switches decks started the latch reset by .ic. The power-up
+  bench (ramps of 100 ns, 1 us and 5 us from 0 V on every node, no .ic) shows it on the unmended
+  circuit: the S/H's output common mode at 1.08 V through the idle, the first conversion's held
+  v2 at +0.010 Vref where +0.40 was due, so no pair of inputs spanned a residue and no gain could
+  be read (dev run {FAULTRUN}). Fix: rsti (the sequencer's rst_int, high in idle from rst_n's
+  release and never from trk's window to hold's) resets the latch too, a NOR of three; the decks
+  drive it in place of the .ic. After the fix: ready {R100} / {R1U} / {R5U} us after the 100 ns /
+  1 us / 5 us ramps, and the first conversion's residue gain error after trim {G100} / {G1U} /
+  {G5U}% (dev run {FIXRUN}); the resh rows hold at the four corners as before (dev runs).
 
 ## Residue path
 
