@@ -338,13 +338,15 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   as the S/H took the residue. The benches' 200 ns ramp hid it (a glitch on hold during the ramp
   reset the latch), and the resh and switches decks started the latch reset by .ic. The power-up
   bench (ramps of 100 ns, 1 us and 5 us from 0 V on every node, no .ic) shows it on the unmended
-  circuit: the S/H's output common mode at 1.08 V through the idle, the first conversion's held
-  v2 at +0.010 Vref where +0.40 was due, so no pair of inputs spanned a residue and no gain could
-  be read (dev run {FAULTRUN}). Fix: rsti (the sequencer's rst_int, high in idle from rst_n's
-  release and never from trk's window to hold's) resets the latch too, a NOR of three; the decks
-  drive it in place of the .ic. After the fix: ready {R100} / {R1U} / {R5U} us after the 100 ns /
-  1 us / 5 us ramps, and the first conversion's residue gain error after trim {G100} / {G1U} /
-  {G5U}% (dev run {FIXRUN}); the resh rows hold at the four corners as before (dev runs).
+  circuit (dev run `signoff sim signoff/klastep.toml powerup --corner ss_cold` on commit
+  6644c3f): after the 100 ns ramp the S/H's output common mode stays 530 mV above vcm through the
+  idle, and the first conversion's held v2 reads +0.010 Vref where +0.40 was due, so no pair of
+  inputs spans a residue and no gain can be read. Fix: rsti (the sequencer's rst_int, high in
+  idle from rst_n's release and never from trk's window to hold's) resets the latch too, a NOR of
+  three; the decks drive it in place of the .ic. After the fix (the same run on commit 1d4e865):
+  ready 0.813 / 0.297 / 0.092 us after the 100 ns / 1 us / 5 us ramps, and the first
+  conversion's residue gain error after trim -0.091 / -0.076 / -0.059%; the resh rows hold at the
+  four corners as before (dev runs of the resh deck on the same commit).
 
 ## Residue path
 
