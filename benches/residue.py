@@ -281,14 +281,16 @@ def measure(c, trim: int, name: str, vdd=None, temp=None, frame=None,
 # ---- The S/H alone at every trim code ----------------------------------------------------------
 
 def sh_pins(trk, trkd, pw) -> str:
-    """The S/H's track sources, its idle reset (high until the first trk rises, as the sequencer's
-    rst_int in idle) and its instance, in one place (its port list)."""
+    """The S/H's track sources, its idle reset and its instance, in one place (its port list).
+    rsti is low at the operating point and high from 10 ns until the first trk rises, as the
+    sequencer's rst_int after rst_n's release: with the latch reset at the operating point, the
+    OTA's compensation node left the first Newton matrix singular at tt (gmin stepping)."""
     t_trk, vdd = trk[1][0], trk[2][1]
     return f"""Vtrk trk 0 {pw(trk)}
 Etrkb trkb 0 vol='v(vdd) - v(trk)'
 Vtrkd trkd 0 {pw(trkd)}
 Etrkdb trkdb 0 vol='v(vdd) - v(trkd)'
-Vrsti rsti 0 pwl(0 {vdd} {t_trk:.6e} {vdd} {t_trk + 0.2e-9:.6e} 0)
+Vrsti rsti 0 pwl(0 0 10n 0 10.2n {vdd} {t_trk:.6e} {vdd} {t_trk + 0.2e-9:.6e} 0)
 XSH inp inn outp outn t0 t1 t2 t3 vcmi vcm trk trkb trkd trkdb hold holdb rsti vbp vbn vbcm q1 q1b
 + q2 q2b vdd 0 resh"""
 
@@ -403,8 +405,14 @@ def print_search(s: Search) -> None:
     print(f"sh_gain_c8 = {s.gains[NOMINAL_CODE]:.5f}")
 
 
+# Corners at which the bench also runs the power-up cases (benches/powerup.py), as the powerup
+# rows of signoff/klastep.toml judge them
+POWERUP_CORNERS = ("ss_cold",)
+
+
 def main():
-    """Trim search at 1.2 V, 27 C for the corner's process (and seed); then the corner."""
+    """Trim search at 1.2 V, 27 C for the corner's process (and seed); then the corner, and the
+    power-up cases where the powerup rows judge them."""
     c = corner_from_env()
     nominal = abs(c.vdd - 1.2) < 1e-9 and abs(c.temp - 27) < 1e-9
     s = search(c)
@@ -438,6 +446,11 @@ def main():
             raise BenchError(f"the model did not convert: {e}") from e
         print(f"model_gain_err_c8_pct = {e_model * 100:.4f}")
         print(f"model_gain_diff_pct = {abs(e_model - m.e) * 100:.4f}")
+    if c.name in POWERUP_CORNERS and not c.seed.strip():
+        import powerup
+        failed = powerup.ramps(c, s.choice.code, measure)
+        if failed:
+            raise BenchError("power-up cases: " + "; ".join(failed))
 
 
 if __name__ == "__main__":

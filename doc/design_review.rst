@@ -266,5 +266,5 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - At ss_cold the S/H's idle latch powers up set; the first residue is wrong.
      - high
      - rst_int, high in idle, also resets the latch.
-     - powerup bench, own rows at ss_cold
+     - residue bench's power-up cases, own rows at ss_cold
      - met: ready 0.09 to 0.81 us, first residue -0.09 to -0.06% (dev run on 1d4e865)

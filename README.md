@@ -147,7 +147,7 @@ units) on the model in seconds. `make sim BENCH=channel CORNER=tt` runs one benc
 |---|---|
 | cells/ | one SPICE subcircuit a block: leaves (ota, cmfb, bias, bootsw, boost, int2_in, ffsum, comp, clkgen) and the levels above them (sampler, integrator, resh, modulator, klastep) |
 | layout/ | the OTA and CMFB drawing, the EXTBlock step, the merge of parallel fingers, the layout picture |
-| benches/ | ngspice decks and the command benches (channel, residue, startup, powerup, model, trim, logic, flow) with their library klastep_tb.py; the sweeps |
+| benches/ | ngspice decks and the command benches (channel, residue with its power-up cases, startup, model, trim, logic, flow) with their library klastep_tb.py; the sweeps |
 | rtl/, tb/ | the conversion logic; its d_cosim wrappers and Icarus benches |
 | model/ | the real-number model, its runner, design values and parameter extraction, make codes |
 | klastep/ | product code: ideal arithmetic, the tester trim procedure, SNDR, DNL |
