@@ -332,22 +332,25 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   0.39 mV (ff_hot) of differential drift over the 3.2 us, against at most 0.08 mV from power-up
   (dev runs, commit 5583cc3). The row (1 mV) is met at every corner.
 - **The idle latch powered up set at ss_cold, and the first conversion's residue was wrong.**
-  Nothing reset the NOR latch before the first conversion's hold. At ss_cold it powered up with
-  yb low, so the idle clamp was off: the OTA inputs floated up, cut off the PMOS pair, and the
-  outputs sat at vdd; the first trk dumped the inputs' charge on vcmi and pulled INT2 to the rail
-  as the S/H took the residue. The benches' 200 ns ramp hid it (a glitch on hold during the ramp
-  reset the latch), and the resh and switches decks started the latch reset by .ic. The power-up
-  cases (ramps of 100 ns, 1 us and 5 us from 0 V on every node, no .ic; a bench of their own
-  then, now run by the residue bench at ss_cold) show it on the unmended circuit (dev run
-  `signoff sim signoff/klastep.toml powerup --corner ss_cold` on commit 6644c3f): after the 100 ns and the 1 us ramps the S/H's output common mode stays 530 mV above
-  vcm through the idle, and the first conversion's held v2 reads +0.010 and +0.007 Vref where
-  +0.40 was due, so no pair of inputs spans a residue and no gain can be read (the 5 us ramp's
-  transients were stopped unfinished, to leave the cores to CI). Fix: rsti (the sequencer's rst_int, high in
-  idle from rst_n's release and never from trk's window to hold's) resets the latch too, a NOR of
-  three; the decks drive it in place of the .ic. After the fix (the same run on commit 1d4e865):
-  ready 0.813 / 0.297 / 0.092 us after the 100 ns / 1 us / 5 us ramps, and the first
-  conversion's residue gain error after trim -0.091 / -0.076 / -0.059%; the resh rows hold at the
-  four corners as before (dev runs of the resh deck on the same commit).
+  Nothing reset the NOR latch before the first conversion's hold. At ss_cold it powered up with yb
+  low, so the idle clamp was off: the OTA inputs floated up, cut off the PMOS pair, and the outputs
+  sat at vdd; the first trk dumped the inputs' charge on vcmi and pulled INT2 to the rail as the S/H
+  took the residue. The benches' 200 ns ramp hid it (a glitch on hold during the ramp reset the
+  latch), and the resh and switches decks started the latch reset by .ic. The power-up cases (ramps
+  of 100 ns, 1 us and 5 us from 0 V on every node, no .ic; a bench of their own then, now run by the
+  residue bench at ss_cold) show it on the unmended circuit (dev run `signoff sim
+  signoff/klastep.toml powerup --corner ss_cold` on commit 6644c3f): after the 100 ns and the 1 us
+  ramps the S/H's output common mode stays 530 mV above vcm through the idle, and the first
+  conversion's held v2 reads +0.010 and +0.007 Vref where +0.40 was due, so no pair of inputs spans
+  a residue and no gain can be read (the 5 us ramp's transients were stopped unfinished, to leave
+  the cores to CI). Fix: rsti (the sequencer's rst_int, high in idle from rst_n's release and never
+  from trk's window to hold's) resets the latch too, a NOR of three; the decks drive it in place of
+  the .ic. The S/H-alone decks of the residue bench raise rsti 10 ns after the operating point: with
+  the latch reset there, the OTA's compensation node left the first Newton matrix singular at tt,
+  and the bench refuses a run that needed gmin stepping (CI run of e04e761, stopped). After the fix
+  (the same power-up run on commit 1d4e865): ready 0.813 / 0.297 / 0.092 us after the 100 ns / 1 us
+  / 5 us ramps, and the first conversion's residue gain error after trim -0.091 / -0.076 / -0.059%;
+  the resh rows hold at the four corners as before (dev runs of the resh deck on the same commit).
 - **The power-up cases ended the CI run.** As a bench of their own (47 CPU-minutes at ss_cold)
   they started last, after the benches of the locked rows, and ended the run at about 110
   minutes. Fix: the residue bench runs them at ss_cold, after its search, which they share; the
