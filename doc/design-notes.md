@@ -266,25 +266,25 @@ trkd the track switches (residue sample-and-hold, below).
 ## Residue sample-and-hold (cells/resh.spice, benches/resh.sp)
 
 How it works. A flip-around S/H on its own ota and cmfb: Ch = 1 pF a side, Ch_p (sampling inp)
-hanging from the OTA's inn and flipping to outp; gain = 1 + Ct/Ch with Ct a fixed 139.0 fF and
-1, 2, 4, 8 units of 4.71 fF on the trim bits, code 8 giving 1.177. In trk the OTA's inputs are
-held at vcmi (on the early trk) and Ch, Ct and the selected units track the input (on the late
-trkd, about 1 ns later), while the OTA is in reset (rst on holdb, outputs shorted). When trk falls
-the clamp opens first, so the top nodes float before the track switches open and their channel
-charge lands on the bottom plates, not in the sample (bottom-plate sampling, R4-2). Through the gap
-every switch is open; in hold Ch flips across the OTA and Ct's bottom plates go to vcm. From the
-end of hold until trk rises again a NOR latch (set by trk, reset by hold or by rsti, the
-sequencer's rst_int, which is high in idle from rst_n's release) holds the OTA inputs at vcmi
-through two series NMOS, so they do not float between conversions or after power-up, and keeps
-them free through the gap. A unit's bottom plate sits on Ct's; its top plate goes to the OTA input when its
-bit is set and to vcmi when it is clear (R4-3), both switches plain NMOS since they pass only
-vcmi's level, the bits' complements from four inverters. Track and flip pass 0.25 to 0.85 V:
-their NMOS gates are boosted copies of trkd and hold from two boost cells on vcm (about vdd +
-0.22 V at ss_cold: Ch's floating bottom plate is kicked to about 0.17 V when a phase ends, and
-the line stays within that + vdd + 0.1 V), with PMOS in parallel for the top of the range (R3-3,
-R3-10). The output short acts only through the long track and idle phases and stays a
-transmission gate on the plain phases. Capacitor sides come from C = 1.5 fF/um^2 x area + 0.04
-fF/um x perimeter, and the units are separate instances, each with its own mismatch draw.
+hanging from the OTA's inn and flipping to outp; gain = 1 + Ct/Ch with Ct a fixed 139.0 fF and 1, 2,
+4, 8 units of 4.71 fF on the trim bits, code 8 giving 1.177. In trk the OTA's inputs are held at
+vcmi (on the early trk) and Ch, Ct and the selected units track the input (on the late trkd, about 1
+ns later), while the OTA is in reset (rst on holdb, outputs shorted). When trk falls the clamp opens
+first, so the top nodes float before the track switches open and their channel charge lands on the
+bottom plates, not in the sample (bottom-plate sampling, R4-2). Through the gap every switch is
+open; in hold Ch flips across the OTA and Ct's bottom plates go to vcm. From the end of hold until
+trk rises again a NOR latch (set by trk, reset by hold or by rsti, the sequencer's rst_int, which is
+high in idle from rst_n's release) holds the OTA inputs at vcmi through two series NMOS, so they do
+not float between conversions or after power-up, and keeps them free through the gap. A unit's
+bottom plate sits on Ct's; its top plate goes to the OTA input when its bit is set and to vcmi when
+it is clear (R4-3), both switches plain NMOS since they pass only vcmi's level, the bits'
+complements from four inverters. Track and flip pass 0.25 to 0.85 V: their NMOS gates are boosted
+copies of trkd and hold from two boost cells on vcm (about vdd + 0.22 V at ss_cold: Ch's floating
+bottom plate is kicked to about 0.17 V when a phase ends, and the line stays within that + vdd + 0.1
+V), with PMOS in parallel for the top of the range (R3-3, R3-10). The output short acts only through
+the long track and idle phases and stays a transmission gate on the plain phases. Capacitor sides
+come from C = 1.5 fF/um^2 x area + 0.04 fF/um x perimeter, and the units are separate instances,
+each with its own mismatch draw.
 
 The resh deck reads the sample as the top nodes' differential charge, the sum of C (v(top) -
 v(bottom)) over Ch, Ct and the selected units, which is what the flip transfers. In each of two
