@@ -267,4 +267,4 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - high
      - rst_int, high in idle, also resets the latch.
      - residue bench's power-up cases, own rows at ss_cold
-     - met: ready 0.09 to 0.81 us, first residue -0.09 to -0.06% (dev run on 1d4e865)
+     - met: ready 0.09 to 0.81 us, first residue -0.09 to -0.06% (CI run of 7d701a8)

@@ -351,6 +351,11 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   (the same power-up run on commit 1d4e865): ready 0.813 / 0.297 / 0.092 us after the 100 ns / 1 us
   / 5 us ramps, and the first conversion's residue gain error after trim -0.091 / -0.076 / -0.059%;
   the resh rows hold at the four corners as before (dev runs of the resh deck on the same commit).
+- **Open: the resh deck's operating point at ss_cold now needs ngspice's transient fallback.** With
+  the latch's .ic gone, gmin and source stepping fail there and the transient fallback finds the
+  point (signoff notes it; CI run of 7d701a8); the rows hold as before. Neither rsti low at the
+  operating point nor a nodeset of the latch's state cured it (dev runs of the resh deck at the four
+  corners, not committed).
 - **The power-up cases ended the CI run.** As a bench of their own (47 CPU-minutes at ss_cold)
   they started last, after the benches of the locked rows, and ended the run at about 110
   minutes. Fix: the residue bench runs them at ss_cold, after its search, which they share; the
