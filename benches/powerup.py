@@ -35,6 +35,11 @@ WINDOW = 2.1e-6          # from the ramp's end to the first conversion's cycle 0
                          # row's 2 us and one cycle, so that a late common mode is seen)
 
 
+def watch(name: str):
+    """The control and save lines that write a transient's common modes to NAME_waves.txt."""
+    return startup.watch_control(f"{name}_waves.txt"), startup.SAVE
+
+
 def ramps(c, code: int, measure) -> list:
     """Run the three ramps at trim code `code` with the residue bench's measure(); print their
     figures and return what failed (a ramp whose measurement fails still prints its start-up
@@ -43,10 +48,6 @@ def ramps(c, code: int, measure) -> list:
     for tag, ramp in RAMPS.items():
         t_first = math.ceil(round((ramp + WINDOW) / T_CYCLE, 6)) * T_CYCLE
         frame = dict(ramp=ramp, ramp_all=True, rst_release=RST_AFTER, t_first=t_first)
-
-        def watch(name):
-            return startup.watch_control(f"{name}_waves.txt"), startup.SAVE
-
         decks = []
         try:
             m = measure(c, code, f"pu_{tag}", frame=frame, watch=watch, decks=decks)

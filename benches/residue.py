@@ -226,7 +226,6 @@ class Measurement:
     x_eff: list          # their effective inputs from the fit (Vref)
     rms_mv: float        # the step-1 fit's rms misfit, mV
     transients: int
-    decks: list          # the names of the decks run, in order
 
 
 def measure(c, trim: int, name: str, vdd=None, temp=None, frame=None,
@@ -274,8 +273,7 @@ def measure(c, trim: int, name: str, vdd=None, temp=None, frame=None,
               f"V_cs1 {p.vcs:+.5f} V", file=sys.stderr)
     print(f"# {name}: G1 {g1:.5f} (rms misfit {rms * VREF * 1e3:.3f} mV), Gsh {gsh:.5f}, "
           f"e {e * 100:+.3f}%", file=sys.stderr)
-    return Measurement(e, g1, gsh, span, retries, [a.x, b.x], x_eff, rms * VREF * 1e3, tran,
-                       decks)
+    return Measurement(e, g1, gsh, span, retries, [a.x, b.x], x_eff, rms * VREF * 1e3, tran)
 
 
 # ---- The S/H alone at every trim code ----------------------------------------------------------

@@ -46,6 +46,7 @@ def judge(path: Path, vcm: float, t_from: float, t_to: float):
     t = data[:, 0]
     win = (t > t_from) & (t <= t_to)
     end = win & (t > t_to - 0.5e-6)
+    last = np.flatnonzero(win)[-1]
     ready, not_ready = t_from, 0
     for i, k in enumerate(NAMES, start=1):
         y = data[:, i]
@@ -55,7 +56,6 @@ def judge(path: Path, vcm: float, t_from: float, t_to: float):
             final = y[end].mean()
             bad = np.abs(y - final) > 0.02 * abs(final)
         bad &= win
-        last = np.flatnonzero(win)[-1]
         if bad[last]:
             not_ready += 1
             print(f"# {k} is out of its band at {t_to * 1e6:.2f} us: {y[last]:.4f} V",
