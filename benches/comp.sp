@@ -9,7 +9,8 @@ Klastep comp bench: input offset and decision time of the StrongARM comparator
 *   decision_ns  from pc rising (vddd/2) to q or qb crossing vddd/2, at 1 mV beyond the measured
 *                offset, the worse of the two directions (each after a large opposite decision)
 * The inputs come from ideal sources through 1 kohm into 400 fF per side, like the passive sum node.
-* pc: 100 MHz (10 ns, 5 ns compare, 5 ns reset), 100 ps edges; q and qb loaded with 10 fF each.
+* pc: 100 MHz (10 ns, 5 ns compare, 5 ns reset), 100 ps edges; q and qb loaded with 25 fF each
+* (the DAC's d-switch gates, PMOS 8u and NMOS 4u at L 0.13u, about 20 fF, and the wire).
 * Run 1 (mode 0) ramps the input; run 2 (mode 1) steps it by voff +- 1 mV with voff from run 1
 * (the same circuit and mismatch: alter, no re-parse).
 
@@ -34,8 +35,8 @@ Cp    inp  0 400f
 Cn    inn  0 400f
 
 Xdut  inp inn pc q qb vddd vss comp
-Cq    q    0 10f
-Cqb   qb   0 10f
+Cq    q    0 25f
+Cqb   qb   0 25f
 
 .ic v(q)=0 v(qb)={vddd}
 .options method=gear reltol=1e-4

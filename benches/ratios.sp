@@ -37,7 +37,7 @@ Vrst rsti 0 PWL(0 0 5n 0 5.3n {vdd} 1.0497u {vdd} 1.05u 0)
 Ervb rstib 0 vol='{vdd} - v(rsti)'
 * boosted lines as in the modulator
 XBP1 p1d p1db vcm p1h vdd vss boost cb=110f
-XBP2 p2d p2db vcm p2h vdd vss boost cb=105f
+XBP2 p2d p2db vcm p2h vdd vss boost cb=120f
 XBRS rsti rstib vcm rsth vdd vss boost cb=150f
 * step 1 (sel low), the DAC held at d = 1
 Vsel sel 0 0

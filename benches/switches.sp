@@ -92,7 +92,7 @@ Vdb db 0 PWL(0 {vdd} 1.1496u {vdd} 1.1499u 0 1.2496u 0 1.2499u {vdd} 1.3496u {vd
 
 * ---- boosted lines of the modulator ----
 XB1 p1d p1db vcm p1h vdd vss boost cb=110f
-XB2 p2d p2db vcm p2h vdd vss boost cb=105f
+XB2 p2d p2db vcm p2h vdd vss boost cb=120f
 * while q1 is low
 * the boosted reset line on rsti, as in the modulator (cells/modulator.spice)
 XBR rsti rstib vcm rsth vdd vss boost cb=150f
@@ -810,19 +810,19 @@ let sv[7] = vecmax(abs(v(xs.gshb) - v(xn)))
 let vg_mux_v = vecmax(sv)
 * sampler: 12 devices, gate against each terminal
 let sv = vector(24)
-let sv[0] = vecmax(abs(v(p2db) - v(xs.xdp)))
+let sv[0] = vecmax(abs(v(p2db) - v(xp)))
 let sv[1] = vecmax(abs(v(p2db) - v(xs.dpp)))
 let sv[2] = vecmax(abs(v(db) - v(xs.dpp)))
 let sv[3] = vecmax(abs(v(db) - v(vrefp)))
-let sv[4] = vecmax(abs(v(p2d) - v(xs.xdp)))
+let sv[4] = vecmax(abs(v(p2d) - v(xp)))
 let sv[5] = vecmax(abs(v(p2d) - v(xs.dpn)))
 let sv[6] = vecmax(abs(v(db) - v(xs.dpn)))
 let sv[7] = vecmax(abs(v(db) - v(vrefn)))
-let sv[8] = vecmax(abs(v(p2db) - v(xs.xdn)))
+let sv[8] = vecmax(abs(v(p2db) - v(xn)))
 let sv[9] = vecmax(abs(v(p2db) - v(xs.dnp)))
 let sv[10] = vecmax(abs(v(d) - v(xs.dnp)))
 let sv[11] = vecmax(abs(v(d) - v(vrefp)))
-let sv[12] = vecmax(abs(v(p2d) - v(xs.xdn)))
+let sv[12] = vecmax(abs(v(p2d) - v(xn)))
 let sv[13] = vecmax(abs(v(p2d) - v(xs.dnn)))
 let sv[14] = vecmax(abs(v(d) - v(xs.dnn)))
 let sv[15] = vecmax(abs(v(d) - v(vrefn)))
@@ -835,8 +835,8 @@ let sv[21] = vecmax(abs(v(p1) - v(vcmi)))
 let sv[22] = vecmax(abs(v(p2) - v(xs.rpn)))
 let sv[23] = vecmax(abs(v(p2) - v(s1n)))
 let vg_sampler_v = vecmax(sv)
-* int2in: 9 devices, gate against each terminal
-let sv = vector(18)
+* int2in: 10 devices, gate against each terminal
+let sv = vector(20)
 let sv[0] = vecmax(abs(v(p1h) - v(v1p)))
 let sv[1] = vecmax(abs(v(p1h) - v(xi2.lpp)))
 let sv[2] = vecmax(abs(v(p1db) - v(v1p)))
@@ -855,6 +855,8 @@ let sv[14] = vecmax(abs(v(p1) - v(xi2.rpn)))
 let sv[15] = vecmax(abs(v(p1) - v(vcmi)))
 let sv[16] = vecmax(abs(v(p2) - v(xi2.rpn)))
 let sv[17] = vecmax(abs(v(p2) - v(s2n)))
+let sv[18] = vecmax(abs(v(p2db) - v(xi2.lpp)))
+let sv[19] = vecmax(abs(v(p2db) - v(xi2.lpn)))
 let vg_int2in_v = vecmax(sv)
 * ffsum: 20 devices, gate against each terminal
 let sv = vector(40)

@@ -19,17 +19,21 @@ XSPN v1p p1d lpp vss sg13_lv_nmos w=3u l=0.13u ng=1
 XSPP v1p p1db lpp vdd sg13_lv_pmos w=6u l=0.13u ng=1
 XSNN v1n p1d lpn vss sg13_lv_nmos w=3u l=0.13u ng=1
 XSNP v1n p1db lpn vdd sg13_lv_pmos w=6u l=0.13u ng=1
-* p2d: left plates together; they meet near 0.55 V, where the boosted NMOS 2u/0.13u gives about
-* 2.6 kOhm at ss_cold (gate 1.30 V), so no PMOS is needed
-XSHN lpp p2d lpn vss sg13_lv_nmos w=2u l=0.13u ng=1
+* p2d: left plates together. The short is in INT2's charge path, so its time constant adds to the
+* loop's settling. The plates meet at v1's common mode plus the rise of INT2's summing nodes in p2,
+* 0.55 to 0.70 V at ss_cold (settling bench), where the boosted NMOS alone (2u) left 50 mV between
+* them 35 ns into p2: transmission gate, NMOS 4u/0.13u on the boosted p2d, PMOS 8u/0.13u on p2db
+XSHN lpp p2d lpn vss sg13_lv_nmos w=4u l=0.13u ng=2
+XSHP lpp p2db lpn vdd sg13_lv_pmos w=8u l=0.13u ng=2
 * Cs2 = 0.4 pF a side: 16.28u x 16.28u at 1.5 fF/um2 plus 40 aF/um fringe; top plate on the
 * summing side, bottom plate (larger parasitic) on the driven left plate
 XCSP rpp lpp cap_cmim w=16.28u l=16.28u
 XCSN rpn lpn cap_cmim w=16.28u l=16.28u
-* right plates to vcmi on p1, to the summing nodes on p2: NMOS 2u/0.13u (node at vcmi, Vgs ~0.7 V
-* at ss: ~700 ohm, tau 0.3 ns); small for small charge injection, which is common to both sides
+* right plates to vcmi on p1: NMOS 2u/0.13u (node at vcmi, Vgs ~0.7 V at ss: ~700 ohm, tau 0.3 ns);
+* small for small charge injection, which is common to both sides. To the summing nodes on p2:
+* NMOS 6u/0.13u (~250 ohm), in INT2's charge path as the left-plate short is
 XRP1 rpp p1 vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRP2 rpp p2 outp vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRP2 rpp p2 outp vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRN1 rpn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u ng=1
-XRN2 rpn p2 outn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XRN2 rpn p2 outn vss sg13_lv_nmos w=6u l=0.13u ng=2
 .ends int2_in

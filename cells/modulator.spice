@@ -3,9 +3,9 @@
 + p1 p1b p1d p1db p2 p2b p2d p2db pc q1 q1b q2 q2b rsti rstib trk trkb trkd trkdb hold holdb sel selb
 + trim0 trim1 trim2 trim3 d db vdd vddd vss
 * boosted lines on vcm, each under 0.175 V + vdd + 0.1 V (the lowest level their switches meet);
-* cb about 4 times each line's load (p1h 12u, p2h 12u, rsth 8u of NMOS gate), k 0.8
+* cb about 4 times each line's load (p1h 12u, p2h 14u, rsth 8u of NMOS gate), k 0.8
 XBP1 p1d p1db vcm p1h vdd vss boost cb=110f
-XBP2 p2d p2db vcm p2h vdd vss boost cb=105f
+XBP2 p2d p2db vcm p2h vdd vss boost cb=120f
 XBRS rsti rstib vcm rsth vdd vss boost cb=150f
 * CMFB complements, one inverter after q1 and q2, so every CMFB gate's NMOS opens before its PMOS
 * (the clock generator's q1b and q2b, one inverter ahead, are not used): W/L 1.4u/0.13u (N),

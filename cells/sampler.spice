@@ -53,16 +53,13 @@ XBP vinp xp gin ginb vdd vss bootsw
 XTPN shp gshh xp vss sg13_lv_nmos w=6u l=0.13u ng=1
 XTPP shp gshb xp vdd sg13_lv_pmos w=16u l=0.13u ng=2
 * DAC: xp to vrefp when d, to vrefn when db, each through a p2d switch in series with a d switch
-* (no gating logic). PMOS 10u then 4u: about 1 kOhm at Vsg 0.925 V, ss; NMOS 4u then 2u: about
-* 0.8 kOhm at Vgs 0.9 V, ss. The d devices are small to keep the comparator's load near the
-* gating it replaces. p2d rises with p2, so the DAC would move xp before the right-plate switch
-* (gate p2, source near vcmi) conducts and kick the floating right plate below vss; rppd 1u x 3.9u
-* (about 1 kOhm) in the path slows xp (tau with Cs1 about 3.4 ns with the switches: 13 tau in p2).
-XRDP xp xdp vss rppd w=1u l=3.9u
-XDPP xdp p2db dpp vdd sg13_lv_pmos w=10u l=0.13u ng=2
-XDPQ dpp db vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XDPN xdp p2d dpn vss sg13_lv_nmos w=4u l=0.13u ng=1
-XDPO dpn db vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+* (no gating logic), straight onto Cs1's bottom plate. The DAC's time constant comes before the
+* loop's own settling, so the switches are sized for it: PMOS 20u then 8u, about 0.5 kOhm at Vsg
+* 0.925 V, ss; NMOS 8u then 4u, about 0.4 kOhm at Vgs 0.9 V, ss: tau with Cs1 about 0.8 ns.
+XDPP xp p2db dpp vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XDPQ dpp db vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XDPN xp p2d dpn vss sg13_lv_nmos w=8u l=0.13u ng=2
+XDPO dpn db vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1
 * Cs1 = 1.5 pF: 31.57u x 31.57u at 1.5 fF/um2 plus 40 aF/um fringe; top plate on the summing side (rp),
 * bottom plate (larger parasitic) on the driven node xp
 XCSP rpp xp cap_cmim w=31.57u l=31.57u
@@ -76,11 +73,10 @@ XRP2 rpp p2 outp vss sg13_lv_nmos w=6u l=0.13u ng=2
 XBN vinn xn gin ginb vdd vss bootsw
 XTNN shn gshh xn vss sg13_lv_nmos w=6u l=0.13u ng=1
 XTNP shn gshb xn vdd sg13_lv_pmos w=16u l=0.13u ng=2
-XRDN xn xdn vss rppd w=1u l=3.9u
-XDNP xdn p2db dnp vdd sg13_lv_pmos w=10u l=0.13u ng=2
-XDNQ dnp d vrefp vdd sg13_lv_pmos w=4u l=0.13u ng=1
-XDNN xdn p2d dnn vss sg13_lv_nmos w=4u l=0.13u ng=1
-XDNO dnn d vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1
+XDNP xn p2db dnp vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XDNQ dnp d vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+XDNN xn p2d dnn vss sg13_lv_nmos w=8u l=0.13u ng=2
+XDNO dnn d vrefn vss sg13_lv_nmos w=4u l=0.13u ng=1
 XCSN rpn xn cap_cmim w=31.57u l=31.57u
 XRN1 rpn p1 vcmi vss sg13_lv_nmos w=6u l=0.13u ng=2
 XRN2 rpn p2 outn vss sg13_lv_nmos w=6u l=0.13u ng=2

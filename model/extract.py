@@ -8,7 +8,7 @@ calls it. The runs:
   ota_swing  the OTA's differential DC gain at output swings 0, +-0.2, +-0.4, +-0.6, +-0.8 V
              (benches/ota_dc.sp's servo, one operating point and one AC point each), and its clip
              (the output the servo reaches when asked for +-1.6 V)
-  settling   benches/settling.sp: INT1 and INT2 settling of a 0.3 V step, and of the full-scale
+  settling   benches/int_step.sp: INT1 and INT2 settling of a 0.3 V step, and of the full-scale
              0.675 V step with its time to 10 %; each integrator's slew rate and linear time
              constant from them
   reset      benches/reset.sp, from states of both signs: the fraction of v1 and v2 that each
@@ -185,7 +185,7 @@ def blocks(c: Corner, vdd: float | None = None, temp: float | None = None) -> di
     sh_neg = residue.sh_job(c, vdd, temp, "model_sh_neg", vin=-residue.SH_VIN)
     if abs(vdd - c.vdd) > 1e-9 or abs(temp - c.temp) > 1e-9:
         c = at_condition(c, vdd, temp)
-    jobs = [("model_ota_swing", ota_swing_deck(c)), ("model_settling", block_deck(c, "settling")),
+    jobs = [("model_ota_swing", ota_swing_deck(c)), ("model_settling", block_deck(c, "int_step")),
             *reset_decks(c), ("model_noise", block_deck(c, "noise")),
             ("model_ratios", block_deck(c, "ratios")), (sh_name, sh_deck), sh_neg]
     seeded = bool(c.seed.strip())

@@ -1,4 +1,7 @@
-Klastep settling: INT1 and INT2 settle a differential output step to 0.05 % of the step
+Klastep integrator step: INT1 and INT2 alone settle a differential output step to 0.05 % of the step
+* The model's block run for each integrator's slew rate and linear time constant (model/extract.py):
+* the loops alone, stepped from ideal sources. The settling rows time the steps through the real
+* input networks in the macro (benches/settling.py).
 * Integrators from cells/integrator.spice (ota + cmfb + Ci + differential reset), bias from the
 * bench's 10 uA, CMFB phases q1/q2 at 10 MHz up to the measured step, which starts as q2 rises (as
 * p2 does); q2 then stays high, so the measured window is one long integrating phase without the
