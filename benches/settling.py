@@ -20,11 +20,12 @@ Frame (cycle a starts at T0 + a x 200 ns; x is the input in V differential, d th
   5  x -0.15, d 0: INT1 +0.30   INT2 +0.15
   6  x -0.60, d 1: INT1 -0.675  the full-scale step (DR-7); INT2 +0.30 while the S/H tracks (W(6))
   7  no phases (W(7) a gap), 8 reset and the S/H flips (W(8) rst_int and hold, held through 9)
-  9  step 2's first integration on the held residue (about 0.18 V): INT1 about 0.29 V, d set so
+  9  step 2's first integration on the held residue (about -0.18 V), d 0: INT1 about +0.29 V
 
 Each settling time runs from p2's 50% rising crossing to the last exit from +-0.05% of the step
-about the value 0.5 ns before p2's 50% falling crossing. The step is that value less the value at
-p2's rise; a step off its intended size by more than 10% voids the run.
+about the value 0.5 ns before p2's 50% falling crossing. The step is that value less the value
+1 ns before the cycle's rising clk (the end of the previous p2, or the reset); a step off its
+intended size by more than 10% voids the run.
 
 Prints (ns, step in V):
   int1_first_ns   the worse of cycles 1 and 9 (INT1's first integration after each reset)
@@ -34,6 +35,9 @@ Prints (ns, step in V):
   int2_ns         the worse of the two (row settle_int2)
   int1_fs_ns      cycle 6's full-scale INT1 step (row settle_int1_fs)
   int1_c1_ns, int1_c9_ns, and step_* of each case
+  rp_min_v        the lowest voltage of Cs1's right plates over the frame (V)
+  v1_cN, v2_cN    each integrator's differential output at the end of cycle N's p2 (V); vsh the
+                  S/H's held output in cycle 9 (V)
 """
 from __future__ import annotations
 
@@ -137,7 +141,7 @@ def deck(c) -> str:
         meas += [f"meas tran v1_c{a} find w1 at={t:.6e}", f"meas tran v2_c{a} find w2 at={t:.6e}",
                  f"print v1_c{a} v2_c{a}"]
     meas += [f"meas tran vsh find wsh at={t_cycle(LAST) + T / 2 - 2e-9:.6e}", "print vsh"]
-    # the right plates of Cs1 when the DAC moves the left ones (DAC steps without a series resistor)
+    # the lowest voltage of Cs1's right plates: the DAC moves the left plates as p2 begins
     meas += [f"meas tran rpp_min min v(xdut.xmod.xsam.rpp) from={T0:.6e} to={t_stop:.6e}",
              f"meas tran rpn_min min v(xdut.xmod.xsam.rpn) from={T0:.6e} to={t_stop:.6e}",
              "let rp_min_v = min(rpp_min, rpn_min)", "print rp_min_v"]
@@ -204,6 +208,10 @@ def main():
     for name, _, _, _ in CASES:
         print(f"step_{name}_v = {need(f, f'step_{name}'):.4f}")
     print(f"rp_min_v = {need(f, 'rp_min_v'):.4f}")
+    for a in range(1, LAST + 1):
+        print(f"v1_c{a} = {need(f, f'v1_c{a}'):.4f}")
+        print(f"v2_c{a} = {need(f, f'v2_c{a}'):.4f}")
+    print(f"vsh = {need(f, 'vsh'):.4f}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ review (DR-1 to DR-10, "Klastep design review of the plan"), the second review o
 (R2-1, R2-2), the review of the first channel and of its revision (R3-1 to R3-10, same
 document, "Second round: the first transistor channel") and the review of the channel at the
 corners with the drawn OTA, the model and the logic, with its revision (R4-1 to R4-11, "Third
-round"), and the faults found in the channel since (F-1). Each row gives the failing case, its
+round"), and the faults found in the channel since (F-1, F-2). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and that run's result.
 A result names the run that made it. Where the part that shows a fix is not built yet, the row
 says so and signoff/pending lists it.
@@ -268,3 +268,9 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - rst_int, high in idle, also resets the latch.
      - residue bench's power-up cases, own rows at ss_cold
      - met: ready 0.09 to 0.81 us, first residue -0.09 to -0.06% (CI run of 7d701a8)
+   * - F-2
+     - Through their real input networks both integrators settle in over 45 ns at ss.
+     - high
+     - DAC without its series resistor, wider int2_in switches, a transmission-gate short.
+     - settling bench in the macro
+     - INT1 met; INT2 missed at ss_hot (FIGURES)

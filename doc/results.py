@@ -25,6 +25,10 @@ EXTRACTED = "schematic, OTA and CMFB extracted"
 # CMFB from their extraction where the bench holds them, the model, the RTL or the routed logic
 VIEW = {"model": "model", "trim": "model", "logic": "RTL", "flow": "routed gates",
         "comp": "schematic", "clkgen": "schematic", "bootsw": "schematic"}
+# cases that no bench of the project measures yet, each listed on signoff/pending: a row's status
+# names the case beside what its bench measured
+UNBENCHED = {"switch_gate_stress": ("in conversion", "missed in the first reset window after "
+                                    "power-up (ss_cold, ss_hot)")}
 
 
 def spec_rows(config: str) -> list[dict]:
@@ -62,6 +66,9 @@ def status_of(r: dict, nums: list[float], reported: dict) -> str:
         raise SystemExit(f"results: row {r['name']} reads {'met' if held else 'missed'} from its "
                          f"values but {rep} in the report")
     word = "met" if held else "missed"
+    if r["name"] in UNBENCHED:
+        measured, case = UNBENCHED[r["name"]]
+        word = f"{word} {measured}; {case}"
     return word + " (stretch)" if r.get("stretch") else word
 
 

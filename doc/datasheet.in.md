@@ -64,6 +64,15 @@ ramp starts. The powerup rows also give the residue gain error of the first conv
 after each ramp. The logic's rst_int, high in idle from rst_n's release, also resets the residue
 S/H's idle latch, so the S/H's inputs are held at vcmi before its first track.
 
+Settling: the settling rows time each integrator's step in the macro, through its own input
+network (INT1: the sampler with its DAC; INT2: int2_in), with the input through 500 ohm a side,
+the references and vcm through 10 ohm, the clock at 5 MHz so that each p2 shows its final value,
+and the comparator's decisions forced so that each DAC step is known. The time runs from p2's 50%
+rising crossing to the last exit from 0.05% of the step about the value at the end of that p2.
+INT1's row is the worse of its first integration after each reset and a later one; INT2's the
+worse of a step alone and a step while the residue S/H tracks it; the full-scale row is INT1's
+0.675 V step.
+
 ## The production trim
 
 Run once a part, at 1.2 V and 27 C, on a tester that reads n1 and n2 (klastep/trim.py; DR-4 of

@@ -114,6 +114,25 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   (checked), only the common scale moves, and the comparator decides on the sign.
 - **ffsum ratio 1.917 at ss_cold.** 0.5 um switches barely conducted at mid-rail. Fix: 2 um
   transmission gates, ratio 2.0075.
+- **The integrators settled in 55 to 59 ns at ss through their own input networks** (issue
+  19's case; the settling bench's first dev run, on the cells of commit ea23de1, at ss_hot: INT1 59.1 ns first after
+  the reset, 55.6 later, 56.4 full scale; INT2 52.5 alone). The settling deck had tied Cs1 and Cs2
+  to the summing nodes and stepped them from ideal sources, so it read 30.5 and 41.9 ns. Causes:
+  the DAC's rppd 1 kOhm in series with 1 kOhm of switches (tau with Cs1 about 3.4 ns, before the
+  loop's own settling), and int2_in's 2u right-plate switches and 2u left-plate short. Fix: the
+  settling bench now times each step in the macro (benches/settling.py); the DAC drives Cs1's
+  plate straight through switches twice as wide (INT1 31.0 ns at ss_hot, 42.0 at ss_cold); the
+  right-plate switches on p2 are 6u.
+- **int2_in's NMOS-only short barely conducted at ss_cold.** INT2's summing nodes rose up to
+  130 mV above vcmi over a step (the short's turn-on charge goes into them through Cs2 each p2,
+  and only the right plates' return to vcmi takes it back), so the left plates met at 0.6 to
+  0.7 V, where the boosted line (1.18 to 1.22 V in the channel) leaves the NMOS near threshold:
+  INT2 took 56 ns at ss_cold with a 6u NMOS, its plates 46 mV apart 35 ns into p2. Fix: a
+  transmission gate (NMOS 4u on p2h, PMOS 8u on p2db), p2h's boost capacitor 120 fF for the
+  larger load: 44.4 ns at ss_cold; the PMOS's opposite charge holds the rise to 30 to 70 mV.
+- **Open: INT2 takes 46.4 ns alone and 47.7 ns while the S/H tracks it at ss_hot** against 45
+  (settling bench, dev run on commit 1390a4f). Three attempts and two trials are in
+  doc/attempts/settle-int2.md; the loop itself needs about 15% more unity gain at ss_hot.
 
 ## Comparator and clock generator (cells/comp.spice, clkgen.spice)
 
