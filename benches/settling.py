@@ -55,11 +55,11 @@ RAMP = 200e-9
 T_RST = 120e-9             # rst_int rises (idle) at the first clock edge after this, as the logic
 LEVEL_DELAY = 1e-9         # the sequencer's levels change this long after the rising clk
 EDGE = 200e-12
-TMAX = 0.2e-9              # largest time step: halving it moved each settling time by under 0.03 ns
+TMAX = 0.2e-9              # largest step: halving it moved each time by 0.04 ns at most (ss_hot)
 TOL = 5e-4                 # 0.05% of the step
 # cycle: (input x in V differential, forced decision d); step 2's input comes from the S/H
 FRAME = {1: (0.15, 1), 2: (0.15, 1), 3: (-0.15, 0), 4: (0.45, 0), 5: (-0.15, 0), 6: (-0.6, 1)}
-D_STEP2 = 0                # cycle 9: the held residue is about -0.18 V, so d 0 steps INT1 by +0.29 V
+D_STEP2 = 0                # cycle 9: the held residue is about -0.18 V: d 0 steps INT1 by +0.29 V
 LAST = 9                   # the last cycle with phases
 RUN = {0, 1, 2, 3, 4, 5, 8}          # levels registered at cycle a's edge: run gates cycle a + 1
 RST = {0, 8}
@@ -135,7 +135,7 @@ def deck(c) -> str:
             f"let step_{name} = stp",
             f"print {name}_ns step_{name}",
         ]
-    # each integrator's output at the end of every p2 (the frame's states), and the S/H's held output
+    # each integrator's output at the end of every p2 (the frame's states); the S/H's held output
     for a in range(1, LAST + 1):
         t = t_cycle(a + 1) - 1e-9
         meas += [f"meas tran v1_c{a} find w1 at={t:.6e}", f"meas tran v2_c{a} find w2 at={t:.6e}",

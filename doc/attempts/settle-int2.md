@@ -11,16 +11,15 @@ Where it stands (cells of commit 1390a4f, `signoff sim signoff/klastep.toml sett
 32.9 ns; tt and ff_hot are below 38 ns. INT1 meets the row at every corner (42.0 ns at most,
 ss_cold).
 
-What bounds it. INT2's loop alone, stepped from ideal sources (benches/int_step.sp), takes
-41.9 ns at ss_hot; its unity gain there is 37.8 MHz with Cs2 open (stability bench, CI run of
-commit 7d701a8), about 27 MHz with Cs2 on the summing node (beta about 0.57 against 0.8), and
-late in p2 its error falls by e every 6 ns (settling bench): 7.6 of those reach 0.05%. The real network adds the
-switches' resistance in the charge path, the summing nodes' common-mode rise (30 to 70 mV above
-vcmi over a step, which takes headroom from the PMOS pair's tail) and, while the S/H tracks, the
-S/H's capacitors (1.2 pF a side behind about 2 kOhm) on INT2's output from the start of p2.
-With ideal 10 ohm switches in int2_in, INT2 took 43.9 ns alone and 43.2 ns with the S/H at
-ss_hot (a trial outside this project's benches), so no sizing of int2_in alone leaves a
-margin.
+What bounds it. INT2's loop alone, stepped from ideal sources (benches/int_step.sp), takes 41.9 ns
+at ss_hot; its unity gain there is 37.8 MHz with Cs2 open (stability bench, CI run of commit
+7d701a8), about 27 MHz with Cs2 on the summing node (beta about 0.57 against 0.8), and late in p2
+its error falls by e every 6 ns (settling bench): 7.6 of those reach 0.05%. The real network adds
+the switches' resistance in the charge path, the summing nodes' common-mode rise (30 to 70 mV above
+vcmi over a step) and, while the S/H tracks, the S/H's capacitors (1.2 pF a side behind about 2
+kOhm) on INT2's output from the start of p2. With ideal 10 ohm switches in int2_in, INT2 took 43.9
+ns alone and 43.2 ns with the S/H at ss_hot (a trial outside this project's benches), so no sizing
+of int2_in alone leaves a margin.
 
 ## Attempt 1: int2_in's charge-path switches three times wider (applied, then changed)
 Right-plate switches on p2 and the left-plate short 2u -> 6u NMOS, with the DAC mend of INT1 in
