@@ -20,6 +20,8 @@ Klastep clkgen bench: non-overlap, pc timing, delayed phases, gating, retimed le
 *   trkd_delay_ns           trk fall -> trkd fall; trkd_rise_ns: trkd rise less trk rise
 *   lvl_after_p1_ns         least time from the last q1 fall to a level edge (rsti trk hold)
 *   lvl_before_p2_ns        least time from a level edge to the next q2 rise
+*   lvl_close_ns            clk rise -> pce fall (latest): the level latches are closed, and the
+*                           sequencer's levels may change after it
 *   edge_max_ns             slowest 10-90 % edge of p1, p2 (rise and fall, first pulse)
 *   power_uw                vddd power over cycles 1 to 12 (run toggling, all loads driven)
 
@@ -62,7 +64,8 @@ C21 trkdb 0 90f
 + v(xdut.hom)=0 v(holdb)={vddd} v(hold)=0
 
 .options method=gear reltol=1e-4
-.save i(vdd) v(vddd) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk) v(hold) v(trkd)
+.save i(vdd) v(vddd) v(clk) v(xdut.pce) v(p1) v(p2) v(pc) v(p1d) v(p2d) v(q1) v(q2) v(rsti) v(trk)
++ v(hold) v(trkd)
 
 .control
 set num_threads=1
@@ -73,7 +76,8 @@ let vh = v(vddd)[0] / 2
 let n = length(time)
 let tt = time
 * ---- edges of each signal at vh, interpolated: r_SIG, f_SIG (up to 40), nr_SIG, nf_SIG
-foreach sig p1 p2 pc p1d p2d q1 q2 rsti trk hold trkd
+let pce = v(xdut.pce)
+foreach sig clk pce p1 p2 pc p1d p2d q1 q2 rsti trk hold trkd
   let x = v($sig)
   let rr = vector(40) * 0
   let ff = vector(40) * 0
@@ -116,10 +120,12 @@ end
 * ---- for each b edge, b less the latest a edge before it (pairs closer than 20 ns): dmin, dmax in ns
 * 1: p1 fall -> p2 rise, 2: p2 fall -> p1 rise, 3: q1 fall -> q2 rise, 4: q2 fall -> q1 rise,
 * 5: p1 fall -> pc rise, 6: p1 fall -> p1d fall, 7: p2 fall -> p2d fall, 8: p1d fall -> p2 rise,
-* 9: p2d fall -> p1 rise, 10: pc fall -> p1 rise, 11: trk fall -> trkd fall
-let dmin = vector(12) * 0 + 1e3
-let dmax = vector(12) * 0 - 1
-foreach code 1 2 3 4 5 6 7 8 9 10 11
+* 9: p2d fall -> p1 rise, 10: pc fall -> p1 rise, 11: trk fall -> trkd fall,
+* 12: clk rise -> pce fall
+* pce's fall at vddd/2 is the close: a level starting to change after it moves no latch node
+let dmin = vector(13) * 0 + 1e3
+let dmax = vector(13) * 0 - 1
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12
   if $code = 1
     let a = f_p1
     let na = nf_p1
@@ -186,6 +192,12 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11
     let b = f_trkd
     let nb = nf_trkd
   end
+  if $code = 12
+    let a = r_clk
+    let na = nr_clk
+    let b = f_pce
+    let nb = nf_pce
+  end
   let j = 0
   while j < nb
     let best = 1
@@ -236,8 +248,9 @@ if dmin[9] < dgap_min_ns
 end
 let pc_to_p1_ns = dmin[10]
 let trkd_delay_ns = dmin[11]
+let lvl_close_ns = dmax[12]
 let dmiss = 0
-foreach code 1 2 3 4 5 6 7 8 9 10 11
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12
   if dmax[$code] < 0
     let dmiss = dmiss + 1
   end
@@ -342,6 +355,7 @@ print cut_pulses
 print count_err
 print lvl_after_p1_ns
 print lvl_before_p2_ns
+print lvl_close_ns
 print edge_max_ns
 print power_uw
 .endc
