@@ -18,10 +18,10 @@ set_input_delay -min 0.0 -clock clk $inputs
 # The word and the read-out are read on the next rising edge and get the same budget.
 set_output_delay -max 45.0 -clock clk [all_outputs]
 # The clock generator's level latches close 0.38 ns after the rising edge at the slow corners (its
-# bench's lvl_close_ns); a level changing 0.2 ns after the edge there is taken a cycle early, one
-# at 0.25 ns is not. Every output changes no earlier than 0.3 ns after the edge: a min output
-# delay of -t is a hold requirement of t.
-set_output_delay -min -0.3 -clock clk [all_outputs]
+# bench's lvl_close_ns); a level changing 0.2 ns after the edge there is taken a cycle early. Every
+# output changes no earlier than 0.4 ns after the edge: a min output delay of -t is a hold
+# requirement of t.
+set_output_delay -min -0.4 -clock clk [all_outputs]
 
 set_timing_derate -early -cell_delay 0.95
 set_timing_derate -late  -cell_delay 1.05
