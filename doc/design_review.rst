@@ -6,7 +6,7 @@ review (DR-1 to DR-10, "Klastep design review of the plan"), the second review o
 (R2-1, R2-2), the review of the first channel and of its revision (R3-1 to R3-10, same
 document, "Second round: the first transistor channel") and the review of the channel at the
 corners with the drawn OTA, the model and the logic, with its revision (R4-1 to R4-11, "Third
-round"), and the faults found in the channel since (F-1, F-2). Each row gives the failing case, its
+round"), and the faults found in the channel since (F-1 to F-3). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and that run's result.
 A result names the run that made it. Where the part that shows a fix is not built yet, the row
 says so and signoff/pending lists it.
@@ -273,4 +273,10 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - high
      - DAC without its series resistor, wider int2_in switches, a transmission-gate short.
      - settling bench in the macro
-     - INT1 met; INT2 missed at ss_hot (FIGURES)
+     - INT1 met, 42.0 ns at most (ss_cold); INT2 missed at ss_hot, 47.7 ns (dev runs on 1390a4f)
+   * - F-3
+     - A level changing within 0.2 ns after the rising clk is taken a cycle early at ss; the flow's hold check allowed it.
+     - medium
+     - Outputs held 0.4 ns past the edge (min output delay -0.4 ns); the datasheet states it.
+     - clock generator bench ``lvl_close_ns``; flow hold row
+     - met: lvl_close_ns 0.38 ns at ss_cold, flow hold slack 0.091 ns (dev runs on fe308f1, d8c4807)
