@@ -6,8 +6,8 @@
 *   outp, outn INT2 summing nodes
 * p1: the left (bottom) plates lp track v1p, v1n (transmission gates on p1d), the right plates rp sit
 * at vcmi (switch on p1); the sample is taken when p1 falls. p2: the right plates go to the summing
-* nodes (switch on p2) and the two left plates are shorted together (NMOS on p2d):
-* no common-mode charge is moved, the differential charge is Cs2 (v1p - v1n), and with
+* nodes (switch on p2) and the two left plates are shorted together (transmission gate on p2d):
+* no common-mode charge is moved by the signal, the differential charge is Cs2 (v1p - v1n), and with
 * Ci2 = 0.8 pF v2p - v2n += 0.5 (v1p - v1n).
 * In the channel p1d and p2d are the modulator's boosted lines (0 or about vdd + 0.22 V at
 * ss_cold, cells/boost.spice), so the NMOS gates here conduct near mid-rail (R3-3).
@@ -21,7 +21,7 @@ XSNN v1n p1d lpn vss sg13_lv_nmos w=3u l=0.13u ng=1
 XSNP v1n p1db lpn vdd sg13_lv_pmos w=6u l=0.13u ng=1
 * p2d: left plates together. The short is in INT2's charge path, so its time constant adds to the
 * loop's settling. The plates meet at v1's common mode plus the rise of INT2's summing nodes in p2,
-* 0.55 to 0.70 V at ss_cold (settling bench), where the boosted NMOS alone (2u) left 50 mV between
+* 0.55 to 0.70 V at ss_cold (settling bench), where a boosted NMOS alone (6u) left 46 mV between
 * them 35 ns into p2: transmission gate, NMOS 4u/0.13u on the boosted p2d, PMOS 8u/0.13u on p2db
 XSHN lpp p2d lpn vss sg13_lv_nmos w=4u l=0.13u ng=2
 XSHP lpp p2db lpn vdd sg13_lv_pmos w=8u l=0.13u ng=2
