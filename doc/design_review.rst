@@ -75,7 +75,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - medium
      - Slew sized for 0.675 V; the settling bench prints ``int1_fs_ns``.
      - settling bench ``int1_fs_ns`` (own row settle_int1_fs, at most 45 ns)
-     - met: int1_fs_ns 32.3 / 40.8 / 39.2 / 33.2 ns at tt / ss_cold / ss_hot / ff_hot on the redrawn OTA (CI run); 50.1 ns at ss_hot on the first drawing
+     - met: int1_fs_ns 26.7 / 40.3 / 33.7 / 27.7 ns at tt / ss_cold / ss_hot / ff_hot, through the sampler in the macro (CI run of ba55521); 50.1 ns at ss_hot on the OTA's first drawing
    * - DR-8
      - An open-loop residue bench read OTA offset as gain.
      - high
@@ -187,7 +187,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - G = G1 x Gsh: Gsh the slope of V_cs1 (p1 falling in cycle 33) against INT2's held v2 over
        two transients, G1 fitted to INT2's state at every step-1 cycle of the same transients.
      - residue bench ``g1``, ``gsh``, ``span_vref`` beside ``gain_err_pct`` at every corner and seed
-     - met at every corner: after trim +0.183 / -0.024 / -0.033 / -0.197% at tt / ss_cold / ss_hot / ff_hot (ss_cold read +0.84% with the old fit), the ten seeds -0.133 to +0.184%; before trim -0.60 to -0.82% (CI run of 0b2e717)
+     - met at every corner: after trim -0.194 / +0.242 / +0.152 / -0.197% at tt / ss_cold / ss_hot / ff_hot, the ten seeds -0.182 to +0.176%; before trim -0.43 to -0.64% over the corners and seeds (CI run of ba55521; ss_cold read +0.84% with the old fit)
    * - R4-2
      - The S/H sampled on its input side first: the track switches opened while the OTA-side
        clamps held, their charge landed on the floating plates (+0.74% at ff_hot, code 8).
@@ -211,7 +211,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - No store: each bench runs its own decks (the channel its own trim search, the trim bench its
        own block runs at each seed) and prints every figure they serve.
      - CI tally (doc/ci-tally.md), runs a bench
-     - met: no store, each bench's runs and CPU-minutes in doc/ci-tally.md (CI run of 0b2e717: 200 transients in the command benches, 484 CPU-minutes)
+     - met: no store, each bench's runs and CPU-minutes in doc/ci-tally.md (CI run of ba55521: 210 transients in the command benches, 530 CPU-minutes)
    * - R4-5
      - The model's per-seed parameters came from another mismatch draw; capacitor ratios were read
        from the cells' text; the clip and INT2's slew were fixed.
@@ -221,7 +221,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
        block runs at the corner.
      - residue bench ``model_gain_diff_pct`` (own row model_residue_agreement, at most 0.2%) at
        the four corners
-     - missed at ff_hot: model_gain_diff_pct 0.121 / 0.046 / 0.108 / 0.221% at tt / ss_cold / ss_hot / ff_hot (CI run of 0b2e717); signoff/pending
+     - missed at ss_cold, ss_hot and ff_hot: model_gain_diff_pct 0.128 / 0.203 / 0.241 / 0.221% at tt / ss_cold / ss_hot / ff_hot (CI run of ba55521); signoff/pending
    * - R4-6
      - Oxide stress at an over-range state (-47 mV at the crossing ff, 1.08 V, 105 C, slow
        passives) and at the input pins, whose bench gave the pin no capacitance.
@@ -234,7 +234,7 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - low
      - Each results row names its view; the drawn OTA's DRC, LVS and row stand with their run.
      - README and datasheet generators (doc/results.py, doc/datasheet.py)
-     - README and doc/datasheet.md generated from the CI run of 0b2e717, each row with its view and status; the OTA configuration's DRC, LVS and gain from its own run named beside them
+     - README and doc/datasheet.md generated from the CI run of ba55521, each row with its view and status; the OTA configuration's DRC, LVS and gain from its own run named beside them
    * - R4-8
      - G1 against the ideal recursion magnifies input errors (0.05% of input scale read as 3.3%).
      - high
@@ -255,13 +255,13 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - medium
      - One ngspice at a time in a bench; the channel listed first with its ``minutes``.
      - CI tally; the whole .ci/run
-     - one ngspice at a time in every bench; signoff still starts the residue runs first, by the locked rows' order (design notes); the spec check took 84 minutes (CI run of 0b2e717; signoff/pending, ci_time)
+     - one ngspice at a time in every bench; signoff still starts the residue runs first, by the locked rows' order (design notes); the spec check took 73 minutes (CI run of ba55521; signoff/pending, ci_time)
    * - R4-11
      - No row can judge the model's spread over the seeds.
      - low
      - The model's residue agreement at the four nominal corners only; no per-seed claim.
      - own row model_residue_agreement (no samples)
-     - the row judges the four nominal corners only (no samples); missed at ff_hot, 0.221% (CI run of 0b2e717)
+     - the row judges the four nominal corners only (no samples); missed at ss_cold, ss_hot and ff_hot, 0.241% at most (CI run of ba55521)
    * - F-1
      - At ss_cold the S/H's idle latch powers up set; the first residue is wrong.
      - high
@@ -273,10 +273,10 @@ Runs named below: **CI** is the clean-clone run of ``.ci/run`` named in README.m
      - high
      - DAC without its series resistor, wider int2_in switches, a transmission-gate short.
      - settling bench in the macro
-     - INT1 met, 42.0 ns at most (ss_cold); INT2 missed at ss_hot, 47.7 ns (dev runs on 1390a4f)
+     - INT1 met, 42.0 ns at most (ss_cold); INT2 missed at ss_hot, 47.7 ns (CI run of ba55521)
    * - F-3
      - A level changing within 0.2 ns after the rising clk is taken a cycle early at ss; the flow's hold check allowed it.
      - medium
      - Outputs held 0.4 ns past the edge (min output delay -0.4 ns); the datasheet states it.
      - clock generator bench ``lvl_close_ns``; flow hold row
-     - met: lvl_close_ns 0.38 ns at ss_cold, flow hold slack 0.091 ns (dev runs on fe308f1, d8c4807)
+     - met: lvl_close_ns 0.384 ns at most (ss_cold), flow hold slack 0.091 ns (CI run of ba55521)

@@ -43,9 +43,10 @@ procedure below.
 One cycle is 100 ns. The logic changes its levels just after a rising clk; the clock generator
 retimes each at the edge opposite to the phase it gates. run, rst_int, trk and hold may change at
 the macro's pins no sooner than 0.4 ns after the rising clk: the clock generator's level latches
-close up to 0.38 ns after it at the slow corners (clock generator bench, lvl_close_ns, dev runs on
-commit fe308f1), and a level that changes 0.2 ns after it there is taken a cycle early, losing
-that cycle's p1 and p2 (a sweep of the bench's level delay at ss_cold and ss_hot on that commit).
+close up to 0.384 ns after it at the slow corners (clock generator bench, lvl_close_ns, CI run of
+commit ba55521), and a level that changes 0.2 ns after it there is taken a cycle early, losing
+that cycle's p1 and p2 (a dev sweep of the bench's level delay at ss_cold and ss_hot, commit
+fe308f1).
 
 | cycles | what the channel does |
 |---|---|

@@ -114,15 +114,15 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   (checked), only the common scale moves, and the comparator decides on the sign.
 - **ffsum ratio 1.917 at ss_cold.** 0.5 um switches barely conducted at mid-rail. Fix: 2 um
   transmission gates, ratio 2.0075.
-- **The integrators settled in 55 to 59 ns at ss through their own input networks** (issue
-  19's case; the settling bench's first dev run, on the cells of commit ea23de1, at ss_hot: INT1 59.1 ns first after
-  the reset, 55.6 later, 56.4 full scale; INT2 52.5 alone). The settling deck had tied Cs1 and Cs2
-  to the summing nodes and stepped them from ideal sources, so it read 30.5 and 41.9 ns. Causes:
-  the DAC's rppd 1 kOhm in series with 1 kOhm of switches (tau with Cs1 about 3.4 ns, before the
-  loop's own settling), and int2_in's 2u right-plate switches and 2u left-plate short. Fix: the
-  settling bench now times each step in the macro (benches/settling.py); the DAC drives Cs1's
-  plate straight through switches twice as wide (INT1 31.0 ns at ss_hot, 42.0 at ss_cold); the
-  right-plate switches on p2 are 6u.
+- **The integrators settled in 55 to 59 ns at ss through their own input networks** (a case found
+  outside this project's benches; the settling bench's first dev run, on the cells of commit
+  ea23de1, at ss_hot: INT1 59.1 ns first after the reset, 55.6 later, 56.4 full scale; INT2 52.5
+  alone). The settling deck had tied Cs1 and Cs2 to the summing nodes and stepped them from ideal
+  sources, so it read 30.5 and 41.9 ns. Causes: the DAC's rppd 1 kOhm in series with 1 kOhm of
+  switches (tau with Cs1 about 3.4 ns, before the loop's own settling), and int2_in's 2u
+  right-plate switches and 2u left-plate short. Fix: the settling bench now times each step in the
+  macro (benches/settling.py); the DAC drives Cs1's plate straight through switches twice as wide
+  (INT1 31.0 ns at ss_hot, 42.0 at ss_cold); the right-plate switches on p2 are 6u.
 - **int2_in's NMOS-only short barely conducted at ss_cold.** INT2's summing nodes rose up to
   130 mV above vcmi over a step (the short's turn-on charge goes into them through Cs2 each p2,
   and only the right plates' return to vcmi takes it back), so the left plates met at 0.6 to
@@ -131,7 +131,7 @@ BENCH --corner C` on that day's commits, or a block bench while the block was de
   transmission gate (NMOS 4u on p2h, PMOS 8u on p2db), p2h's boost capacitor 120 fF for the
   larger load: 44.4 ns at ss_cold; the PMOS's opposite charge holds the rise to 30 to 70 mV.
 - **Open: INT2 takes 46.4 ns alone and 47.7 ns while the S/H tracks it at ss_hot** against 45
-  (settling bench, dev run on commit 1390a4f). Three attempts and two trials are in
+  (settling bench, clean-clone CI run of commit ba55521). Three attempts and two trials are in
   doc/attempts/settle-int2.md; the loop itself needs about 15% more unity gain at ss_hot.
 
 ## Comparator and clock generator (cells/comp.spice, clkgen.spice)
@@ -652,3 +652,9 @@ gives +0.71% at tt, R4-2's case (dev run, before commit 5583cc3).
   so its 1.86 us took 37,000 points. At 0.2 ns the settling times moved by 0.03 ns at most (INT1
   30.557 to 30.532 ns at ss_hot) at a quarter of the time; the model's block runs, which repeat
   the deck at every corner and seed, gain as much.
+- **Open: the model's residue agreement is missed at three corners since the DAC's mend.** The
+  transistor residue gain at code 8 moved by +0.26% at ss_cold and +0.18% at ss_hot with INT1's
+  DAC path's mend (clean-clone CI run of commit ba55521 against that of
+  7d701a8); model_residue_agreement reads 0.203 / 0.241 / 0.221% at ss_cold / ss_hot / ff_hot
+  against 0.2 (tt 0.128). The model takes INT1's settling from the integrators-alone deck; what
+  else it leaves out is not yet found (signoff/pending).
