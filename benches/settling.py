@@ -51,10 +51,10 @@ from klastep_tb import (BenchError, corner_from_env, levels, main_guard, need,  
 
 T = 200e-9                 # clock period (5 MHz)
 T0 = 1.2e-6                # cycle 0's rising clk edge: 1 us of idle after the supplies' ramp
-RAMP = 200e-9
-T_RST = 120e-9             # rst_int rises (idle) at the first clock edge after this, as the logic
+RAMP = 200e-9              # supplies ramp from 0 V, as in the channel bench
+T_RST = 120e-9             # rst_int rises (idle) at the first clock edge after this
 LEVEL_DELAY = 1e-9         # the sequencer's levels change this long after the rising clk
-EDGE = 200e-12
+EDGE = 200e-12             # edges of the clock, levels, input and decisions
 TMAX = 0.2e-9              # largest step: halving it moved each time by 0.04 ns at most (ss_hot)
 TOL = 5e-4                 # 0.05% of the step
 # cycle: (input x in V differential, forced decision d); step 2's input comes from the S/H
