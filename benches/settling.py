@@ -75,7 +75,7 @@ def t_cycle(a: int) -> float:
     return T0 + a * T
 
 
-def level_pwl(windows: set, vddd: float, idle: float) -> str:
+def level_pwl(windows: set, vddd: float, idle: bool) -> str:
     """A sequencer level: `idle` before cycle 0, then high in the windows registered at the
     edges of the cycles in `windows`, each change LEVEL_DELAY after the edge."""
     pts = [(0.0, 0.0)]
@@ -93,22 +93,24 @@ def level_pwl(windows: set, vddd: float, idle: float) -> str:
     return pwl(pts)
 
 
+def per_cycle(values: dict, offset: float) -> list:
+    """(time, value) points of a source that takes values[a] `offset` after cycle a's edge, from
+    0 before the first and holding its last value through the cycles values leaves out."""
+    pts = [(0.0, 0.0)]
+    for a in range(1, LAST + 1):
+        t = t_cycle(a) + offset
+        pts += [(t, pts[-1][1]), (t + EDGE, values.get(a, pts[-1][1]))]
+    return pts
+
+
 def deck(c) -> str:
     vddd = c.vddd
     # input: each cycle's x from 1.5 ns after its edge (the gap before p1), held through step 2
-    xs = [(0.0, 0.0)]
-    for a in range(1, LAST + 1):
-        x = FRAME[a][0] if a in FRAME else xs[-1][1]
-        t = t_cycle(a) + 1.5e-9
-        xs += [(t, xs[-1][1]), (t + EDGE, x)]
+    xs = per_cycle({a: x for a, (x, _) in FRAME.items()}, 1.5e-9)
     inp = pwl([(t, c.vcm + x / 2) for t, x in xs])
     inn = pwl([(t, c.vcm - x / 2) for t, x in xs])
     # decisions: each cycle's d from 0.5 ns after its falling clk (p1 has fallen; p2 not yet up)
-    ds = [(0.0, 0.0)]
-    for a in range(1, LAST + 1):
-        d = FRAME[a][1] if a in FRAME else (D_STEP2 if a == 9 else ds[-1][1])
-        t = t_cycle(a) + T / 2 + 0.5e-9
-        ds += [(t, ds[-1][1]), (t + EDGE, d)]
+    ds = per_cycle({**{a: d for a, (_, d) in FRAME.items()}, 9: D_STEP2}, T / 2 + 0.5e-9)
     dp = pwl([(t, vddd * d) for t, d in ds])
     dn = pwl([(t, vddd * (1 - d)) for t, d in ds])
     t_stop = t_cycle(LAST + 1) + 5e-9
@@ -165,10 +167,10 @@ Vsp srcp 0 {inp}
 Vsn srcn 0 {inn}
 Rsp srcp vinp 500
 Rsn srcn vinn 500
-Vrun run 0 {level_pwl(RUN, vddd, 0)}
-Vrst rst_int 0 {level_pwl(RST, vddd, 1)}
-Vtrk trk 0 {level_pwl(TRK, vddd, 0)}
-Vhold hold 0 {level_pwl(HOLD, vddd, 0)}
+Vrun run 0 {level_pwl(RUN, vddd, False)}
+Vrst rst_int 0 {level_pwl(RST, vddd, True)}
+Vtrk trk 0 {level_pwl(TRK, vddd, False)}
+Vhold hold 0 {level_pwl(HOLD, vddd, False)}
 Vt3 trim3 0 {vddd}
 Vt2 trim2 0 0
 Vt1 trim1 0 0
